@@ -1,0 +1,65 @@
+* NBTI sensor column
+
+* Asymmetric 8T sensor cell
+* P1 is the widened load. Fresh, the cell powers up with q high, which holds P1 under
+* NBTI stress. q faces blb, so a read of the column gives qb: 0 fresh, 1 tripped.
+.subckt sensor_cell bl blb wl rst vdd_s vdd vss
+* P1, 1.83 times P2: sets the trip at about 50 mV at tt through the restore race
+* mos_tt pmos L=0.5 VGS=0.40: 0.45 uA/um, gm/ID 19.5 (the race runs near threshold)
+xp1 q qb vdd_s vdd sg13_lv_pmos w=0.55u l=0.5u
+* P2, long channel for matching: sigma VT 2.2 mV um / sqrt(0.15 um2) = 5.7 mV
+xp2 qb q vdd_s vdd sg13_lv_pmos w=0.30u l=0.5u
+* pull-downs, 3 um2 of gate each: the gate capacitance on each node keeps the reset
+* residue under 10 mV, and the area brings NMOS sigma VT down to 2.3 mV
+* mos_tt nmos L=1 VGS=1.20: 123 uA/um, cell ratio 1.6 against the access device
+xn1 q qb vss vss sg13_lv_nmos w=3.0u l=1.0u
+xn2 qb q vss vss sg13_lv_nmos w=3.0u l=1.0u
+* access, strong enough to write a 0 against a fresh P1
+* mos_tt nmos L=0.26 VGS=1.20: 298 uA/um
+xa1 blb wl q vss sg13_lv_nmos w=0.50u l=0.26u
+xa2 bl wl qb vss sg13_lv_nmos w=0.50u l=0.26u
+* node reset, minimum device for the least overlap charge at release
+xr1 q rst vss vss sg13_lv_nmos w=0.15u l=0.13u
+xr2 qb rst vss vss sg13_lv_nmos w=0.15u l=0.13u
+.ends
+
+.subckt sensor_column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
++ wl14 wl15 rst hdr_n dis vdd_s vdd vss
+
+* sensor cells, one per row
+x0 bl blb wl0 rst vdd_s vdd vss sensor_cell
+x1 bl blb wl1 rst vdd_s vdd vss sensor_cell
+x2 bl blb wl2 rst vdd_s vdd vss sensor_cell
+x3 bl blb wl3 rst vdd_s vdd vss sensor_cell
+x4 bl blb wl4 rst vdd_s vdd vss sensor_cell
+x5 bl blb wl5 rst vdd_s vdd vss sensor_cell
+x6 bl blb wl6 rst vdd_s vdd vss sensor_cell
+x7 bl blb wl7 rst vdd_s vdd vss sensor_cell
+x8 bl blb wl8 rst vdd_s vdd vss sensor_cell
+x9 bl blb wl9 rst vdd_s vdd vss sensor_cell
+x10 bl blb wl10 rst vdd_s vdd vss sensor_cell
+x11 bl blb wl11 rst vdd_s vdd vss sensor_cell
+x12 bl blb wl12 rst vdd_s vdd vss sensor_cell
+x13 bl blb wl13 rst vdd_s vdd vss sensor_cell
+x14 bl blb wl14 rst vdd_s vdd vss sensor_cell
+x15 bl blb wl15 rst vdd_s vdd vss sensor_cell
+
+* header, a switch: the restore edge is set by the resistor below
+* mos_tt pmos L=0.13 VGS=1.20: about 1 kOhm on, small against 2.2 kOhm
+xhdr hdr_x hdr_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
+
+* restore resistor, rppd 0.5 x 4 um: 8 squares of 260 Ohm plus heads, 2.2 kOhm
+* With the VDD_S capacitance it gives a 50% restore time of about 1 ns. The p-poly
+* resistor moves by 10% over the corners and 170 ppm/K, so the restore edge, which
+* sets the trip shift, is held steadier than a MOS current limit would hold it.
+xres hdr_x vdd_s vss rppd w=0.5u l=4.0u
+
+* VDD_S capacitance, PMOS gate to VDD, inverted while VDD_S is low
+* 2 x 15 um2 at about 8 fF/um2: 250 fF, larger than the 16 cells' load before they decide
+xcap0 vdd vdd_s vdd vdd sg13_lv_pmos w=5.0u l=3.0u ng=2
+xcap1 vdd vdd_s vdd vdd sg13_lv_pmos w=5.0u l=3.0u ng=2
+
+* discharge
+* mos_ss_cold nmos L=0.13 VGS=1.08: empties 0.5 pF from 1.08 V in about 1 ns
+xdis vdd_s dis vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2
+.ends
