@@ -1,0 +1,4 @@
+# Sizing tables
+.PHONY: tables
+tables:
+	python3 sizing/sizing.py
