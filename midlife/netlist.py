@@ -4,6 +4,7 @@ import re
 import sys
 
 PMOS = "sg13_lv_pmos"
+NMOS = "sg13_lv_nmos"
 SENSORS = 16
 
 
@@ -120,9 +121,18 @@ def find_p1(text, top="sensor_column", supply="vdd_s", expected=SENSORS):
     return [(cell,) + found[cell] for cell in sorted(found, key=order)]
 
 
-def psp_instance(path):
-    """ngspice name of the PSP instance inside a kit PMOS at this path."""
-    return f"n.{path}.nsg13_lv_pmos"
+def find_by_gate(text, model, gate, top="sensor_column"):
+    """The one device of this model whose gate is on the port net `gate` of top."""
+    found = [path for path, name, nodes in flatten(parse_subcircuits(text), top.lower())
+             if name == model and len(nodes) == 4 and nodes[1] == gate]
+    if len(found) != 1:
+        raise NetlistError(f"found {len(found)} {model} devices gated by {gate} in {top}, expected one")
+    return found[0]
+
+
+def psp_instance(path, model=PMOS):
+    """ngspice name of the PSP instance inside a kit MOS at this path."""
+    return f"n.{path}.n{model}"
 
 
 if __name__ == "__main__":

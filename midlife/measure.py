@@ -1,0 +1,98 @@
+"""Figures of the macro testbench."""
+
+import math
+
+import numpy as np
+
+from midlife import logic_wave
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _window(time, start, stop):
+    if not stop > start:
+        raise MeasureError(f"window from {start} to {stop} s is empty or reversed")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start * 1e9:.3f} to {stop * 1e9:.3f} ns lies outside the run")
+
+
+def mean_power_mw(time, current, vdd, start, stop):
+    """Mean power drawn from a supply source between start and stop, in mW.
+
+    current is the source's branch current, which ngspice counts positive into its
+    positive terminal, so a load draws a negative current.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(time) != len(current) or len(time) < 2:
+        raise MeasureError("time and current differ in length or hold under two samples")
+    if not (np.all(np.isfinite(current)) and math.isfinite(vdd)):
+        raise MeasureError("a current sample or the supply is not finite")
+    _window(time, start, stop)
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    drawn = -np.interp(grid, time, current)
+    charge = np.sum(0.5 * (drawn[1:] + drawn[:-1]) * np.diff(grid))
+    return vdd * charge / (stop - start) * 1e3
+
+
+def overlap_current_ua(time, first, second, start, stop):
+    """Largest current that two devices carry at the same instant, in uA."""
+    time = np.asarray(time, dtype=float)
+    first = np.abs(np.asarray(first, dtype=float))
+    second = np.abs(np.asarray(second, dtype=float))
+    if not len(time) == len(first) == len(second):
+        raise MeasureError("waves of unequal length")
+    _window(time, start, stop)
+    inside = (time >= start) & (time <= stop)
+    both = np.minimum(first[inside], second[inside])
+    if len(both) == 0 or not np.all(np.isfinite(both)):
+        raise MeasureError("no finite samples in the window")
+    return float(both.max()) * 1e6
+
+
+def first_crossing(time, wave, threshold, rising, after):
+    """Time of the first crossing of threshold after a given time."""
+    times = logic_wave.crossings(np.asarray(time), np.asarray(wave), threshold, rising)
+    times = times[times > after]
+    if len(times) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {threshold} V "
+                           f"after {after * 1e9:.3f} ns")
+    return float(times[0])
+
+
+def word_errors(got, want, width=16):
+    """Wrong bits of a sampled word; an undecided bit (None) counts as wrong."""
+    errors = 0
+    for bit in range(width):
+        expected = (want >> bit) & 1
+        value = got[bit]
+        if value is None or value != expected:
+            errors += 1
+    return errors
+
+
+def sample_bits(time, signals, prefix, width, when, vdd):
+    """Levels of PREFIX0..PREFIXn at one instant, None where undecided."""
+    return [logic_wave.level(logic_wave.value_at(time, signals[f"{prefix}{bit}"], when), vdd)
+            for bit in range(width)]
+
+
+def poll_cycles(busy_levels, start):
+    """Edges from the one that sampled POLL to the first that samples BUSY low.
+
+    busy_levels[k] is BUSY just before rising edge k; start is the edge that sampled POLL.
+    An undecided BUSY level is an error.
+    """
+    if not 0 <= start < len(busy_levels) - 1:
+        raise MeasureError(f"poll edge {start} outside the {len(busy_levels)} edges")
+    if busy_levels[start + 1] != 1:
+        raise MeasureError("BUSY did not rise after the poll edge")
+    for edge in range(start + 1, len(busy_levels)):
+        level = busy_levels[edge]
+        if level is None:
+            raise MeasureError(f"BUSY undecided before edge {edge}")
+        if level == 0:
+            return edge - start
+    raise MeasureError("BUSY never fell")
