@@ -1,0 +1,37 @@
+# Sensor read SNM at the hot corners
+
+The sensor_snm bench takes the read SNM of sensor cell x0 with its wordline high, both bitlines held at VDD through 50 Ohm and VDD_S restored through the column's own header and restore resistor. The shift is added to P1's drawn DELVTO. On the schematic, the q0 state (q low, qb high) misses the specification's 60 mV at both 105 C corners. The table below comes from `signoff sim signoff/midlife_sram.toml sensor_snm --corner C --samples 0`.
+
+| Corner | q1, 0 mV | q0, 0 mV | q1, 75 mV | q0, 75 mV | read_snm_mv | VDD_S sag |
+|---|---|---|---|---|---|---|
+| tt | 154.7 | 131.8 | 145.5 | 131.8 | 131.8 | 46.1 |
+| ss_cold | 234.2 | 221.0 | 224.5 | 221.0 | 221.0 | 41.5 |
+| ff_hot | 68.5 | 37.5 | 59.0 | 39.4 | 37.5 | 54.7 |
+| sf_cold | 223.7 | 209.3 | 215.2 | 209.3 | 209.3 | 44.9 |
+| fs_hot | 76.1 | 49.0 | 64.5 | 49.0 | 49.0 | 32.3 |
+
+All values are in mV. ff_hot misses by 22.5 mV and fs_hot by 11.0 mV. The q1 lobe at 75 mV also falls to 59.0 mV at ff_hot. The aging of P1 costs the q1 state about 10 mV and leaves the q0 state unchanged, because in the q0 state P1 is off and the node under disturb is q, pulled up by xa1 from BLB against xn1.
+
+## Cause
+
+The read margin is set by the pull-down to access ratio. xn1 and xn2 are 3.0/1.0 and the access devices 0.50/0.26, and at 105 C the long pull-down loses strength against the short access device. In a one-off run of the two devices at the disturb bias (pull-down at VDS 0.15 V, access device from VDD into 0.15 V, both gates at VDD), the ratio of their currents was:
+
+| Corner | tt | ff_hot | fs_hot | sf_cold | ss_cold |
+|---|---|---|---|---|---|
+| pull-down over access current | 1.23 | 0.72 | 1.13 | 2.29 | 2.57 |
+
+The q0 state is the weaker one because qb is held high by the narrow P2 (0.30/0.5). With P2 drawn as wide as P1 in a copy of the netlist, the q0 lobe rose to the q1 lobe (76.1 mV at fs_hot, 68.1 mV at ff_hot). P2's width sets the trip shift, so that copy only locates the cause. The sag of VDD_S through the 2.2 kOhm restore resistor costs little.
+
+## What would help
+
+The sensor cell has not been resized, because its sizes set the trip shift. The variants below were run once, outside the bench, as edited copies of the netlist that signoff wrote for each corner, with the bench's own deck.
+
+| Variant | ff_hot worst | fs_hot worst |
+|---|---|---|
+| as drawn | 37.5 | 49.0 |
+| restore resistor shorted, header kept | 40.8 | 52.2 |
+| access devices 0.50/0.35 | 62.5 | 64.8 |
+| access devices 0.50/0.5 | 95.5 | 88.3 |
+| pull-downs 3.0/0.5 | 88.6 | 91.2 |
+
+Either the longer access device or the shorter pull-down meets the row with margin at both hot corners. Each has a cost that must be checked before it is taken. A weaker access device makes the write of a 0 against a fresh P1 harder (spare_write, sf_cold). A shorter pull-down halves its gate area, which raises the reset residue and the NMOS threshold mismatch. Both change the node capacitances that balance the restore race, so the sensor_trip bench must be rerun at every corner after either change.
