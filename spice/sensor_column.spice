@@ -4,16 +4,17 @@
 * P1 is the widened load. Fresh, the cell powers up with q high, which holds P1 under
 * NBTI stress. q faces blb, so a read of the column gives qb: 0 fresh, 1 tripped.
 .subckt sensor_cell bl blb wl rst vdd_s vdd vss
-* P1, 1.83 times P2: sets the trip at about 50 mV at tt through the restore race
+* P1, 1.77 times P2: sets the trip at about 50 mV at tt through the restore race
 * mos_tt pmos L=0.5 VGS=0.40: 0.45 uA/um, gm/ID 19.5 (the race runs near threshold)
-xp1 q qb vdd_s vdd sg13_lv_pmos w=0.55u l=0.5u
+xp1 q qb vdd_s vdd sg13_lv_pmos w=0.53u l=0.5u
 * P2, long channel for matching: sigma VT 2.2 mV um / sqrt(0.15 um2) = 5.7 mV
 xp2 qb q vdd_s vdd sg13_lv_pmos w=0.30u l=0.5u
 * pull-downs, 3 um2 of gate each: the gate capacitance on each node keeps the reset
-* residue under 10 mV, and the area brings NMOS sigma VT down to 2.3 mV
-* mos_tt nmos L=1 VGS=1.20: 123 uA/um, cell ratio 1.6 against the access device
-xn1 q qb vss vss sg13_lv_nmos w=3.0u l=1.0u
-xn2 qb q vss vss sg13_lv_nmos w=3.0u l=1.0u
+* residue under 10 mV, and the area brings NMOS sigma VT down to 2.3 mV. L=0.5, not 1,
+* so the cell ratio holds the read SNM over 60 mV at 105 C.
+* mos_ff_hot nmos L=0.5 VGS=1.32: 218 uA/um, ratio 7.7 against the access device (339 uA/um)
+xn1 q qb vss vss sg13_lv_nmos w=6.0u l=0.5u
+xn2 qb q vss vss sg13_lv_nmos w=6.0u l=0.5u
 * access, strong enough to write a 0 against a fresh P1
 * mos_tt nmos L=0.26 VGS=1.20: 298 uA/um
 xa1 blb wl q vss sg13_lv_nmos w=0.50u l=0.26u
