@@ -24,7 +24,10 @@ def trips_mv(results, cells):
     for row in results:
         if len(row) != 3:
             raise BisectError(f"a result row needs cell, low and high: {row!r}")
-        index = int(_finite(row[0], "cell"))
+        cell = _finite(row[0], "cell")
+        if not cell.is_integer():
+            raise BisectError(f"cell {cell} is not a whole number")
+        index = int(cell)
         low, high = _finite(row[1], "low"), _finite(row[2], "high")
         if not 0 <= index < cells or trips[index] is not None:
             raise BisectError(f"cell {index} is out of range or repeated")
@@ -51,8 +54,13 @@ def largest_magnitude(voltages):
 
 def at_bracket_edge(trips, low_mv, high_mv, steps):
     """Cells whose trip sits in the first or last interval of the bracket."""
-    width = (high_mv - low_mv) / 2 ** steps
-    return sum(1 for t in trips if t <= low_mv + width or t >= high_mv - width)
+    if not trips:
+        raise BisectError("no cells")
+    low, high = _finite(low_mv, "bracket low"), _finite(high_mv, "bracket high")
+    if not high > low or not isinstance(steps, int) or steps < 1:
+        raise BisectError(f"bracket {low} to {high} mV in {steps} steps")
+    width = (high - low) / 2 ** steps
+    return sum(1 for t in trips if _finite(t, "trip") <= low + width or t >= high - width)
 
 
 def capacitance_ff(charge_fc, q_before, q_after, qb_before, qb_after):

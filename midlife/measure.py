@@ -12,6 +12,8 @@ class MeasureError(ValueError):
 
 
 def _window(time, start, stop):
+    if len(time) < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise MeasureError("time holds under two samples, a sample that is not finite, or goes back")
     if not stop > start:
         raise MeasureError(f"window from {start} to {stop} s is empty or reversed")
     if start < time[0] or stop > time[-1]:
@@ -54,7 +56,13 @@ def overlap_current_ua(time, first, second, start, stop):
 
 def first_crossing(time, wave, threshold, rising, after):
     """Time of the first crossing of threshold after a given time."""
-    times = logic_wave.crossings(np.asarray(time), np.asarray(wave), threshold, rising)
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(time) != len(wave) or len(time) < 2:
+        raise MeasureError("time and wave differ in length or hold under two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("a sample is not finite or time goes back")
+    times = logic_wave.crossings(time, wave, threshold, rising)
     times = times[times > after]
     if len(times) == 0:
         raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {threshold} V "
@@ -64,10 +72,16 @@ def first_crossing(time, wave, threshold, rising, after):
 
 def word_errors(got, want, width=16):
     """Wrong bits of a sampled word; an undecided bit (None) counts as wrong."""
+    if len(got) != width:
+        raise MeasureError(f"{len(got)} bits sampled for a word of {width}")
+    if not 0 <= want < 1 << width:
+        raise MeasureError(f"expected word {want:#x} does not fit in {width} bits")
     errors = 0
     for bit in range(width):
         expected = (want >> bit) & 1
         value = got[bit]
+        if value not in (0, 1, None):
+            raise MeasureError(f"bit {bit} has the level {value!r}")
         if value is None or value != expected:
             errors += 1
     return errors
@@ -75,6 +89,9 @@ def word_errors(got, want, width=16):
 
 def sample_bits(time, signals, prefix, width, when, vdd):
     """Levels of PREFIX0..PREFIXn at one instant, None where undecided."""
+    missing = [f"{prefix}{bit}" for bit in range(width) if f"{prefix}{bit}" not in signals]
+    if missing:
+        raise MeasureError(f"no wave for {', '.join(missing)}")
     return [logic_wave.level(logic_wave.value_at(time, signals[f"{prefix}{bit}"], when), vdd)
             for bit in range(width)]
 
@@ -85,6 +102,9 @@ def poll_cycles(busy_levels, start):
     busy_levels[k] is BUSY just before rising edge k; start is the edge that sampled POLL.
     An undecided BUSY level is an error.
     """
+    for edge, level in enumerate(busy_levels):
+        if level not in (0, 1, None):
+            raise MeasureError(f"BUSY has the level {level!r} before edge {edge}")
     if not 0 <= start < len(busy_levels) - 1:
         raise MeasureError(f"poll edge {start} outside the {len(busy_levels)} edges")
     if busy_levels[start + 1] != 1:

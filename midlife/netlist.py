@@ -12,24 +12,40 @@ class NetlistError(Exception):
     pass
 
 
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$")
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 0.55u or 3meg."""
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
 def _logical_lines(text):
     """Join continuation lines and drop comments."""
     lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
+    for number, raw in enumerate(text.splitlines(), start=1):
+        # ngspice ends a line at ; or at $ after a blank
+        line = re.split(r";|\s\$", raw)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
             if not lines:
                 raise NetlistError("continuation line before any element")
             lines[-1] += " " + line[1:].strip()
+        elif line[0].isalpha() or line[0] == ".":
+            lines.append(re.sub(r"\s*=\s*", "=", line))
         else:
-            lines.append(line)
+            raise NetlistError(f"line {number} is not SPICE: {raw.strip()!r}")
     return lines
 
 
 def parse_subcircuits(text):
-    """Return {name: (ports, [(instance, nodes, model), ...])} for every .subckt."""
+    """Return {name: (ports, [(instance, nodes, model, parameters), ...])} for every .subckt."""
     subcircuits = {}
     current = None
     for line in _logical_lines(text):
@@ -51,24 +67,21 @@ def parse_subcircuits(text):
             positional = [w.lower() for w in words[1:] if "=" not in w]
             if len(positional) < 2:
                 raise NetlistError(f"instance without nodes: {line}")
-            subcircuits[current][1].append((keyword, positional[:-1], positional[-1]))
+            parameters = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            subcircuits[current][1].append((keyword, positional[:-1], positional[-1], parameters))
     if current is not None:
         raise NetlistError(f".subckt {current} has no .ends")
     return subcircuits
 
 
-def flatten(subcircuits, top):
-    """Yield (path, model, nodes) for every leaf instance below subcircuit top.
-
-    Nets inside a subcircuit instance are named path.net, as ngspice names them,
-    while port nets take the name of the net they are connected to.
-    """
+def _walk(subcircuits, top):
+    """Yield (path, model, nodes, parameters) for every leaf instance below top."""
     if top not in subcircuits:
         raise NetlistError(f"no .subckt {top} in the netlist")
 
     def walk(name, prefix, mapping):
         ports, instances = subcircuits[name]
-        for instance, nodes, model in instances:
+        for instance, nodes, model, parameters in instances:
             full = [mapping.get(n, prefix + n) for n in nodes]
             path = prefix + instance
             if model in subcircuits:
@@ -77,10 +90,28 @@ def flatten(subcircuits, top):
                     raise NetlistError(f"{path}: {len(full)} nodes for {model} with {len(inner_ports)} ports")
                 yield from walk(model, path + ".", dict(zip(inner_ports, full)))
             else:
-                yield path, model, full
+                if model in (PMOS, NMOS) and len(full) != 4:
+                    raise NetlistError(f"{path}: {model} with {len(full)} nodes, expected 4")
+                yield path, model, full, parameters
 
     ports = subcircuits[top][0]
     yield from walk(top, "", {p: p for p in ports})
+
+
+def flatten(subcircuits, top):
+    """Yield (path, model, nodes) for every leaf instance below subcircuit top.
+
+    Nets inside a subcircuit instance are named path.net, as ngspice names them,
+    while port nets take the name of the net they are connected to.
+    """
+    for path, model, nodes, _ in _walk(subcircuits, top):
+        yield path, model, nodes
+
+
+def _width(path, parameters):
+    if "w" not in parameters:
+        raise NetlistError(f"{path} has no width")
+    return spice_number(parameters["w"]) * spice_number(parameters.get("m", "1"))
 
 
 def _cell_of(net, suffix):
@@ -96,29 +127,41 @@ def find_p1(text, top="sensor_column", supply="vdd_s", expected=SENSORS):
 
     Returns a list of (cell, path, q, qb) sorted by cell, where path is the instance path
     below top and q, qb are the storage nets. Raises NetlistError unless exactly
-    `expected` are found, one per cell.
+    `expected` are found, one per cell, each wider than the P2 of its cell.
     """
-    found = {}
-    for path, model, nodes in flatten(parse_subcircuits(text), top.lower()):
-        if model != PMOS or len(nodes) != 4:
+    loads = {"p1": {}, "p2": {}}
+    for path, model, nodes, parameters in _walk(parse_subcircuits(text), top.lower()):
+        if model != PMOS:
             continue
         drain, gate, source, _ = nodes
         if source != supply:
             continue
-        cell = _cell_of(drain, "q")
-        if cell is None or _cell_of(gate, "qb") != cell:
-            continue
-        if cell in found:
-            raise NetlistError(f"two P1 devices in cell {cell}: {found[cell][0]} and {path}")
-        found[cell] = (path, drain, gate)
+        for kind, drain_suffix, gate_suffix in (("p1", "q", "qb"), ("p2", "qb", "q")):
+            cell = _cell_of(drain, drain_suffix)
+            if cell is None or _cell_of(gate, gate_suffix) != cell:
+                continue
+            if cell in loads[kind]:
+                raise NetlistError(f"two {kind.upper()} devices in cell {cell}: "
+                                   f"{loads[kind][cell][0]} and {path}")
+            loads[kind][cell] = (path, drain, gate, _width(path, parameters))
+    found = loads["p1"]
     if len(found) != expected:
         raise NetlistError(f"found {len(found)} P1 devices in {top}, expected exactly {expected}")
+
+    # The trip direction assumes the wider load on q, so a swap must not pass.
+    for cell, (path, _, _, width) in found.items():
+        if cell not in loads["p2"]:
+            raise NetlistError(f"cell {cell} has no P2 opposite {path}")
+        other, _, _, other_width = loads["p2"][cell]
+        if not width > other_width:
+            raise NetlistError(f"P1 {path} ({width * 1e6:.3g} um) is not wider than "
+                               f"P2 {other} ({other_width * 1e6:.3g} um)")
 
     def order(cell):
         digits = re.findall(r"\d+", cell)
         return (int(digits[-1]) if digits else -1, cell)
 
-    return [(cell,) + found[cell] for cell in sorted(found, key=order)]
+    return [(cell,) + found[cell][:3] for cell in sorted(found, key=order)]
 
 
 def find_by_gate(text, model, gate, top="sensor_column"):
