@@ -1,0 +1,7 @@
+# P1 search accepted a cell with swapped loads
+
+The sensor benches find each P1 by its nets alone (source on VDD_S, drain on q, gate on qb). A test netlist in which P1 and P2 swap widths, so that the wider load sits on qb, was accepted and gave the same 16 devices as a correct column. In such a cell the fresh power-up state is reversed, so the trip shift bisection shifts the weaker load and never sees a trip, and the poll reads the fresh sensors as tripped.
+
+The search also skipped a kit MOS with the wrong number of nodes and any line that is not SPICE, so a damaged netlist could still pass on the count of P1 devices.
+
+Fix: `find_p1` now also finds each cell's P2 (drain on qb, gate on q) and fails unless P1 is wider, taking width as w times m. The netlist reader fails on a line that starts with neither a letter nor a dot, and on an sg13_lv MOS without exactly four nodes. It strips inline comments (`;` and ` $`) and reads parameters written with blanks around `=`. The project's sensor column and the schematic netlist that signoff writes for the macro bench give the same 16 P1 devices as before.
