@@ -14,4 +14,4 @@ Tests with damaged inputs showed these figures passing or crashing instead of fa
 | `trips_mv` | a cell index such as 1.5 | truncated to 1 | BisectError |
 | `at_bracket_edge` | no cells, a reversed bracket, no steps or a NaN trip | 0 or a count | BisectError |
 
-None of these inputs arose in a bench run. The waveform reader already rejects time that goes back, so the macro bench's figures do not change.
+These inputs come from the unit tests, and the macro bench was not rerun after the change. The waveform reader already rejects time that goes back or is not finite, and the levels it hands on are 0, 1 or None, so a table that the macro bench accepted before gives the same figures now.
