@@ -61,12 +61,13 @@ xws1 wlen swr wden_s_n vdd vss timing_nand2 wn=0.6u wp=0.6u
 xws2 wden_s_n wden_s vdd vss timing_inv
 
 * sense enable, from the falling clock edge of a read cycle
-* The two extra stages on clk_n let the wordline start to fall before SAE isolates the
-* sense amplifiers.
+* Four stages on clk_n keep the phase of CLK_N and let the wordline start to fall before
+* SAE isolates the sense amplifiers.
 xsa1 clk_n clk_d1 vdd vss timing_inv
 xsa2 clk_d1 clk_d2 vdd vss timing_inv
 xsa3 clk_d2 clk_d3 vdd vss timing_inv
-xsa4 clk_d3 rd sae_n vdd vss timing_nand2 wn=1.2u wp=1.2u ng=2
+xsa3b clk_d3 clk_d4 vdd vss timing_inv
+xsa4 clk_d4 rd sae_n vdd vss timing_nand2 wn=1.2u wp=1.2u ng=2
 * inverter_ss_cold x8 FO4: 103 ps; 17 sense amplifiers, about 80 fF
 xsa5 sae_n sae vdd vss timing_inv wn=2.4u wp=4.8u ng=8
 

@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The plan of midlife_sram was reviewed against the specification before any circuit was
+drawn. The table keeps each finding, how it was fixed in the design, and the run that
+shows it, or the part that will. Figures come from the runs named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sensor race is decided near threshold, not in weak inversion, so a trip from
+       n UT ln(f) has no basis and the trip moves with the restore edge.
+     - breaks the trip rows
+     - The trip is found by transient bisection with the real restore edge. The edge is
+       set by a p-poly resistor and 250 fF on VDD_S instead of a current-limited header,
+       which holds the 50% restore time between 0.85 and 1.18 ns over the corners.
+     - sensor_trip at all five corners (trip_shift_tt, trip_shift). The restore-slew
+       sweep (x0.5, x2) at ss_cold and ff_hot is not built yet and is listed as pending.
+   * - R2
+     - QB is the heavier node and takes more of the VDD_S edge.
+     - breaks trip_shift_tt
+     - Both nodes carry the same 6.0/0.5 um pull-down gate and the n-wells stay on VDD,
+       so the node loads differ by about 1%.
+     - sensor_trip prints the q and qb capacitances and coupled voltages at every corner
+       (15.9 and 16.1 fF at tt).
+   * - R3
+     - Reset release leaves the nodes off ground at ss_cold.
+     - at the sensor_reset limit
+     - Minimum reset devices, 16 fF nodes from the large pull-downs, and a slow RST fall.
+     - sensor_reset at every corner on the schematic. The extracted column comes with the
+       layout.
+   * - R4
+     - The poll takes 21 cycles by the user's count.
+     - breaks poll_cycles
+     - Collapse and reset at the edge that samples POLL, release at edge 1, rows read
+       from edge 2, TRIP complete with BUSY low at edge 19.
+     - poll_cycles in the macro bench at every corner, and the logic bench.
+   * - R5
+     - One co-simulation vector cannot order header, discharge and reset inside a cycle.
+     - crowbar at ff_hot
+     - The logic drives COLLAPSE and RESET only. A transistor stage in the timing block
+       makes HDR_N, DIS and RST with break-before-make and release-before-restore.
+     - The macro bench prints the header-discharge overlap current and whether RST fell
+       before VDD_S rose. The planted fault poll_order is caught by the logic bench.
+   * - R6
+     - A column aggregate per sample hides the per-sensor sigma.
+     - trip_sigma measures the wrong thing
+     - All 16 cells are bisected in the same transients, each P1 with its own shift. The
+       bench prints the trip of cell 0 and the tripped fractions over the 16 cells.
+     - trip_sigma and mc_fraction_30mv, _50mv, _70mv with 200 samples at tt.
+   * - R7
+     - Planted faults in the schematic do not reach an extracted column.
+     - breaks the faults check
+     - Benches find P1 by its nets and stop unless exactly 16 are found. The layout
+       script will take W, L and fingers from the schematic.
+     - netlist tests (15, 17, swapped widths). The layout, its reset-contact fault and
+       the P1 fault on model_trip_shift come with the layout and the model.
+   * - R8
+     - The model's agreement at 50 mV does not close, and its sigma has no source.
+     - breaks agreement_50mv
+     - Fractions over all 16 cells of each sample. The model is not built yet.
+     - Pending: the model, population_confidence, the model fraction rows and the
+       agreement goals.
+   * - R9
+     - A spare sensor loses its bit at each poll and may not take a 0 against a fresh P1.
+     - breaks the spare function
+     - The access devices are 0.50/0.26 um against P1 at 0.53/0.5 um. A poll clears the
+       sensor column, which the datasheet states.
+     - spare_write (sensor_spare bench through the macro's pins) at every corner.
+   * - S1
+     - After power-on with a slow VDD ramp and no poll, an aged sensor below its trip can
+       settle tripped and stop ageing.
+     - defeats the sensor
+     - RST_N puts the sequencer in its collapsed, reset state, and one full poll runs
+       after release before accesses are taken.
+     - The powerup bench (slow ramp, every P1 shifted by 30 mV) at every corner, and the
+       logic bench.
+   * - S2
+     - The routed logic may settle after the wordline opens while the flow still shows
+       positive slack against half a cycle.
+     - row overwritten on silicon
+     - The logic's array-facing outputs must settle within 1.0 ns of the CLK pin, clock
+       tree and buffers included, and the flow must fail when the routed delay exceeds
+       the co-simulation delay.
+     - Not built yet: the flow is pending.
+   * - S3
+     - The sensor column had no write data input, so a tripped sensor could not store an
+       independent bit.
+     - breaks the spare function
+     - The SDIN pin is registered with DIN and drives the 17th write driver.
+     - sensor_spare writes both values through the macro's pins with SDIN opposite the
+       data bits.
+   * - S4
+     - An access presented at the same edge as POLL is lost while BUSY is still low.
+     - silent loss of a write
+     - POLL has priority, and an access sampled at the same edge is ignored and must be
+       repeated. The port table of the datasheet says so.
+     - The logic bench presents a write and a read at the poll edge.

@@ -22,16 +22,18 @@ The read margin is set by the pull-down to access ratio. xn1 and xn2 are 3.0/1.0
 
 The q0 state is the weaker one because qb is held high by the narrow P2 (0.30/0.5). With P2 drawn as wide as P1 in a copy of the netlist, the q0 lobe rose to the q1 lobe (76.1 mV at fs_hot, 68.1 mV at ff_hot). P2's width sets the trip shift, so that copy only locates the cause. The sag of VDD_S through the 2.2 kOhm restore resistor costs little.
 
-## What would help
+## Fix
 
-The sensor cell has not been resized, because its sizes set the trip shift. The variants below were run once, outside the bench, as edited copies of the netlist that signoff wrote for each corner, with the bench's own deck.
+The pull-downs are now 6.0/0.5. This keeps their gate area at 3 um2, so the node capacitance and the NMOS threshold mismatch stay where they were, and quadruples their W/L against the access devices. P1 went from 0.55 to 0.53 um to bring the trip shift at tt back near 50 mV. Variants tried first, each once as an edited copy of the netlist with the bench's own deck:
 
 | Variant | ff_hot worst | fs_hot worst |
 |---|---|---|
-| as drawn | 37.5 | 49.0 |
+| pull-downs 3.0/1.0 (first cut) | 37.5 | 49.0 |
 | restore resistor shorted, header kept | 40.8 | 52.2 |
 | access devices 0.50/0.35 | 62.5 | 64.8 |
 | access devices 0.50/0.5 | 95.5 | 88.3 |
 | pull-downs 3.0/0.5 | 88.6 | 91.2 |
 
-Either the longer access device or the shorter pull-down meets the row with margin at both hot corners. Each has a cost that must be checked before it is taken. A weaker access device makes the write of a 0 against a fresh P1 harder (spare_write, sf_cold). A shorter pull-down halves its gate area, which raises the reset residue and the NMOS threshold mismatch. Both change the node capacitances that balance the restore race, so the sensor_trip bench must be rerun at every corner after either change.
+A weaker access device would have made the write of a 0 against a fresh P1 harder, and a pull-down of half the area would have raised the reset residue, so the wider pull-down was taken.
+
+With the fix, `signoff sim signoff/midlife_sram.toml sensor_snm --corner C --samples 0` gives a worst lobe of 193.7 mV at tt, 273.4 at ss_cold, 118.3 at ff_hot, 260.8 at sf_cold and 101.3 at fs_hot (q0 state at 0 mV in each case; the tt, ss_cold and sf_cold runs were made with P1 at 0.55 um, the hot ones with 0.53 um). The sensor_trip bench, schematic without mismatch, gives trip shifts of 53.5, 48.5, 61.5, 43.5 and 58.5 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot, and a reset residue of at most 7.1 mV.

@@ -1,0 +1,17 @@
+# Macro bench over its CPU budget
+
+The first macro deck ran gear integration at a relative tolerance of 1e-4 with a 50 ps step cap, the settings that cured "timestep too small" in the block benches. At tt it had not finished after 30 minutes of one thread, and signoff stopped it at the bench's time-out. A profile of the running ngspice put about 70% of the time in the PSP model's evaluation, so the cost is the number of Newton iterations times about 3,000 kit transistors, and a faster matrix solver cannot help (KLU ran at the same speed).
+
+Copies of the deck cut to the first 30 to 120 ns were timed to find the cost per cycle:
+
+| Integration | reltol | step cap | time points in 30 ns | CPU for 30 ns |
+|---|---|---|---|---|
+| gear | 1e-4 | 50 ps | 1050 | 78 s |
+| gear | 1e-3 | none | 3050 | 139 s |
+| gear | 1e-3 | 100 ps | 506 | 44 s |
+| gear | 1e-3 | 200 ps | 373 | 37 s |
+| trapezoidal | 1e-3 | 100 ps | 456 | 45 s |
+
+Without a step cap the step control rejects steps after each long quiet stretch and ends up with more points than with one. Over cycles with accesses, trapezoidal integration at reltol 2e-3 with a 200 ps cap took about 165 time points and 14 s of CPU a cycle (a run of 120 ns against one of 60 ns), and at reltol 1e-3 about 16 s. The macro and spare-cell benches use trapezoidal integration at 2e-3 with the 200 ps cap. The digital function and the supply charge over a read window need no tighter tolerance.
+
+The whole bench writes and reads 64 words, waits out the power-up poll and polls once more, 105 cycles in all, so it still needs about 20 minutes of one thread per corner, over the 15 minutes that the architecture's CPU budget allows. The measured times are in the README.
