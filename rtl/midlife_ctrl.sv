@@ -45,6 +45,9 @@ module midlife_ctrl (
     assign take_row = edge_count - FIRST_TAKE;
 
     // Access registers and poll sequencer
+    // Reset leaves the sequencer collapsed at edge 0 of a poll, so a full poll runs
+    // after every reset. At power-on VDD_S follows VDD with no defined edge, and an
+    // aged sensor below its trip shift can settle tripped and stop ageing.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             row        <= '0;
@@ -52,9 +55,9 @@ module midlife_ctrl (
             wr         <= 1'b0;
             swr        <= 1'b0;
             wdata      <= '0;
-            collapse   <= 1'b0;
-            reset      <= 1'b0;
-            busy       <= 1'b0;
+            collapse   <= 1'b1;
+            reset      <= 1'b1;
+            busy       <= 1'b1;
             trip       <= '0;
             edge_count <= '0;
         end else if (busy) begin

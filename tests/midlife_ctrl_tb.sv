@@ -6,6 +6,7 @@ module midlife_ctrl_tb;
     localparam int POLL_EDGES = 19;
     localparam logic [15:0] FIRST_PATTERN  = 16'hB2D4;
     localparam logic [15:0] SECOND_PATTERN = 16'h4D2B;
+    localparam logic [15:0] POWERUP_PATTERN = 16'h6E19;
     localparam int RANDOM_CYCLES = 600;
 
     logic        clk = 1'b0;
@@ -68,9 +69,9 @@ module midlife_ctrl_tb;
         m_wr = 1'b0;
         m_swr = 1'b0;
         m_wdata = '0;
-        m_collapse = 1'b0;
-        m_reset = 1'b0;
-        m_busy = 1'b0;
+        m_collapse = 1'b1;
+        m_reset = 1'b1;
+        m_busy = 1'b1;
         m_trip = '0;
         m_edge = 0;
     endtask
@@ -195,14 +196,16 @@ module midlife_ctrl_tb;
         #1;
     endtask
 
-    // Run one poll and count the edges until a register sees the result
-    task automatic run_poll(logic [15:0] sensors, logic [15:0] previous, output int edges);
+    // Run one poll and count the edges until a register sees the result. Without
+    // a request, edge 0 is the first edge after a reset release.
+    task automatic run_poll(logic [15:0] sensors, logic [15:0] previous, logic requested,
+                            output int edges);
         logic [15:0] want;
         pattern = sensors;
         want = previous;
 
         // edge 0, with a write requested at the same edge
-        drive(1'b1, 1'b1, 4'h9, 16'h1234, 1'b1, 1'b1, 1'b1);
+        drive(1'b1, 1'b1, 4'h9, 16'h1234, 1'b1, 1'b1, requested);
         after_rise();
         expect_value("busy at edge 0", 32'(busy), 1);
         expect_value("collapse at edge 0", 32'(collapse), 1);
@@ -249,6 +252,39 @@ module midlife_ctrl_tb;
         expect_value("trip when busy is seen low", 32'(trip), 32'(sensors));
     endtask
 
+    // Present an access together with POLL and check that only the poll starts
+    task automatic access_with_poll(logic we_in, logic [3:0] addr_in, logic [15:0] din_in);
+        logic [3:0]  row_before;
+        logic [16:0] wdata_before;
+        row_before = row;
+        wdata_before = wdata;
+        drive(1'b1, we_in, addr_in, din_in, 1'b1, 1'b1, 1'b1);
+        after_rise();
+        expect_value("busy", 32'(busy), 1);
+        expect_value("collapse", 32'(collapse), 1);
+        expect_value("wr", 32'(wr), 0);
+        expect_value("swr", 32'(swr), 0);
+        expect_value("rd", 32'(rd), 0);
+        expect_value("acc", 32'(acc), 0);
+        expect_value("row", 32'(row), 32'(row_before));
+        expect_value("wdata", 32'(wdata), 32'(wdata_before));
+
+        // look again in the middle of the high phase, where a strobe would be
+        #2;
+        expect_value("acc in the high phase", 32'(acc), 0);
+        expect_value("wr in the high phase", 32'(wr), 0);
+        expect_value("rd in the high phase", 32'(rd), 0);
+
+        // let the poll finish
+        idle();
+        repeat (17) after_rise();
+        expect_value("busy at edge 17", 32'(busy), 1);
+        after_rise();
+        expect_value("busy at edge 18", 32'(busy), 0);
+        expect_value("trip after the poll", 32'(trip), 32'(pattern));
+        expect_value("wdata after the poll", 32'(wdata), 32'(wdata_before));
+    endtask
+
     int edges;
     int seed = 20417;
 
@@ -260,16 +296,21 @@ module midlife_ctrl_tb;
         rst_n = 1'b0;
         #3;
         check_known();
-        expect_value("outputs in reset",
-                     32'({row, acc, rd, wr, swr, collapse, reset, busy}), 0);
+        expect_value("access outputs in reset", 32'({row, acc, rd, wr, swr}), 0);
+        expect_value("poll outputs in reset", 32'({collapse, reset, busy}), 3'b111);
         expect_value("wdata in reset", 32'(wdata), 0);
         expect_value("trip in reset", 32'(trip), 0);
         repeat (2) @(posedge clk);
-        #3 rst_n = 1'b1;
-        compare = 1'b1;
-        idle();
-        after_rise();
+        #1;
         check_known();
+        expect_value("poll outputs at an edge in reset", 32'({collapse, reset, busy}), 3'b111);
+        #2 rst_n = 1'b1;
+        compare = 1'b1;
+
+        $display("checking the poll after reset, with accesses requested during it");
+        run_poll(POWERUP_PATTERN, 16'h0000, 1'b0, edges);
+        expect_value("poll edges after reset", edges, POLL_EDGES);
+        expect_value("wdata after the poll after reset", 32'(wdata), 0);
 
         $display("checking a write with the sensor column");
         drive(1'b1, 1'b1, 4'h5, 16'hA5C3, 1'b1, 1'b1, 1'b0);
@@ -312,7 +353,7 @@ module midlife_ctrl_tb;
         expect_value("wdata held", 32'(wdata), 32'h17777);
 
         $display("checking a poll with accesses and polls requested during it");
-        run_poll(FIRST_PATTERN, 16'h0000, edges);
+        run_poll(FIRST_PATTERN, POWERUP_PATTERN, 1'b1, edges);
         expect_value("poll edges", edges, POLL_EDGES);
         expect_value("wdata after the poll", 32'(wdata), 32'h17777);
 
@@ -324,7 +365,7 @@ module midlife_ctrl_tb;
         expect_value("trip held", 32'(trip), 32'(FIRST_PATTERN));
 
         $display("checking a second poll against the first result");
-        run_poll(SECOND_PATTERN, FIRST_PATTERN, edges);
+        run_poll(SECOND_PATTERN, FIRST_PATTERN, 1'b1, edges);
         expect_value("poll edges", edges, POLL_EDGES);
 
         $display("checking a poll started right after a poll");
@@ -348,17 +389,27 @@ module midlife_ctrl_tb;
         #2 rst_n = 1'b0;
         #1;
         check_known();
-        expect_value("outputs after reset",
-                     32'({row, acc, rd, wr, swr, collapse, reset, busy}), 0);
+        expect_value("access outputs after reset", 32'({row, acc, rd, wr, swr}), 0);
+        expect_value("poll outputs after reset", 32'({collapse, reset, busy}), 3'b111);
         expect_value("wdata after reset", 32'(wdata), 0);
         expect_value("trip after reset", 32'(trip), 0);
-        @(negedge clk);
-        #4 rst_n = 1'b1;
+        @(posedge clk);
+        #3 rst_n = 1'b1;
+        run_poll(FIRST_PATTERN, 16'h0000, 1'b0, edges);
+        expect_value("poll edges after reset", edges, POLL_EDGES);
         drive(1'b1, 1'b0, 4'h2, 16'h0000, 1'b0, 1'b0, 1'b0);
         after_rise();
-        expect_value("rd after reset", 32'(rd), 1);
-        expect_value("row after reset", 32'(row), 2);
-        expect_value("busy after reset", 32'(busy), 0);
+        expect_value("rd after the poll after reset", 32'(rd), 1);
+        expect_value("row after the poll after reset", 32'(row), 2);
+        expect_value("busy after the poll after reset", 32'(busy), 0);
+
+        $display("checking a write presented with POLL at one edge");
+        pattern = SECOND_PATTERN;
+        access_with_poll(1'b1, 4'hE, 16'h3C5A);
+
+        $display("checking a read presented with POLL at one edge");
+        pattern = POWERUP_PATTERN;
+        access_with_poll(1'b0, 4'h1, 16'h0000);
 
         $display("checking %0d random cycles against the model", RANDOM_CYCLES);
         for (int i = 0; i < RANDOM_CYCLES; i++) begin

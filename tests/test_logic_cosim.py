@@ -29,14 +29,23 @@ class Expectations(unittest.TestCase):
     def test_poll_rows_and_trip(self):
         print("checking the expected states of the testbench")
         states = runner.expected_states()
-        self.assertEqual(states[6]["row"], 0)
-        self.assertEqual(states[21]["row"], 15)
-        self.assertEqual(states[21]["trip"], 0x32D4)
-        self.assertEqual(states[22]["trip"], 0xB2D4)
-        self.assertEqual(states[22]["busy"], 0)
-        self.assertEqual(states[21]["busy"], 1)
-        self.assertEqual(states[4]["collapse"], 1)
-        self.assertEqual(states[5]["collapse"], 0)
+        self.assertEqual(states[0]["busy"], 1)
+        self.assertEqual(states[1]["collapse"], 1)
+        self.assertEqual(states[2]["collapse"], 0)
+        self.assertEqual(states[3]["row"], 0)
+        self.assertEqual(states[17]["trip"], 0x0D2B)
+        self.assertEqual(states[19]["trip"], 0x4D2B)
+        self.assertEqual(states[18]["busy"], 1)
+        self.assertEqual(states[19]["busy"], 0)
+        self.assertEqual(states[26]["row"], 0)
+        self.assertEqual(states[41]["row"], 15)
+        self.assertEqual(states[27]["trip"], 0x4D2A)
+        self.assertEqual(states[41]["trip"], 0x32D4)
+        self.assertEqual(states[42]["trip"], 0xB2D4)
+        self.assertEqual(states[42]["busy"], 0)
+        self.assertEqual(states[41]["busy"], 1)
+        self.assertEqual(states[24]["collapse"], 1)
+        self.assertEqual(states[25]["collapse"], 0)
 
     def test_corner_deck_needs_its_lines(self):
         print("setting a corner on a deck without a corner line")
@@ -54,7 +63,7 @@ class Expectations(unittest.TestCase):
 class CoSimulation(unittest.TestCase):
 
     def test_write_read_and_poll_at_tt(self):
-        print("running the co-simulation testbench at tt (about a minute)")
+        print("running the co-simulation testbench at tt (about two minutes)")
         with tempfile.TemporaryDirectory() as folder:
             result = subprocess.run(
                 [sys.executable, str(RUNNER), "--corner", "tt", "--keep", folder],

@@ -53,6 +53,22 @@ class Testbench(unittest.TestCase):
         print(f"  {figures}")
         self.assertGreater(figures["failures"], 0)
 
+    def test_idle_reset_is_caught(self):
+        print("running the testbench with a reset that leaves the sequencer idle")
+        with tempfile.TemporaryDirectory() as folder:
+            rtl = patched_rtl(folder, ROOT / "tests" / "cases" / "reset_idle.patch")
+            figures = logic_bench.run_testbench(folder, rtl=rtl)
+        print(f"  {figures}")
+        self.assertGreater(figures["failures"], 0)
+
+    def test_access_over_poll_is_caught(self):
+        print("running the testbench with an access taken in place of a poll")
+        with tempfile.TemporaryDirectory() as folder:
+            rtl = patched_rtl(folder, ROOT / "tests" / "cases" / "access_over_poll.patch")
+            figures = logic_bench.run_testbench(folder, rtl=rtl)
+        print(f"  {figures}")
+        self.assertGreater(figures["failures"], 0)
+
     def test_unreset_output_is_caught(self):
         print("running the testbench with trip left out of the reset")
         with tempfile.TemporaryDirectory() as folder:

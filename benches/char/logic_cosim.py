@@ -28,12 +28,14 @@ CORNERS = {
 
 CLOCK_PERIOD = 10e-9
 FIRST_EDGE = 5e-9
-EDGES = 25
+EDGES = 45
 SAMPLE_AFTER_RISE = 1.5e-9
 SAMPLE_AFTER_FALL = 1.5e-9
 SETTLE_WINDOW = 4.5e-9
 SETTLE_LIMIT_NS = 1.0
 POLL_EDGES = 19
+FIRST_ACCESS = 20
+POWERUP_PATTERN = 0x4D2B
 PATTERN = 0xB2D4
 
 BUSES = {"row": 4, "wd": 17, "trip": 16}
@@ -45,26 +47,32 @@ OUTPUTS = ([f"row{bit}" for bit in range(4)] + SINGLES
 def expected_states():
     """State of every output after each rising edge of the deck's stimulus."""
     changes = {
-        1: dict(row=0x5, wd=0x1A5C3, wr=1, rd=0, swr=1, acc=1),
-        2: dict(row=0xA, wd=0x0A5C3, wr=0, rd=1, swr=0, acc=1),
-        3: dict(rd=0),
-        4: dict(busy=1, collapse=1, reset=1),
-        5: dict(collapse=0, reset=0),
-        22: dict(busy=0, rd=0),
-        23: dict(row=0xC, wd=0x15A3C, rd=1, acc=1),
-        24: dict(rd=0),
+        2: dict(collapse=0, reset=0),
+        19: dict(busy=0, rd=0),
+        21: dict(row=0x5, wd=0x1A5C3, wr=1, rd=0, swr=1, acc=1),
+        22: dict(row=0xA, wd=0x0A5C3, wr=0, rd=1, swr=0, acc=1),
+        23: dict(rd=0),
+        24: dict(busy=1, collapse=1, reset=1),
+        25: dict(collapse=0, reset=0),
+        42: dict(busy=0, rd=0),
+        43: dict(row=0xC, wd=0x15A3C, rd=1, acc=1),
+        44: dict(rd=0),
     }
     for row in range(16):
-        changes[6 + row] = dict(row=row, rd=1, acc=1)
+        changes[3 + row] = dict(row=row, rd=1, acc=1)
+        changes[26 + row] = dict(row=row, rd=1, acc=1)
 
-    state = dict(row=0, acc=0, rd=0, wr=0, swr=0, wd=0, collapse=0, reset=0, busy=0, trip=0)
+    # reset holds the sensor column collapsed with a poll pending
+    state = dict(row=0, acc=0, rd=0, wr=0, swr=0, wd=0, collapse=1, reset=1, busy=1, trip=0)
     states = []
     for edge in range(EDGES):
         state["acc"] = 0
         state.update(changes.get(edge, {}))
-        if 7 <= edge <= 22:
-            bit = edge - 7
-            state["trip"] |= ((PATTERN >> bit) & 1) << bit
+        for first, pattern in ((4, POWERUP_PATTERN), (27, PATTERN)):
+            if first <= edge < first + 16:
+                bit = edge - first
+                mask = 1 << bit
+                state["trip"] = (state["trip"] & ~mask) | (pattern & mask)
         states.append(dict(state))
     return states
 
@@ -128,7 +136,9 @@ def judge(time, signals, vdd):
 
     settle_ns = logic_wave.worst(rise_settle) * 1e9
     acc_fall_ns = logic_wave.worst(fall_settle) * 1e9
-    cycles = logic_wave.poll_cycles(busy_before, busy_after, trip_before, PATTERN)
+    # time the requested poll alone: the poll after reset starts with BUSY already high
+    cycles = logic_wave.poll_cycles(busy_before[FIRST_ACCESS:], busy_after[FIRST_ACCESS:],
+                                    trip_before[FIRST_ACCESS:], PATTERN)
     if settle_ns > SETTLE_LIMIT_NS:
         failures += 1
         print(f"logic_cosim: FAIL outputs settle {settle_ns:.3f} ns after the clock rise")

@@ -18,46 +18,52 @@ vclk clks 0 PULSE(0 {vdd} 4.95n 100p 100p 4.9n 10n)
 rclk clks clk 300
 
 * Access and poll requests
-* Inputs change 2 ns after each falling edge. Edge 1 writes 0xA5C3 to word 5
-* with the sensor bit, edge 2 reads word 10, edge 4 starts a poll while a write
-* to word 3 is requested, edge 10 requests a poll again while it runs, and
-* edge 23 reads word 12 once the poll has ended.
+* Inputs change 2 ns after each falling edge. Reset is released after edge 0,
+* so edges 1 to 19 run the poll that follows reset. Edge 21 writes 0xA5C3 to
+* word 5 with the sensor bit, edge 22 reads word 10, edge 24 starts a poll
+* while a write to word 3 is requested, edge 30 requests a poll again while it
+* runs, and edge 43 reads word 12 once the poll has ended.
 vrst rst_ns 0 PWL(0 0 8n 0 8.1n {vdd})
-vce ces 0 PWL(0 0 12n 0 12.1n {vdd} 32n {vdd} 32.1n 0 42n 0 42.1n {vdd} 242n {vdd} 242.1n 0)
-vwe wes 0 PWL(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0 42n 0 42.1n {vdd} 232n {vdd} 232.1n 0)
-vswe swes 0 PWL(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
-vpoll polls 0 PWL(0 0 42n 0 42.1n {vdd} 52n {vdd} 52.1n 0 102n 0 102.1n {vdd} 112n {vdd} 112.1n 0)
-va0 a0s 0 PWL(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0 42n 0 42.1n {vdd} 232n {vdd} 232.1n 0)
-va1 a1s 0 PWL(0 0 22n 0 22.1n {vdd} 232n {vdd} 232.1n 0)
-va2 a2s 0 PWL(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0 232n 0 232.1n {vdd})
-va3 a3s 0 PWL(0 0 22n 0 22.1n {vdd} 42n {vdd} 42.1n 0 232n 0 232.1n {vdd})
-vsdin sdins 0 PWL(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0 232n 0 232.1n {vdd})
+vce ces 0 PWL(0 0 212n 0 212.1n {vdd} 232n {vdd} 232.1n 0 242n 0 242.1n {vdd} 442n {vdd} 442.1n 0)
+vwe wes 0 PWL(0 0 212n 0 212.1n {vdd} 222n {vdd} 222.1n 0 242n 0 242.1n {vdd} 432n {vdd} 432.1n 0)
+vswe swes 0 PWL(0 0 212n 0 212.1n {vdd} 222n {vdd} 222.1n 0)
+vpoll polls 0 PWL(0 0 242n 0 242.1n {vdd} 252n {vdd} 252.1n 0 302n 0 302.1n {vdd} 312n {vdd} 312.1n 0)
+va0 a0s 0 PWL(0 0 212n 0 212.1n {vdd} 222n {vdd} 222.1n 0 242n 0 242.1n {vdd} 432n {vdd} 432.1n 0)
+va1 a1s 0 PWL(0 0 222n 0 222.1n {vdd} 432n {vdd} 432.1n 0)
+va2 a2s 0 PWL(0 0 212n 0 212.1n {vdd} 222n {vdd} 222.1n 0 432n 0 432.1n {vdd})
+va3 a3s 0 PWL(0 0 222n 0 222.1n {vdd} 242n {vdd} 242.1n 0 432n 0 432.1n {vdd})
+vsdin sdins 0 PWL(0 0 212n 0 212.1n {vdd} 222n {vdd} 222.1n 0 432n 0 432.1n {vdd})
 
-* Write data 0xA5C3 from edge 1, then 0x5A3C from 52 ns
-vd0 d0s 0 PWL(0 0 12n 0 12.1n {vdd} 52n {vdd} 52.1n 0)
-vd1 d1s 0 PWL(0 0 12n 0 12.1n {vdd} 52n {vdd} 52.1n 0)
-vd2 d2s 0 PWL(0 0 52n 0 52.1n {vdd})
-vd3 d3s 0 PWL(0 0 52n 0 52.1n {vdd})
-vd4 d4s 0 PWL(0 0 52n 0 52.1n {vdd})
-vd5 d5s 0 PWL(0 0 52n 0 52.1n {vdd})
-vd6 d6s 0 PWL(0 0 12n 0 12.1n {vdd} 52n {vdd} 52.1n 0)
-vd7 d7s 0 PWL(0 0 12n 0 12.1n {vdd} 52n {vdd} 52.1n 0)
-vd8 d8s 0 PWL(0 0 12n 0 12.1n {vdd} 52n {vdd} 52.1n 0)
-vd9 d9s 0 PWL(0 0 52n 0 52.1n {vdd})
-vd10 d10s 0 PWL(0 0 12n 0 12.1n {vdd} 52n {vdd} 52.1n 0)
-vd11 d11s 0 PWL(0 0 52n 0 52.1n {vdd})
-vd12 d12s 0 PWL(0 0 52n 0 52.1n {vdd})
-vd13 d13s 0 PWL(0 0 12n 0 12.1n {vdd} 52n {vdd} 52.1n 0)
-vd14 d14s 0 PWL(0 0 52n 0 52.1n {vdd})
-vd15 d15s 0 PWL(0 0 12n 0 12.1n {vdd} 52n {vdd} 52.1n 0)
+* Write data 0xA5C3 from edge 21, then 0x5A3C from 252 ns
+vd0 d0s 0 PWL(0 0 212n 0 212.1n {vdd} 252n {vdd} 252.1n 0)
+vd1 d1s 0 PWL(0 0 212n 0 212.1n {vdd} 252n {vdd} 252.1n 0)
+vd2 d2s 0 PWL(0 0 252n 0 252.1n {vdd})
+vd3 d3s 0 PWL(0 0 252n 0 252.1n {vdd})
+vd4 d4s 0 PWL(0 0 252n 0 252.1n {vdd})
+vd5 d5s 0 PWL(0 0 252n 0 252.1n {vdd})
+vd6 d6s 0 PWL(0 0 212n 0 212.1n {vdd} 252n {vdd} 252.1n 0)
+vd7 d7s 0 PWL(0 0 212n 0 212.1n {vdd} 252n {vdd} 252.1n 0)
+vd8 d8s 0 PWL(0 0 212n 0 212.1n {vdd} 252n {vdd} 252.1n 0)
+vd9 d9s 0 PWL(0 0 252n 0 252.1n {vdd})
+vd10 d10s 0 PWL(0 0 212n 0 212.1n {vdd} 252n {vdd} 252.1n 0)
+vd11 d11s 0 PWL(0 0 252n 0 252.1n {vdd})
+vd12 d12s 0 PWL(0 0 252n 0 252.1n {vdd})
+vd13 d13s 0 PWL(0 0 212n 0 212.1n {vdd} 252n {vdd} 252.1n 0)
+vd14 d14s 0 PWL(0 0 252n 0 252.1n {vdd})
+vd15 d15s 0 PWL(0 0 212n 0 212.1n {vdd} 252n {vdd} 252.1n 0)
 
 * Sensor column stand-in
-* Row k is read at edge 6 + k. Its bit of the pattern 0xB2D4 appears 1 ns
+* Row k is read at edge 3 + k in the poll after reset, with the pattern 0x4D2B,
+* and at edge 26 + k in the requested poll, with 0xB2D4. Its bit appears 1 ns
 * after the falling edge of that cycle and holds until the next one.
-vsout souts 0 PWL(0 0 91n 0 91.1n {vdd} 101n {vdd} 101.1n 0 111n 0 111.1n {vdd}
-+ 121n {vdd} 121.1n 0 131n 0 131.1n {vdd} 151n {vdd} 151.1n 0 161n 0 161.1n {vdd}
-+ 171n {vdd} 171.1n 0 191n 0 191.1n {vdd} 211n {vdd} 211.1n 0 221n 0 221.1n {vdd}
-+ 231n {vdd} 231.1n 0)
+vsout souts 0 PWL(0 0 41n 0 41.1n {vdd} 61n {vdd} 61.1n 0 71n 0
++ 71.1n {vdd} 81n {vdd} 81.1n 0 91n 0 91.1n {vdd} 101n {vdd}
++ 101.1n 0 121n 0 121.1n {vdd} 131n {vdd} 131.1n 0 141n 0
++ 141.1n {vdd} 161n {vdd} 161.1n 0 181n 0 181.1n {vdd} 191n {vdd}
++ 191.1n 0 291n 0 291.1n {vdd} 301n {vdd} 301.1n 0 311n 0
++ 311.1n {vdd} 321n {vdd} 321.1n 0 331n 0 331.1n {vdd} 351n {vdd}
++ 351.1n 0 361n 0 361.1n {vdd} 371n {vdd} 371.1n 0 391n 0
++ 391.1n {vdd} 411n {vdd} 411.1n 0 421n 0 421.1n {vdd})
 
 * Source resistance of every input
 rrst rst_ns rst_n 300
@@ -201,7 +207,7 @@ save clk row0 row1 row2 row3 acc rd wr swr
 + collapse reset busy
 + trip0 trip1 trip2 trip3 trip4 trip5 trip6 trip7
 + trip8 trip9 trip10 trip11 trip12 trip13 trip14 trip15
-tran 10p 255n 0 20p
+tran 10p 455n 0 20p
 
 * Write the waveforms on a 10 ps grid for the checker
 linearize
