@@ -4,7 +4,7 @@ With the logic in d_cosim and any kit MOS in the circuit, ngspice 45 stopped wit
 
 The failure follows from the output event falling on a time point that the solver reaches by its own regular steps. The adc_bridge delay (20 ps) and a round cosim delay (0.5 ns) added up to a whole number of steps, so every setting whose regular step divides 520 ps could hit it. With a one-flop module and one kit buffer (tran step 2 ps) it failed for cosim delays of 0.50 and 0.49 ns and passed for 0.4937, 0.5005 and 0.4903 ns. A maximum step of 20 ps or more hid it for the round delays too. A one-flop deck with a 5 ps maximum step also stopped at the falling clock edge (20.0 ns) for some adc_bridge delays (21.3 and 23.7 ps), which this explanation does not cover, so treat the fix below as tested settings and not as a proof.
 
-The harness uses a cosim delay of 0.663 ns, off round values, and the testbench runs `tran 10p 255n 0 20p`. The full logic_cosim deck at tt completed with these transient settings:
+The harness uses a cosim delay of 0.663 ns, off round values, and the testbench ran `tran 10p 255n 0 20p` when these settings were chosen (it now runs to 455 ns, to cover the poll after reset). The full logic_cosim deck of that time completed at tt with these transient settings:
 
 | tran | cosim delay | result | CPU |
 |---|---|---|---|
