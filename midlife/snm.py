@@ -33,7 +33,7 @@ def lobes(forward_in, forward_out, backward_in, backward_out, points=4001):
     q = f(qb) (qb forced), the backward curve qb = g(q) (q forced).
     Returns (snm_q1, snm_q0) in the units of the curves: the side of the
     largest square in the lobe of the state q = 1 (upper left) and q = 0
-    (lower right). A lobe that has closed comes back as about zero or less.
+    (lower right). A lobe that has closed comes back as zero.
     """
     qb_f, q_f = _check_curve(forward_in, forward_out, "forward curve")
     q_b, qb_b = _check_curve(backward_in, backward_out, "backward curve")
@@ -55,8 +55,46 @@ def lobes(forward_in, forward_out, backward_in, backward_out, points=4001):
     x_forward = np.interp(offsets, offset_f[::-1], qb_f[::-1])
     x_backward = np.interp(offsets, offset_b, qb_b)
     gap = x_forward - x_backward
+    return _lobe_sizes(offsets, gap)
 
-    return float(gap.max()), float((-gap).max())
+
+def _lobe_sizes(offsets, gap):
+    """Largest gap in each lobe, taken only between the stable crossings.
+
+    Beyond a stable crossing the curves part again with the opposite sign
+    wherever they stop short of the rails. Such a tail is no lobe, so each
+    lobe is searched only from the metastable crossing out to the next one.
+    """
+    negative = gap < 0
+    metastable = np.flatnonzero(negative[:-1] & ~negative[1:])
+    if metastable.size > 1:
+        raise CurveError("the curves cross more than once near the middle, so they are no inverter pair")
+
+    # Bistable: the q = 1 lobe above the metastable point, the q = 0 lobe below
+    if metastable.size == 1:
+        middle = metastable[0] + 1
+        upper = middle + _run_length(~negative[middle:])
+        lower = middle - _run_length(negative[middle - 1::-1])
+        return float(gap[middle:upper].max()), float((-gap[lower:middle]).max())
+
+    # Monostable: one lobe closed, the other open up to its stable crossing
+    stable = np.flatnonzero(~negative[:-1] & negative[1:])
+    if stable.size > 1:
+        raise CurveError("the curves cross twice with no metastable point between")
+    if stable.size == 1:
+        crossing = stable[0] + 1
+        if offsets[crossing] >= 0:
+            return float(gap[:crossing].max()), 0.0
+        return 0.0, float((-gap[crossing:]).max())
+    if negative.all():
+        return 0.0, float((-gap).max())
+    return float(gap.max()), 0.0
+
+
+def _run_length(flags):
+    """Number of leading True values."""
+    stops = np.flatnonzero(~flags)
+    return int(stops[0]) if stops.size else int(flags.size)
 
 
 def read_curve(path):

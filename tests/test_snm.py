@@ -73,6 +73,33 @@ class Lobes(unittest.TestCase):
         self.assertGreater(q1, 0.3)
         self.assertLess(q0, 0.005)
 
+    def test_tail_beyond_stable_point(self):
+        print("outputs from 0.2 to 1.0 V, thresholds 0.6 and 0.9 V, expect 100 and 400 mV")
+        sweep = np.linspace(0.0, SUPPLY, 2401)
+        forward = np.clip(inverter(sweep, 0.6, 1000.0), 0.2, 1.0)
+        backward = np.clip(inverter(sweep, 0.9, 1000.0), 0.2, 1.0)
+        q1, q0 = snm.lobes(sweep, forward, sweep, backward)
+        self.assertAlmostEqual(q1, 0.10, delta=0.003)
+        self.assertAlmostEqual(q0, 0.40, delta=0.003)
+
+    def test_tail_of_lost_state(self):
+        print("outputs from 0.2 to 1.0 V, backward threshold above 1.0 V, expect q = 1 closed")
+        sweep = np.linspace(0.0, SUPPLY, 2401)
+        forward = np.clip(inverter(sweep, 0.6, 1000.0), 0.2, 1.0)
+        backward = np.clip(inverter(sweep, 1.05, 1000.0), 0.2, 1.0)
+        q1, q0 = snm.lobes(sweep, forward, sweep, backward)
+        self.assertEqual(q1, 0.0)
+        self.assertAlmostEqual(q0, 0.40, delta=0.003)
+
+    def test_lost_state_mirrored(self):
+        print("the same curves with the nodes swapped, expect q = 0 closed")
+        sweep = np.linspace(0.0, SUPPLY, 2401)
+        forward = np.clip(inverter(sweep, 1.05, 1000.0), 0.2, 1.0)
+        backward = np.clip(inverter(sweep, 0.6, 1000.0), 0.2, 1.0)
+        q1, q0 = snm.lobes(sweep, forward, sweep, backward)
+        self.assertAlmostEqual(q1, 0.40, delta=0.003)
+        self.assertEqual(q0, 0.0)
+
     def test_too_short(self):
         print("three points must fail")
         with self.assertRaises(snm.CurveError):
