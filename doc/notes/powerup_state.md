@@ -6,7 +6,7 @@ At power-on VDD_S follows VDD through the header, with no node reset and no defi
 
 While RST_N is low the sequencer is held at edge 0 of a poll, with COLLAPSE, RESET and BUSY high, so the header is off, the column is discharged and both nodes of every sensor are reset. After RST_N rises, the first rising edge acts as the edge that samples POLL, and the sequence continues exactly as for a requested poll. TRIP holds the result of that poll, and BUSY is first sampled low at edge 19, counted from the first edge after the release. Accesses presented in those 19 edges are ignored. The logic takes this state from RST_N alone and has no initial block.
 
-Every testbench that releases the reset must wait 19 edges before its first access. The macro testbench does not do this yet, so its writes after the reset are ignored with this logic.
+Every testbench that releases the reset must wait 19 edges before its first access. The macro and spare-cell testbenches hold RST_N low for one cycle and then wait these edges before their first write.
 
 ## Testbench
 
@@ -29,9 +29,9 @@ Each figure comes from one run of `signoff sim CONFIG powerup --corner CORNER --
 
 With the previous logic at tt, VDD_S followed VDD to about 0.2 V by 2.5 us, fell back to 0.09 V at 3 us and then followed VDD again. All 16 sensors settled with Q low at about 3.2 us, when VDD_S was near 0.36 V, and stayed tripped to the end of the run, while TRIP kept its reset value of 0.
 
-With the poll after reset, every sensor ends fresh at every corner. At ss_cold and sf_cold the poll nevertheless reads all 16 fresh sensors as tripped. The cause is the sense enable in the timing block, described in the note on the sense enable phase, and not the power-up sequence.
+With the poll after reset, every sensor ends fresh at every corner. At ss_cold and sf_cold the poll nevertheless reads all 16 fresh sensors as tripped. The cause was the sense enable in the timing block, described in the note on the sense enable phase, and not the power-up sequence.
 
-The same bench was run at every corner on a copy of the project whose timing block has the sense enable corrected. Each run gave `powerup_errors = 0` and `powerup_busy_cycles = 19`.
+The same bench was run at every corner on a copy of the project whose timing block has the sense enable corrected, the timing block that the project now uses. Each run gave `powerup_errors = 0` and `powerup_busy_cycles = 19`.
 
 | Corner | powerup_errors | powerup_busy_cycles | CPU (s) |
 |---|---|---|---|

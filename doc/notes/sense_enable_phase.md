@@ -4,4 +4,4 @@ The power-up testbench read all 16 fresh sensors as tripped at ss_cold and sf_co
 
 The cause is the delay chain of the sense enable in the timing block. CLK_N passes three inverters (xsa1 to xsa3) before the NAND with RD, so the NAND sees CLK and not CLK_N, and SAE is CLK and RD where the access cycle needs not CLK and RD.
 
-The fix is a fourth inverter in that chain (clk_d3 to clk_d4, the NAND then taking clk_d4), which makes SAE rise at the falling clock edge as intended. In a copy of the project with that one change, the same short run at ss_cold showed SAE rising 0.5 ns after the falling edge, with BL already at 0 V, and gave `powerup_errors = 0`. The timing block itself is not changed here.
+The fix is a fourth inverter in that chain (clk_d3 to clk_d4, the NAND then taking clk_d4), which makes SAE rise at the falling clock edge as intended. In a copy of the project with that one change, the same short run at ss_cold showed SAE rising 0.5 ns after the falling edge, with BL already at 0 V, and gave `powerup_errors = 0`. The timing block now has this fourth inverter (xsa3b).
