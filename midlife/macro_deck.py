@@ -61,6 +61,16 @@ def shifts(text, rows, shift_mv):
     return lines
 
 
+def nodesets(vdd, columns=16, rows=16):
+    """Initial guesses that start every data cell at q = 0."""
+    lines = []
+    for column in range(columns):
+        cells = (f"v(xcore.xarray{column}.xcell{row}.q)=0 v(xcore.xarray{column}.xcell{row}.qb)={vdd}"
+                 for row in range(rows))
+        lines += [f".nodeset {cell}" for cell in cells]
+    return "\n".join(lines)
+
+
 def deck(run, cycles, outputs, alters, name):
     """The macro deck: clock, input pins, logic, core and output loads."""
     words = " ".join
@@ -103,6 +113,10 @@ xcore {core_ports} core
 * the next stage on each output pin
 {loads}
 csout sout 0 5f
+
+* At the cold corners the operating point otherwise leaves the data cells near their
+* metastable point, and the transient crawls while they resolve (doc/notes/cold_start.md).
+{nodesets(run.vdd)}
 
 * Trapezoidal at a relative tolerance of 2e-3 and a 200 ps step cap runs the macro in
 * about a third of the time of gear at 1e-4 (doc/notes/macro_runtime.md).
