@@ -2,13 +2,12 @@
 """Power-up testbench: supply ramp, reset release and the poll that follows."""
 
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from midlife import cosim, logic_wave, netlist, powerup, spice  # noqa: E402
+from midlife import cosim, logic_wave, macro_deck, netlist, powerup, spice  # noqa: E402
 
 RAMP = 10000.0          # ns, VDD from 0 to the corner's value
 RELEASE_DELAY = 1000.0  # ns, from the end of the ramp to RST_N rising
@@ -178,13 +177,8 @@ def main():
     print(f"powerup: {RAMP / 1000:.0f} us ramp to {run.vdd} V at {run.corner or 'unnamed corner'}, "
           f"{len(cells)} sensors shifted by {SHIFT_MV:.0f} mV", flush=True)
 
-    cosim.compile_logic(run.folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = spice.run(deck(run, cells), run.folder, "powerup")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    if "powerup: waveforms written" not in output:
-        raise spice.SpiceError("the power-up deck did not reach its end")
-    print(f"powerup: ngspice took {after.ru_utime - before.ru_utime:.0f} s of CPU", flush=True)
+    seconds = macro_deck.simulate(run, deck(run, cells), "powerup")
+    print(f"powerup: ngspice took {seconds:.0f} s of CPU", flush=True)
 
     for name, value in judge(run.folder / "powerup.txt", run.vdd, cells).items():
         print(f"{name} = {value}")
