@@ -81,6 +81,14 @@ The figures of the transistor rows at each corner, from the same run:
 | spare-cell bit errors | 0 | 0 | 0 | 0 | 0 |
 | power-up errors | 0 | 0 | 0 | 0 | 0 |
 
+The sensor_trip testbench also prints the restore edge and the sensor node loads. These figures are taken from run W, the whole sign-off run `signoff run signoff/midlife_sram.toml -j 8` of commit b754e9c, because the CI run's folder was not kept. The sensor_trip testbench and the blocks it simulates are the same at both commits, and the trip and reset figures of the two runs agree.
+
+| Figure (run W) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| VDD_S restore, time to 50% (ns) | 0.965 | 1.176 | 0.853 | 0.982 | 1.111 |
+| q node capacitance (fF) | 15.90 | 15.75 | 18.58 | 15.76 | 17.13 |
+| qb node capacitance (fF) | 16.09 | 15.93 | 18.77 | 15.95 | 17.31 |
+
 In every corner's macro run RST fell before VDD_S started to rise. Read power is judged at tt only. The planted faults bitcell_load_diode_read and poll_order were caught. The fault bitcell_load_diode is not caught by hold_snm, because the hold SNM with the fault is still 189 mV at fs_hot, and it stays in the pending list.
 
 The population model, the OpenROAD flow of the logic and the sensor column layout are not built yet. The rows that wait for them, and every other open item, are listed with their reasons in `signoff/pending`, which CI prints.

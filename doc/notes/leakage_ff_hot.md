@@ -24,6 +24,10 @@ The sensor column carries 58% of the leakage at ff_hot, about 92 nA per cell. Ru
 
 The kit's long-channel lv NMOS leaks about five times more than a minimum-length one of the same width, so the off pull-down of each sensor (3.0/1.0) and the gate current of its on pull-down account for the 92 nA. The data array and its bitlines alone draw 1.08 uA, so the stretch limit cannot be met by a change to the sensor column alone.
 
+## With the present sensor cell
+
+The table and the device currents above were taken with the first sensor pull-downs of 3.0/1.0 um. They are now 6.0/0.5 um (see the note on the sensor read SNM at the hot corners), twice as wide at half the length, and in the single-device runs above a 3.0/0.5 device leaked a little more than a 3.0/1.0 one. In the CI run of commit 00c5aef the leakage bench gave 4.92 uA at ff_hot: 0.66 uA in the data array, 0.42 uA through the bitlines and 3.85 uA in the sensor column. No run splits the new column's share by device.
+
 ## What would help
 
 None of the following has been tried. Narrower sensor pull-downs at a short length would cut the sensor share, but the pull-down gate area sets the reset residue and the NMOS mismatch. Letting the bitlines float in standby (precharge off) would remove most of the bitline share. The data cell is at the kit cell's sizes, and no change to it was tried.

@@ -8,3 +8,5 @@ Two changes brought the residue under the limit:
 - RST now falls slowly (about 2 ns, through a weak 0.3/2.0 um NMOS in the timing block), so most of the coupled charge leaks back through the still-conducting reset device before it turns off.
 
 The sensor_trip bench, schematic, prints the figures: reset_residual_mv 7.5 at tt and 8.9 at ss_cold, with the q and qb node capacitances 11.5 and 11.7 fF.
+
+The pull-downs were later redrawn as 6.0/0.5 um for the read SNM at 105 C (see the note on the sensor read SNM at the hot corners), which keeps their gate area. In the CI run of commit 00c5aef the sensor_trip bench gave reset_residual_mv 6.09 at tt and 7.14 at ss_cold, the worst corner, and in the whole sign-off run of commit b754e9c q and qb node capacitances of 15.90 and 16.09 fF at tt.

@@ -6,4 +6,4 @@ Step inverters with outputs from 0.2 to 1.0 V and thresholds of 0.6 and 0.9 V sh
 
 The script now finds the metastable crossing and searches each lobe only from there to the next crossing. With no metastable crossing the cell is monostable, the lost state's lobe is reported as zero, and the kept one is searched up to its stable crossing. Both cases, and the mirrored monostable one, are tests of the script.
 
-On the transfer curves of the whole sign-off run made before this change (every corner of bitcell_snm, bitcell_read_snm and sensor_snm), the new script gives the same figures as the old one to the last printed digit, so none of those curves had a tail larger than its lobe.
+On the transfer curves of the whole sign-off run of commit b754e9c, made before this change (every corner of bitcell_snm, bitcell_read_snm and sensor_snm), the new script gives the same figures as the old one to the last printed digit, so none of those curves had a tail larger than its lobe.
