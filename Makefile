@@ -2,7 +2,7 @@
 CONFIG := signoff/midlife_sram.toml
 PYTHON := python3
 
-.PHONY: all deps generated check-generated macro-tt test signoff pending clean
+.PHONY: all deps generated check-generated macro-tt test signoff pending clean layout
 
 all: check-generated test
 
@@ -19,6 +19,10 @@ generated: deps
 # Rebuild every generated file and fail if it differs from the committed one
 check-generated: generated tables
 	git diff --exit-code -- spice/levels/core.spice sizing/tables
+
+# Sensor column layout, drawn from the schematic's sizes
+layout: deps
+	$(PYTHON) layout/sensor_column.py
 
 # Main job at typical: the whole macro with the logic in the loop
 macro-tt: deps
