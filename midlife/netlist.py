@@ -123,7 +123,7 @@ def _cell_of(net, suffix):
 
 
 def find_p1(text, top="sensor_column", supply="vdd_s", expected=SENSORS):
-    """Find each sensor's P1 by its nets: source on VDD_S, drain on a cell's q, gate on its qb.
+    """Find each sensor's P1 by its nets: one diffusion on VDD_S, the other on a cell's q, gate on its qb.
 
     Returns a list of (cell, path, q, qb) sorted by cell, where path is the instance path
     below top and q, qb are the storage nets. Raises NetlistError unless exactly
@@ -134,7 +134,10 @@ def find_p1(text, top="sensor_column", supply="vdd_s", expected=SENSORS):
         if model != PMOS:
             continue
         drain, gate, source, _ = nodes
+        # Magic may name either diffusion of an extracted MOS the drain.
         if source != supply:
+            drain, source = source, drain
+        if source != supply or drain == supply:
             continue
         for kind, drain_suffix, gate_suffix in (("p1", "q", "qb"), ("p2", "qb", "q")):
             cell = _cell_of(drain, drain_suffix)

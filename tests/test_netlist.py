@@ -40,6 +40,23 @@ class FindP1(unittest.TestCase):
         self.assertEqual(cells[3], ("x3", "xm60", "x3_q", "x3_qb"))
         self.assertEqual(cells[15], ("x15", "xm48", "x15_q", "x15_qb"))
 
+    def test_extracted_diffusions_either_way(self):
+        print("a flat column with drain and source swapped in every other load, expect the same 16")
+        swapped = []
+        for number, line in enumerate(case("extracted16.spice").splitlines()):
+            words = line.split()
+            if number % 2 and len(words) > 4 and words[5] == netlist.PMOS:
+                words[1], words[3] = words[3], words[1]
+            swapped.append(" ".join(words))
+        self.assertNotEqual(swapped, case("extracted16.spice").splitlines())
+        self.assertEqual(netlist.find_p1("\n".join(swapped)), netlist.find_p1(case("extracted16.spice")))
+
+    def test_load_with_both_diffusions_on_supply_fails(self):
+        print("a P1 with both diffusions on VDD_S is no load, so 15 cells must be found")
+        text = case("extracted16.spice").replace("xm60 x3_q x3_qb vdd_s", "xm60 vdd_s x3_qb vdd_s")
+        with self.assertRaisesRegex(NetlistError, "found 15"):
+            netlist.find_p1(text)
+
     def test_fifteen_cells_fail(self):
         print("15 cells must fail")
         with self.assertRaisesRegex(NetlistError, "found 15"):
