@@ -43,6 +43,7 @@ POLY_PAD = 0.30   # GatPoly around a contact
 DRAIN_Y = 0.55
 RISER_X = 0.50
 P_EDGE = 0.15     # inner edge of each load PMOS
+GATE_OVERHANG, POLY_SPACE = 0.18, 0.18
 
 
 def snap(value):
@@ -195,27 +196,29 @@ class Plan:
     """Coordinates shared by both halves of every cell and by the column lines."""
 
     def __init__(self, devices):
-        p1, p2, n1, a1, r1 = (devices[k] for k in ("xp1", "xp2", "xn1", "xa1", "xr1"))
+        p1, p2, n1, n2, a1, r1 = (devices[k] for k in ("xp1", "xp2", "xn1", "xn2", "xa1", "xr1"))
         widest_load = max(d.y1 - d.y0 for d in (p1, p2))
         self.nwell = snap(max(widest_load - P_EDGE, P_EDGE) + NWELL_ENCLOSURE)
         self.n_edge = snap(self.nwell + NWELL_TO_NACTIV + 0.05)
 
         # lowest source diffusion of the pull-down rows, then the boundary tap below it
-        lowest = max(DRAIN_Y - d.columns[0] + d.x1 for d in (devices[k] for k in ("xp1", "xp2", "xn1", "xn2")))
+        lowest = max(DRAIN_Y - d.columns[0] + d.x1 for d in (p1, p2, n1, n2, r1))
         self.half = snap(lowest + PSD_ENCLOSURE + PSD_TO_TAP + TAP_SIZE / 2 + 0.02)
         self.gate_contact = snap(DRAIN_Y + M1_WIDTH / 2 + M1_SPACE + PAD / 2 + 0.03)
 
-        # reset device and the vss and rst lines
-        self.vss = snap(-self.n_edge - (r1.x1 - r1.columns[-1]))
-        self.rst = snap(self.vss - 0.65)
+        # access device beside the well, drain towards the riser, source on the bitline
+        self.access = snap(-self.n_edge - a1.x1)
+        self.bitline = snap(self.access + a1.columns[0])
+        self.wordline_stub = snap(self.bitline - 0.56)
+        self.vss = snap(self.wordline_stub - 0.6)
 
-        # access device left of it, its source on the bitline
-        right = min(-self.n_edge - r1.length - ACTIV_SPACE,
-                    self.rst - 1.1 + a1.length - (a1.columns[0] - a1.x0))
-        self.access_right = snap(right)
-        self.bitline = snap(right - a1.length + (a1.columns[0] - a1.x0))
-        self.wordline_stub = snap((self.bitline + self.rst) / 2)
-        self.edge = snap(max(self.n_edge + n1.y1 - n1.y0, -self.bitline) + 0.6)
+        # reset device beyond the far end of the pull-down, its gate contact under the reset line
+        pulldown_poly = -self.n_edge - max(d.y1 for d in (n1, n2)) - GATE_OVERHANG
+        reset_poly = max(b[3] for b in layer_boxes(r1.cell, GATPOLY)) - r1.y1
+        self.reset = snap(min(pulldown_poly - POLY_SPACE - reset_poly - r1.y1,
+                              -self.n_edge - max(d.y1 for d in (n1, n2)) - ACTIV_SPACE - r1.y1))
+        self.rst = snap(self.reset + r1.y0 - 0.35)
+        self.edge = snap(-self.rst + M2_WIDTH / 2 + M2_SPACE + M2_WIDTH + 0.1)
 
 
 def draw_half(cell, devices, names, plan):
@@ -226,11 +229,13 @@ def draw_half(cell, devices, names, plan):
     """
     load, pulldown, access, reset = (devices[k] for k in names)
 
-    # load and pull-down, gates horizontal, drains on the row at -DRAIN_Y
-    load_at = place(cell, load, (P_EDGE - load.y1, -DRAIN_Y + load.columns[0]), rotation=-1 % 4)
+    # load, pull-down and reset device in one row, gates horizontal, drains at -DRAIN_Y
+    load_at = place(cell, load, (P_EDGE - load.y1, -DRAIN_Y + load.columns[0]), rotation=3)
     down_at = place(cell, pulldown, (-plan.n_edge - pulldown.y1, -DRAIN_Y + pulldown.columns[0]), rotation=3)
+    reset_at = place(cell, reset, (plan.reset, -DRAIN_Y + reset.columns[0]), rotation=3)
     load_source_y = load_at(load.columns[-1], 0)[1]
     down_source_y = down_at(pulldown.columns[-1], 0)[1]
+    down_left = -plan.n_edge - pulldown.y1 + pulldown.y0
 
     # gate line of this row (the other node), out to its contact on the far riser
     top = max(-DRAIN_Y - (d.gates[0][0] - d.columns[0]) for d in (load, pulldown))
@@ -239,37 +244,37 @@ def draw_half(cell, devices, names, plan):
     rect(cell, GATPOLY, -plan.n_edge, bottom, RISER_X + POLY_PAD / 2, top)
     poly_contact(cell, RISER_X, gate_y)
 
-    # drain strap and the riser to the other row's gate
-    rect(cell, METAL1, -plan.n_edge - pulldown.y1 + pulldown.y0, -DRAIN_Y - M1_WIDTH / 2,
-         P_EDGE, -DRAIN_Y + M1_WIDTH / 2)
+    # drain strap from the reset drain to the load, the riser to the other row's gate,
+    # and the short line to the access drain
+    reset_drain_x = reset_at(0, (reset.y0 + reset.y1) / 2)[0]
+    rect(cell, METAL1, reset_drain_x - M1_WIDTH / 2, -DRAIN_Y - M1_WIDTH / 2, P_EDGE, -DRAIN_Y + M1_WIDTH / 2)
     wire(cell, METAL1, [(-RISER_X, -DRAIN_Y), (-RISER_X, -gate_y)], M1_WIDTH)
-    wire(cell, METAL1, [(-RISER_X, DRAIN_Y), (plan.access_right - access.length + access.columns[-1] - access.x0,
-                                              DRAIN_Y)], M1_WIDTH)
+    access_drain_x = plan.access + access.columns[-1]
+    wire(cell, METAL1, [(-RISER_X, DRAIN_Y), (access_drain_x, DRAIN_Y)], M1_WIDTH)
 
-    # sources: load to VDD_S, pull-down to VSS
+    # sources: load to VDD_S, pull-down and reset device to VSS
     rect(cell, METAL1, P_EDGE - (load.y1 - load.y0), load_source_y - M1_WIDTH / 2, P_EDGE,
          load_source_y + M1_WIDTH / 2)
     via1(cell, 0, load_source_y)
+    reset_source = reset_at(reset.columns[-1], (reset.y0 + reset.y1) / 2)
+    pad = max(b[3] - b[1] for b in layer_boxes(reset.cell, METAL1))
+    rect(cell, METAL1, reset_source[0] - pad / 2, reset_source[1], reset_source[0] + pad / 2,
+         down_source_y - M1_WIDTH / 2)
+    rect(cell, METAL1, reset_source[0] - pad / 2, down_source_y - M1_WIDTH / 2, down_left,
+         down_source_y + M1_WIDTH / 2)
     via1(cell, plan.vss, down_source_y)
 
-    # reset device, vertical gate, source on the VSS line
-    reset_at = place(cell, reset, (-plan.n_edge - reset.x1, -(reset.y0 + reset.y1) / 2))
-    drain_x, drain_y = reset_at(reset.columns[0], (reset.y0 + reset.y1) / 2)
-    wire(cell, METAL1, [(drain_x, -0.13), (drain_x, DRAIN_Y)], M1_WIDTH)
-    via1(cell, plan.vss, 0)
-    gate_x = reset_at((reset.gates[0][0] + reset.gates[0][1]) / 2, 0)[0]
-    rect(cell, GATPOLY, gate_x - (reset.gates[0][1] - reset.gates[0][0]) / 2, 0,
-         gate_x + (reset.gates[0][1] - reset.gates[0][0]) / 2, plan.gate_contact)
-    poly_contact(cell, gate_x, plan.gate_contact)
-    wire(cell, METAL1, [(gate_x, plan.gate_contact), (plan.rst, plan.gate_contact)], PAD)
-    via1(cell, plan.rst, plan.gate_contact)
+    # reset gate out to its contact under the reset line
+    reset_gate_y = reset_at((reset.gates[0][0] + reset.gates[0][1]) / 2, 0)[1]
+    half_length = (reset.gates[0][1] - reset.gates[0][0]) / 2
+    rect(cell, GATPOLY, plan.rst, reset_gate_y - half_length, plan.reset + reset.y0, reset_gate_y + half_length)
+    poly_contact(cell, plan.rst, reset_gate_y)
+    via1(cell, plan.rst, reset_gate_y)
 
     # access device, vertical gate, source on the bitline, gate up to the wordline stub
-    access_at = place(cell, access, (plan.access_right - access.x1, 0 - access.y0))
-    source_x = access_at(access.columns[0], 0)[0]
-    drain_x = access_at(access.columns[-1], 0)[0]
-    wire(cell, METAL1, [(drain_x, 0), (drain_x, DRAIN_Y)], M1_WIDTH)
-    via1(cell, source_x, (access.y0 + access.y1) / 2 - access.y0)
+    access_at = place(cell, access, (plan.access, 0 - access.y0))
+    wire(cell, METAL1, [(access_drain_x, 0), (access_drain_x, DRAIN_Y)], M1_WIDTH)
+    via1(cell, plan.bitline, (access.y1 - access.y0) / 2)
     gate_x = access_at((access.gates[0][0] + access.gates[0][1]) / 2, 0)[0]
     gate_width = access.gates[0][1] - access.gates[0][0]
     rect(cell, GATPOLY, gate_x - gate_width / 2, access.y1 - access.y0, gate_x + gate_width / 2, plan.gate_contact)
@@ -368,7 +373,8 @@ def foot(top, devices, plan, bottom):
              M1_WIDTH)
     wire(top, METAL1, [(0, drain_bar), (low[0] + discharge.columns[1], drain_bar)], PAD)
     via1(top, 0, drain_bar)
-    wire(top, METAL1, [(plan.vss * -1, source_bar), (low[0] + discharge.columns[-1], source_bar)], PAD)
+    wire(top, METAL1, [(min(-plan.vss, low[0] + discharge.columns[0]), source_bar),
+                       (max(-plan.vss, low[0] + discharge.columns[-1]), source_bar)], PAD)
     via1(top, -plan.vss, source_bar)
     gate_bar = low[1] - 0.18 - POLY_PAD / 2
     rect(top, GATPOLY, low[0] + discharge.gates[0][0], gate_bar - POLY_PAD / 2, high[0] + 0.55, gate_bar + POLY_PAD / 2)
@@ -413,11 +419,11 @@ def column(library, devices, plan):
 
     # column lines on Metal2, the two reset and VSS lines joined on Metal3 below the rows
     for x, end in ((plan.bitline, bottom - 1.0), (-plan.bitline, bottom - 1.0), (0, ends["vdd_s"][1]),
-                   (plan.rst, bottom - 1.0), (-plan.rst, bottom - 1.0),
+                   (plan.rst, bottom - 1.5), (-plan.rst, bottom - 1.5),
                    (plan.vss, ends["vss"][1]), (-plan.vss, ends["vss"][1]),
                    (plan.edge - 0.15, lowest), (-plan.edge + 0.15, lowest)):
         rect(top, METAL2, x - M2_WIDTH / 2, end, x + M2_WIDTH / 2, top_y + 0.5)
-    for y, x in ((bottom - 0.7, plan.rst), (bottom - 1.3, plan.vss)):
+    for y, x in ((bottom - 1.3, plan.rst), (bottom - 0.7, plan.vss)):
         rect(top, METAL3, x - 0.15, y - 0.15, -x + 0.15, y + 0.15)
         via2(top, x, y)
         via2(top, -x, y)
