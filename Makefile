@@ -2,7 +2,8 @@
 CONFIG := signoff/midlife_sram.toml
 PYTHON := python3
 
-.PHONY: all deps generated check-generated macro-tt test signoff pending clean layout
+.PHONY: all deps generated check-generated macro-tt test signoff pending clean layout layout-plot \
+	extract node-balance kit-lvs
 
 all: check-generated test
 
@@ -23,6 +24,29 @@ check-generated: generated tables
 # Sensor column layout, drawn from the schematic's sizes
 layout: deps
 	$(PYTHON) layout/sensor_column.py
+
+# Picture of the layout for the documents
+layout-plot: layout
+	klayout -zz -r layout/plot.py
+
+# Extracted column and the wiring capacitance of its storage nodes
+extract: layout
+	signoff extract signoff/sensor_column.toml sensor_column --out build/signoff/extract --to build/extracted
+
+node-balance: extract
+	$(PYTHON) layout/node_balance.py build/extracted/sensor_column.spice
+
+# The kit's own KLayout LVS, on a copy of the schematic with the kit devices as M and R
+# elements; run_lvs.py exits 0 on a mismatch too, so its outcome line is checked
+KIT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+kit-lvs: layout
+	rm -rf build/kit-lvs && mkdir -p build/kit-lvs
+	sed -E 's/^x([a-z0-9_]+)( .* sg13_lv_[np]mos )/m\1\2/; s/^x([a-z0-9_]+)( .* rppd )/r\1\2/' \
+		spice/sensor_column.spice > build/kit-lvs/sensor_column.cdl
+	$(PYTHON) $(KIT_LVS) --layout=build/layout/sensor_column.gds --netlist=build/kit-lvs/sensor_column.cdl \
+		--topcell=sensor_column --run_dir=build/kit-lvs/run --run_mode=deep > build/kit-lvs/run.log 2>&1 || true
+	@grep -h "Outcome" build/kit-lvs/run.log || echo "kit-lvs: no outcome in build/kit-lvs/run.log"
+	@grep -q "PASS (netlists match)" build/kit-lvs/run.log
 
 # Main job at typical: the whole macro with the logic in the loop
 macro-tt: deps

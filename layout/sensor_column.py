@@ -294,13 +294,18 @@ def draw_half(cell, devices, names, plan):
     rect(cell, METAL1, -plan.edge, -plan.half - 0.15, plan.edge, -plan.half + 0.15)
 
 
-def sensor_cell(library, devices, plan):
+def sensor_row(library, devices, plan):
+    """One sensor cell with its share of the column wiring.
+
+    The row's supply and reset pieces are joined at the column level, so the tile is
+    named apart from the schematic's sensor_cell and the kit's LVS flattens it.
+    """
     halves = []
     for node, names in (("q", ("xp1", "xn1", "xa1", "xr1")), ("qb", ("xp2", "xn2", "xa2", "xr2"))):
         half = library.new_cell(f"sensor_half_{node}")
         draw_half(half, devices, names, plan)
         halves.append(half)
-    cell = library.new_cell("sensor_cell")
+    cell = library.new_cell("sensor_row")
     cell.add(gdstk.Reference(halves[0], (0, 0)))
     cell.add(gdstk.Reference(halves[1], (0, 0), 3.141592653589793))
     return cell
@@ -392,7 +397,7 @@ def foot(top, devices, plan, bottom):
 
 def column(library, devices, plan):
     top = library.new_cell("sensor_column")
-    cell = sensor_cell(library, devices, plan)
+    cell = sensor_row(library, devices, plan)
     pitch = 2 * plan.half
     for row in range(ROWS):
         top.add(gdstk.Reference(cell, (0, row * pitch)))
