@@ -47,23 +47,25 @@ def main():
 
     header, discharge = macro_deck.probes(text)
     outputs = ([f"dout{b}" for b in range(16)] + [f"trip{b}" for b in range(16)]
-               + ["busy", "clk", "vdd_s", "xcore.rst", "xcore.hdr_n", "xcore.dis", "i(vcore)",
-                  header, discharge])
+               + ["busy", "clk", "vdd_s", "xcore.rst", "xcore.hdr_n", "xcore.dis", "i(vcore)"]
+               + header + discharge)
     alters = macro_deck.shifts(text, SHIFTED_ROWS, SHIFT_MV)
     deck = macro_deck.deck(run, cycles, outputs, alters, "macro")
     seconds = macro_deck.simulate(run, deck, "macro")
     print(f"macro: ngspice took {seconds:.0f} s of CPU", flush=True)
 
     figures = judge(run.folder / "macro.txt", run.vdd, reads, poll_edge, len(cycles),
-                    outputs)
+                    outputs, header, discharge)
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0
 
 
-def judge(path, vdd, reads, poll_edge, edges, names):
-    """Bit errors, poll cycles, read power and the poll's ordering figures."""
-    header, discharge = names[-2:]
+def judge(path, vdd, reads, poll_edge, edges, names, header, discharge):
+    """Bit errors, poll cycles, read power and the poll's ordering figures.
+
+    header and discharge name the drain-current vectors of each device's fingers.
+    """
     time, signals = logic_wave.read_table(path, names)
     rises = logic_wave.crossings(time, signals["clk"], vdd / 2, rising=True)
     if len(rises) < edges:
@@ -98,7 +100,8 @@ def judge(path, vdd, reads, poll_edge, edges, names):
 
     # poll ordering
     start, stop = rises[poll_edge], rises[poll_edge + 3]
-    overlap = measure.overlap_current_ua(time, signals[header], signals[discharge], start, stop)
+    overlap = measure.overlap_current_ua(time, measure.finger_current([signals[n] for n in header]),
+                                         measure.finger_current([signals[n] for n in discharge]), start, stop)
     release = rises[poll_edge + 1]
     rst_low = measure.first_crossing(time, signals["xcore.rst"], 0.1 * vdd, False, release)
     restore = measure.first_crossing(time, signals["vdd_s"], 0.1 * vdd, True, release)

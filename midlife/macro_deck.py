@@ -42,11 +42,11 @@ def inputs(cycles, vdd):
 
 
 def probes(text):
-    """Drain-current vectors of the sensor header and discharge devices, found by their gates."""
+    """Drain-current vectors of the sensor header and discharge devices, finger by finger."""
     header = netlist.find_by_gate(text, netlist.PMOS, "hdr_n")
     discharge = netlist.find_by_gate(text, netlist.NMOS, "dis")
-    return (f"@{netlist.psp_instance(SENSOR + header)}[ids]",
-            f"@{netlist.psp_instance(SENSOR + discharge, netlist.NMOS)}[ids]")
+    return ([f"@{netlist.psp_instance(SENSOR + path)}[ids]" for path in header],
+            [f"@{netlist.psp_instance(SENSOR + path, netlist.NMOS)}[ids]" for path in discharge])
 
 
 def shifts(text, rows, shift_mv):

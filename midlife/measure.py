@@ -39,6 +39,20 @@ def mean_power_mw(time, current, vdd, start, stop):
     return vdd * charge / (stop - start) * 1e3
 
 
+def finger_current(waves):
+    """Current of a device from the drain currents of its fingers.
+
+    An extracted finger may have its diffusions the other way round, so its drain
+    current has the other sign; the fingers carry the device's current together.
+    """
+    if not waves:
+        raise MeasureError("no finger current to add")
+    waves = [np.asarray(wave, dtype=float) for wave in waves]
+    if len({len(wave) for wave in waves}) != 1:
+        raise MeasureError("finger currents of unequal length")
+    return np.sum(np.abs(waves), axis=0)
+
+
 def overlap_current_ua(time, first, second, start, stop):
     """Largest current that two devices carry at the same instant, in uA."""
     time = np.asarray(time, dtype=float)

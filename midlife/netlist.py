@@ -168,12 +168,21 @@ def find_p1(text, top="sensor_column", supply="vdd_s", expected=SENSORS):
 
 
 def find_by_gate(text, model, gate, top="sensor_column"):
-    """The one device of this model whose gate is on the port net `gate` of top."""
-    found = [path for path, name, nodes in flatten(parse_subcircuits(text), top.lower())
+    """The devices of this model whose gate is on the port net `gate` of top.
+
+    An extracted netlist gives each finger of a device as a device of its own, so every
+    device found must join the same two diffusion nets. Raises NetlistError if none is
+    found or if they join different nets.
+    """
+    found = [(path, frozenset((nodes[0], nodes[2])))
+             for path, name, nodes in flatten(parse_subcircuits(text), top.lower())
              if name == model and len(nodes) == 4 and nodes[1] == gate]
-    if len(found) != 1:
-        raise NetlistError(f"found {len(found)} {model} devices gated by {gate} in {top}, expected one")
-    return found[0]
+    if not found:
+        raise NetlistError(f"found no {model} device gated by {gate} in {top}")
+    if len({nets for _, nets in found}) != 1:
+        raise NetlistError(f"the {model} devices gated by {gate} in {top} join different nets: "
+                           + ", ".join(path for path, _ in found))
+    return [path for path, _ in found]
 
 
 def psp_instance(path, model=PMOS):

@@ -99,6 +99,22 @@ class MeanPowerMw(unittest.TestCase):
             measure.mean_power_mw(np.array([0.0, math.nan, 60.0, 100.0]) * NS, current, VDD, 10 * NS, 90 * NS)
 
 
+class FingerCurrent(unittest.TestCase):
+
+    def test_fingers_either_way_round_add(self):
+        print("two fingers, one counted the other way round, expect the sum of both")
+        total = measure.finger_current([np.array([1e-6, 2e-6, 3e-6]), np.array([-1e-6, -2e-6, -1e-6])])
+        np.testing.assert_allclose(total, [2e-6, 4e-6, 4e-6])
+        np.testing.assert_allclose(measure.finger_current([np.array([5e-6, 1e-6])]), [5e-6, 1e-6])
+
+    def test_no_finger_or_unequal_lengths_fail(self):
+        print("no finger, or fingers of unequal length, must fail")
+        with self.assertRaises(MeasureError):
+            measure.finger_current([])
+        with self.assertRaises(MeasureError):
+            measure.finger_current([np.ones(3), np.ones(2)])
+
+
 class OverlapCurrentUa(unittest.TestCase):
 
     def test_known_overlap(self):

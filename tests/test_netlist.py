@@ -190,21 +190,29 @@ class FindByGate(unittest.TestCase):
     def test_header_and_discharge(self):
         print("the header PMOS on hdr_n and the discharge NMOS on dis")
         text = case("column16.spice")
-        self.assertEqual(netlist.find_by_gate(text, netlist.PMOS, "hdr_n"), "xhdr")
-        self.assertEqual(netlist.find_by_gate(text, netlist.NMOS, "dis"), "xdis")
+        self.assertEqual(netlist.find_by_gate(text, netlist.PMOS, "hdr_n"), ["xhdr"])
+        self.assertEqual(netlist.find_by_gate(text, netlist.NMOS, "dis"), ["xdis"])
+
+    def test_fingers_of_an_extracted_device(self):
+        print("two header fingers with their diffusions either way round, expect both")
+        text = case("column16.spice").replace(
+            "xhdr hdr_x hdr_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2",
+            "xm7 vdd hdr_n hdr_x vdd sg13_lv_pmos w=1u l=0.13u\n"
+            "xm9 hdr_x hdr_n vdd vdd sg13_lv_pmos w=1u l=0.13u")
+        self.assertEqual(netlist.find_by_gate(text, netlist.PMOS, "hdr_n"), ["xm7", "xm9"])
 
     def test_wrong_model_fails(self):
         print("no NMOS is gated by hdr_n, which must fail")
-        with self.assertRaisesRegex(NetlistError, "found 0"):
+        with self.assertRaisesRegex(NetlistError, "found no"):
             netlist.find_by_gate(case("column16.spice"), netlist.NMOS, "hdr_n")
 
     def test_two_devices_fail(self):
-        print("two PMOS gated by hdr_n must fail")
+        print("two PMOS gated by hdr_n on different nets must fail")
         text = case("column16.spice").replace(
             "xhdr hdr_x hdr_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2",
             "xhdr hdr_x hdr_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2\n"
-            "xhdr2 hdr_x hdr_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2")
-        with self.assertRaisesRegex(NetlistError, "found 2"):
+            "xhdr2 vdd_s hdr_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2")
+        with self.assertRaisesRegex(NetlistError, "different nets"):
             netlist.find_by_gate(text, netlist.PMOS, "hdr_n")
 
 
