@@ -1,7 +1,6 @@
 Standby leakage of the data array and sensor column
 
 .include spice/levels/array_column.spice
-.include spice/levels/sensor_slice.spice
 .include spice/precharge.spice
 
 * The array, the precharge and the sensor column each have a supply of their own, and
@@ -30,9 +29,10 @@ xarray13 bl13 blb13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 
 xarray14 bl14 blb14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 varray 0 array_column
 xarray15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 varray 0 array_column
 
-* sensor column, idle with VDD_S restored through its header
+* sensor column, idle with VDD_S restored through its header; placed here as the cell
+* itself, so that its inner nodes are named as in the schematic on the extracted column too
 xsensor bl16 blb16 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rst hdr_n dis vdd_s vsensor 0 sensor_slice
++ rst hdr_n dis vdd_s vsensor 0 sensor_column
 
 * bitline precharge, on
 xprecharge0 bl0 blb0 pre_n vprecharge precharge
@@ -112,11 +112,11 @@ xdriver_rst rst 0 vdrive 0 sg13g2_buf_2
 .ic v(xarray15.xcell0.q)=0 v(xarray15.xcell1.q)={vdd} v(xarray15.xcell2.q)=0 v(xarray15.xcell3.q)={vdd} v(xarray15.xcell4.q)=0 v(xarray15.xcell5.q)={vdd} v(xarray15.xcell6.q)=0 v(xarray15.xcell7.q)={vdd}
 + v(xarray15.xcell8.q)=0 v(xarray15.xcell9.q)={vdd} v(xarray15.xcell10.q)=0 v(xarray15.xcell11.q)={vdd} v(xarray15.xcell12.q)=0 v(xarray15.xcell13.q)={vdd} v(xarray15.xcell14.q)=0 v(xarray15.xcell15.q)={vdd}
 
-.ic v(xsensor.xcol.x0.q)={vdd} v(xsensor.xcol.x1.q)=0 v(xsensor.xcol.x2.q)={vdd} v(xsensor.xcol.x3.q)=0 v(xsensor.xcol.x4.q)={vdd} v(xsensor.xcol.x5.q)=0 v(xsensor.xcol.x6.q)={vdd} v(xsensor.xcol.x7.q)=0
-+ v(xsensor.xcol.x8.q)={vdd} v(xsensor.xcol.x9.q)=0 v(xsensor.xcol.x10.q)={vdd} v(xsensor.xcol.x11.q)=0 v(xsensor.xcol.x12.q)={vdd} v(xsensor.xcol.x13.q)=0 v(xsensor.xcol.x14.q)={vdd} v(xsensor.xcol.x15.q)=0
+.ic v(xsensor.x0.q)={vdd} v(xsensor.x1.q)=0 v(xsensor.x2.q)={vdd} v(xsensor.x3.q)=0 v(xsensor.x4.q)={vdd} v(xsensor.x5.q)=0 v(xsensor.x6.q)={vdd} v(xsensor.x7.q)=0
++ v(xsensor.x8.q)={vdd} v(xsensor.x9.q)=0 v(xsensor.x10.q)={vdd} v(xsensor.x11.q)=0 v(xsensor.x12.q)={vdd} v(xsensor.x13.q)=0 v(xsensor.x14.q)={vdd} v(xsensor.x15.q)=0
 
 .save i(varray) i(vprecharge) i(vsensor) v(xarray0.xcell0.q) v(xarray0.xcell1.q)
-+ v(xsensor.xcol.x0.q) v(xsensor.xcol.x1.q)
++ v(xsensor.x0.q) v(xsensor.x1.q)
 
 .control
 set num_threads=1
@@ -133,8 +133,8 @@ meas tran sensor avg i(vsensor) from=50n to=100n
 * a cell of each kind and value at the end
 meas tran array_one find v(xarray0.xcell0.q) at=100n
 meas tran array_zero find v(xarray0.xcell1.q) at=100n
-meas tran sensor_one find v(xsensor.xcol.x0.q) at=100n
-meas tran sensor_zero find v(xsensor.xcol.x1.q) at=100n
+meas tran sensor_one find v(xsensor.x0.q) at=100n
+meas tran sensor_zero find v(xsensor.x1.q) at=100n
 
 let leakage = (early + late) / 2 * 1e6
 let array_ua = -array * 1e6
