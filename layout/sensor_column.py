@@ -339,10 +339,17 @@ def foot(top, devices, plan, bottom):
         via1(top, side * (plan.edge - 0.15), bar, m2=False)
     via1(top, 0, gate_y)
 
+    # restore resistor along x, its far head beside the VDD_S line; header drain above its near head
+    pins = sorted({round((b[1] + b[3]) / 2, 3) for b in layer_boxes(resistor.cell, METAL1)})
+    resistor_x = -0.6 - pins[-1]
+    drain_x = resistor_x + pins[0]
+
     # header in the same well, sources up to the VDD bar
     header_top = bar - TAP_SIZE / 2 - PSD_TO_TAP - 0.3 - 0.03
-    header_at = place(top, header, (-6.5 - header.x0, header_top - header.y1))
+    header_at = place(top, header, (drain_x - header.columns[1], header_top - header.y1))
     low, high = header_at(header.x0, header.y0), header_at(header.x1, header.y1)
+    if low[0] - 1.0 < -plan.edge:
+        raise SystemExit("sensor_column: the header and restore resistor do not fit the column width")
     for index, column_x in enumerate(header.columns):
         if index % 2 == 0:
             wire(top, METAL1, [(low[0] + column_x, low[1]), (low[0] + column_x, bar)], M1_WIDTH)
@@ -354,22 +361,22 @@ def foot(top, devices, plan, bottom):
     rect(top, NWELL, -plan.edge, well_bottom, plan.edge, cap_top + NWELL_ENCLOSURE)
     rect(top, NWELL, -plan.nwell, cap_top, plan.nwell, bottom)
     hdr_n = (low[0] - 0.45, gate_bar)
-    drain_x = low[0] + header.columns[1]
 
-    # restore resistor, lying along x from the header drain to the VDD_S line
     resistor_y = well_bottom - 1.2
     head = resistor.columns[0]
-    pins = sorted({round((b[1] + b[3]) / 2, 3) for b in layer_boxes(resistor.cell, METAL1)})
-    res_at = place(top, resistor, (drain_x - pins[0], resistor_y + head), rotation=3)
+    res_at = place(top, resistor, (resistor_x, resistor_y + head), rotation=3)
     left, right = res_at(head, pins[0]), res_at(head, pins[-1])
     wire(top, METAL1, [(drain_x, low[1]), (drain_x, left[1])], M1_WIDTH)
     wire(top, METAL1, [right, (0, right[1])], PAD)
     via1(top, 0, right[1])
 
-    # discharge device, drain up to the VDD_S line, sources down to the VSS line
+    # discharge device right of the VDD_S line: drain up to it, sources down to the VSS line,
+    # gate contact on the side towards VDD_S
     dis_top = well_bottom - 0.5
-    dis_at = place(top, discharge, (1.9 - discharge.x0, dis_top - discharge.y1))
+    dis_at = place(top, discharge, (1.0 - discharge.x0, dis_top - discharge.y1))
     low, high = dis_at(discharge.x0, discharge.y0), dis_at(discharge.x1, discharge.y1)
+    if high[0] + M1_SPACE + PAD > -plan.vss:
+        raise SystemExit("sensor_column: the discharge device reaches the VSS line")
     drain_bar = high[1] + 0.4
     source_bar = low[1] - 0.45
     for index, column_x in enumerate(discharge.columns):
@@ -378,14 +385,14 @@ def foot(top, devices, plan, bottom):
              M1_WIDTH)
     wire(top, METAL1, [(0, drain_bar), (low[0] + discharge.columns[1], drain_bar)], PAD)
     via1(top, 0, drain_bar)
-    wire(top, METAL1, [(min(-plan.vss, low[0] + discharge.columns[0]), source_bar),
-                       (max(-plan.vss, low[0] + discharge.columns[-1]), source_bar)], PAD)
+    wire(top, METAL1, [(low[0] + discharge.columns[0], source_bar), (-plan.vss, source_bar)], PAD)
     via1(top, -plan.vss, source_bar)
     gate_bar = low[1] - 0.18 - POLY_PAD / 2
-    rect(top, GATPOLY, low[0] + discharge.gates[0][0], gate_bar - POLY_PAD / 2, high[0] + 0.55, gate_bar + POLY_PAD / 2)
-    poly_contact(top, high[0] + 0.4, gate_bar)
-    via1(top, high[0] + 0.4, gate_bar)
-    dis = (high[0] + 0.4, gate_bar)
+    rect(top, GATPOLY, low[0] - 0.55, gate_bar - POLY_PAD / 2, low[0] + discharge.gates[-1][1],
+         gate_bar + POLY_PAD / 2)
+    poly_contact(top, low[0] - 0.4, gate_bar)
+    via1(top, low[0] - 0.4, gate_bar)
+    dis = (low[0] - 0.4, gate_bar)
 
     # substrate taps on the VSS lines
     tap_y = source_bar - 0.6
