@@ -52,17 +52,17 @@ def snap(value):
 
 # Schematic sizes
 
-def schematic_sizes():
+def schematic_sizes(path=SCHEMATIC):
     """W, L (um) and fingers of every device that the layout draws, from the schematic."""
-    circuits = netlist.parse_subcircuits(SCHEMATIC.read_text())
+    circuits = netlist.parse_subcircuits(pathlib.Path(path).read_text())
     sizes = {}
     for circuit, names in (("sensor_cell", CELL_DEVICES), ("sensor_column", COLUMN_DEVICES)):
         if circuit not in circuits:
-            raise SystemExit(f"sensor_column: no .subckt {circuit} in {SCHEMATIC}")
+            raise SystemExit(f"sensor_column: no .subckt {circuit} in {path}")
         found = {instance: (model, parameters) for instance, _, model, parameters in circuits[circuit][1]}
         for name in names:
             if name not in found:
-                raise SystemExit(f"sensor_column: {circuit} has no device {name} in {SCHEMATIC}")
+                raise SystemExit(f"sensor_column: {circuit} has no device {name} in {path}")
             model, parameters = found[name]
             try:
                 width = netlist.spice_number(parameters["w"]) * 1e6
