@@ -24,7 +24,7 @@ def main(spec_path, out_path):
     library.dbu = 0.001
     wanted = json.loads(pathlib.Path(spec_path).read_text())
 
-    # make each device one at a time and copy it flat into its own cell
+    # make the devices one at a time, each flat in its own cell
     for name, (pcell, parameters) in wanted.items():
         device = library.create_cell(pcell, "SG13_dev", parameters)
         if device is None:

@@ -30,7 +30,7 @@ DROPPED = {(40, 0)}  # the PCells' bulk pin marker, which Magic reads as a subst
 
 # Rules used below (um)
 GRID = 0.005
-CONT_SIZE, CONT_ENCLOSURE, CONT_TO_ACTIV = 0.16, 0.07, 0.14
+CONT_SIZE = 0.16
 M1_SPACE, M1_WIDTH = 0.18, 0.16
 VIA_SIZE, M2_WIDTH, M2_SPACE = 0.19, 0.30, 0.21
 ACTIV_SPACE, NWELL_ENCLOSURE, NWELL_TO_NACTIV = 0.21, 0.31, 0.31
@@ -39,10 +39,10 @@ PSD_ENCLOSURE, PSD_TO_TAP = 0.18, 0.03
 PAD = 0.31        # Metal1 around a contact or via
 POLY_PAD = 0.30   # GatPoly around a contact
 
-# Sensor cell plan: drain rows at +-DRAIN_Y, the riser of each node at +-RISER_X
-DRAIN_Y = 0.55
-RISER_X = 0.50
-P_EDGE = 0.15     # inner edge of each load PMOS
+# Sensor cell plan, about the cell's centre
+DRAIN_Y = 0.55    # drain rows at -DRAIN_Y (q) and +DRAIN_Y (qb)
+RISER_X = 0.50    # each node rises to the other row's gate at -RISER_X (q) and +RISER_X (qb)
+P_EDGE = 0.15     # inner edge of each load; a wider P1 grows towards its own riser, not the other node
 GATE_OVERHANG, POLY_SPACE = 0.18, 0.18
 
 
@@ -201,18 +201,18 @@ class Plan:
         self.nwell = snap(max(widest_load - P_EDGE, P_EDGE) + NWELL_ENCLOSURE)
         self.n_edge = snap(self.nwell + NWELL_TO_NACTIV + 0.05)
 
-        # lowest source diffusion of the pull-down rows, then the boundary tap below it
+        # find the lowest source diffusion, then the boundary tap below it
         lowest = max(DRAIN_Y - d.columns[0] + d.x1 for d in (p1, p2, n1, n2, r1))
         self.half = snap(lowest + PSD_ENCLOSURE + PSD_TO_TAP + TAP_SIZE / 2 + 0.02)
         self.gate_contact = snap(DRAIN_Y + M1_WIDTH / 2 + M1_SPACE + PAD / 2 + 0.03)
 
-        # access device beside the well, drain towards the riser, source on the bitline
+        # put the access device beside the well, its source on the bitline
         self.access = snap(-self.n_edge - a1.x1)
         self.bitline = snap(self.access + a1.columns[0])
         self.wordline_stub = snap(self.bitline - 0.56)
         self.vss = snap(self.wordline_stub - 0.6)
 
-        # reset device beyond the far end of the pull-down, its gate contact under the reset line
+        # put the reset device beyond the pull-down, its gate under the reset line
         pulldown_poly = -self.n_edge - max(d.y1 for d in (n1, n2)) - GATE_OVERHANG
         reset_poly = max(b[3] for b in layer_boxes(r1.cell, GATPOLY)) - r1.y1
         self.reset = snap(min(pulldown_poly - POLY_SPACE - reset_poly - r1.y1,
@@ -229,7 +229,7 @@ def draw_half(cell, devices, names, plan):
     """
     load, pulldown, access, reset = (devices[k] for k in names)
 
-    # load, pull-down and reset device in one row, gates horizontal, drains at -DRAIN_Y
+    # place load, pull-down and reset device in one row
     load_at = place(cell, load, (P_EDGE - load.y1, -DRAIN_Y + load.columns[0]), rotation=3)
     down_at = place(cell, pulldown, (-plan.n_edge - pulldown.y1, -DRAIN_Y + pulldown.columns[0]), rotation=3)
     reset_at = place(cell, reset, (plan.reset, -DRAIN_Y + reset.columns[0]), rotation=3)
@@ -237,22 +237,21 @@ def draw_half(cell, devices, names, plan):
     down_source_y = down_at(pulldown.columns[-1], 0)[1]
     down_left = -plan.n_edge - pulldown.y1 + pulldown.y0
 
-    # gate line of this row (the other node), out to its contact on the far riser
+    # run the row's gate (the other node) out to the far riser
     top = max(-DRAIN_Y - (d.gates[0][0] - d.columns[0]) for d in (load, pulldown))
     bottom = max(-DRAIN_Y - (d.gates[0][1] - d.columns[0]) for d in (load, pulldown))
     gate_y = snap((top + bottom) / 2)
     rect(cell, GATPOLY, -plan.n_edge, bottom, RISER_X + POLY_PAD / 2, top)
     poly_contact(cell, RISER_X, gate_y)
 
-    # drain strap from the reset drain to the load, the riser to the other row's gate,
-    # and the short line to the access drain
+    # join the drains, rise to the other gate, reach the access drain
     reset_drain_x = reset_at(0, (reset.y0 + reset.y1) / 2)[0]
     rect(cell, METAL1, reset_drain_x - M1_WIDTH / 2, -DRAIN_Y - M1_WIDTH / 2, P_EDGE, -DRAIN_Y + M1_WIDTH / 2)
     wire(cell, METAL1, [(-RISER_X, -DRAIN_Y), (-RISER_X, -gate_y)], M1_WIDTH)
     access_drain_x = plan.access + access.columns[-1]
     wire(cell, METAL1, [(-RISER_X, DRAIN_Y), (access_drain_x, DRAIN_Y)], M1_WIDTH)
 
-    # sources: load to VDD_S, pull-down and reset device to VSS
+    # tie the sources to VDD_S and VSS
     rect(cell, METAL1, P_EDGE - (load.y1 - load.y0), load_source_y - M1_WIDTH / 2, P_EDGE,
          load_source_y + M1_WIDTH / 2)
     via1(cell, 0, load_source_y)
@@ -264,14 +263,14 @@ def draw_half(cell, devices, names, plan):
          down_source_y + M1_WIDTH / 2)
     via1(cell, plan.vss, down_source_y)
 
-    # reset gate out to its contact under the reset line
+    # contact the reset gate under the reset line
     reset_gate_y = reset_at((reset.gates[0][0] + reset.gates[0][1]) / 2, 0)[1]
     half_length = (reset.gates[0][1] - reset.gates[0][0]) / 2
     rect(cell, GATPOLY, plan.rst, reset_gate_y - half_length, plan.reset + reset.y0, reset_gate_y + half_length)
     poly_contact(cell, plan.rst, reset_gate_y)
     via1(cell, plan.rst, reset_gate_y)
 
-    # access device, vertical gate, source on the bitline, gate up to the wordline stub
+    # place the access device, its gate up to the wordline stub
     access_at = place(cell, access, (plan.access, 0 - access.y0))
     wire(cell, METAL1, [(access_drain_x, 0), (access_drain_x, DRAIN_Y)], M1_WIDTH)
     via1(cell, plan.bitline, (access.y1 - access.y0) / 2)
@@ -284,12 +283,12 @@ def draw_half(cell, devices, names, plan):
     wire(cell, METAL2, [(plan.wordline_stub, 0), (plan.wordline_stub, plan.gate_contact)], M2_WIDTH)
     via2(cell, plan.wordline_stub, 0)
 
-    # substrate tap on the VSS line, below the boundary rail
+    # tap the substrate on the VSS line
     tap_y = plan.half - 0.15 - M1_SPACE - PAD / 2
     tap(cell, plan.vss, tap_y, "p")
     via1(cell, plan.vss, tap_y)
 
-    # well tap and VDD rail on the lower boundary
+    # tap the well on the lower boundary rail
     tap(cell, 0, -plan.half, "n")
     rect(cell, METAL1, -plan.edge, -plan.half - 0.15, plan.edge, -plan.half + 0.15)
 
@@ -317,7 +316,7 @@ def foot(top, devices, plan, bottom):
     """Header, restore resistor, VDD_S capacitance and discharge device below row 0."""
     header, resistor, cap0, cap1, discharge = (devices[k] for k in COLUMN_DEVICES)
 
-    # VDD_S capacitance, gates on a bar to the VDD_S line, sources and drains on a VDD bar
+    # place the VDD_S capacitors, gates to VDD_S, diffusions to a VDD bar
     cap_top = bottom - 2.0
     for device, side in ((cap0, -1), (cap1, 1)):
         x0 = -0.24 - device.length if side < 0 else 0.24
@@ -339,12 +338,12 @@ def foot(top, devices, plan, bottom):
         via1(top, side * (plan.edge - 0.15), bar, m2=False)
     via1(top, 0, gate_y)
 
-    # restore resistor along x, its far head beside the VDD_S line; header drain above its near head
+    # line up the restore resistor and the header drain
     pins = sorted({round((b[1] + b[3]) / 2, 3) for b in layer_boxes(resistor.cell, METAL1)})
     resistor_x = -0.6 - pins[-1]
     drain_x = resistor_x + pins[0]
 
-    # header in the same well, sources up to the VDD bar
+    # place the header in the same well
     header_top = bar - TAP_SIZE / 2 - PSD_TO_TAP - 0.3 - 0.03
     header_at = place(top, header, (drain_x - header.columns[1], header_top - header.y1))
     low, high = header_at(header.x0, header.y0), header_at(header.x1, header.y1)
@@ -362,6 +361,7 @@ def foot(top, devices, plan, bottom):
     rect(top, NWELL, -plan.nwell, cap_top, plan.nwell, bottom)
     hdr_n = (low[0] - 0.45, gate_bar)
 
+    # place the restore resistor below the well
     resistor_y = well_bottom - 1.2
     head = resistor.columns[0]
     res_at = place(top, resistor, (resistor_x, resistor_y + head), rotation=3)
@@ -370,8 +370,7 @@ def foot(top, devices, plan, bottom):
     wire(top, METAL1, [right, (0, right[1])], PAD)
     via1(top, 0, right[1])
 
-    # discharge device right of the VDD_S line: drain up to it, sources down to the VSS line,
-    # gate contact on the side towards VDD_S
+    # place the discharge device between the VDD_S and VSS lines
     dis_top = well_bottom - 0.5
     dis_at = place(top, discharge, (1.0 - discharge.x0, dis_top - discharge.y1))
     low, high = dis_at(discharge.x0, discharge.y0), dis_at(discharge.x1, discharge.y1)
@@ -394,7 +393,7 @@ def foot(top, devices, plan, bottom):
     via1(top, low[0] - 0.4, gate_bar)
     dis = (low[0] - 0.4, gate_bar)
 
-    # substrate taps on the VSS lines
+    # tap the substrate on both VSS lines
     tap_y = source_bar - 0.6
     for side in (-1, 1):
         tap(top, -side * plan.vss, tap_y, "p")
@@ -411,25 +410,25 @@ def column(library, devices, plan):
     bottom, height = -plan.half, ROWS * pitch
     top_y = bottom + height
 
-    # n-well of the loads, one strip
+    # draw one n-well strip for the loads
     rect(top, NWELL, -plan.nwell, bottom - TAP_SIZE / 2 - TAP_NWELL, plan.nwell, top_y + TAP_SIZE / 2 + TAP_NWELL)
 
-    # VDD rails to the edge lines
+    # join the VDD rails to the edge lines
     for row in range(ROWS + 1):
         for side in (-1, 1):
             via1(top, side * (plan.edge - 0.15), bottom + row * pitch, m2=False)
 
-    # wordlines on Metal3
+    # run the wordlines on Metal3
     for row in range(ROWS):
         y = row * pitch
         rect(top, METAL3, -plan.edge, y - 0.15, plan.edge, y + 0.15)
         label(top, METAL3, f"wl{row}", -plan.edge + 0.2, y, 0.3, 0.3)
 
-    # devices below row 0
+    # draw the devices below row 0
     ends = foot(top, devices, plan, bottom)
     lowest = min(y for _, y in ends.values()) - 0.8
 
-    # column lines on Metal2, the two reset and VSS lines joined on Metal3 below the rows
+    # run the column lines on Metal2, joining both reset and VSS lines on Metal3
     for x, end in ((plan.bitline, bottom - 1.0), (-plan.bitline, bottom - 1.0), (0, ends["vdd_s"][1]),
                    (plan.rst, bottom - 1.5), (-plan.rst, bottom - 1.5),
                    (plan.vss, ends["vss"][1]), (-plan.vss, ends["vss"][1]),
@@ -440,7 +439,7 @@ def column(library, devices, plan):
         via2(top, x, y)
         via2(top, -x, y)
 
-    # ports
+    # label the ports
     label(top, METAL2, "blb", plan.bitline, bottom - 0.85, M2_WIDTH, 0.3)
     label(top, METAL2, "bl", -plan.bitline, bottom - 0.85, M2_WIDTH, 0.3)
     label(top, METAL2, "rst", plan.rst, bottom - 0.85, M2_WIDTH, 0.3)
