@@ -45,6 +45,11 @@ RISER_X = 0.50    # each node rises to the other row's gate at -RISER_X (q) and 
 P_EDGE = 0.15     # inner edge of each load; a wider P1 grows towards its own riser, not the other node
 GATE_OVERHANG, POLY_SPACE = 0.18, 0.18
 
+# Foot plan
+CAP_GAP = 0.24        # each VDD_S capacitor from the centre line
+RESISTOR_GAP = 0.6    # restore resistor's VDD_S end from the centre line
+HEADER_GATE = 1.0     # header gate contact beyond the header
+
 
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
@@ -102,6 +107,11 @@ def make_devices(sizes):
         cell.remove(*cell.labels)
         devices[name] = Device(cell)
     return devices
+
+
+def resistor_pins(resistor):
+    """Centres of the resistor's two Metal1 heads along its length."""
+    return sorted({round((b[1] + b[3]) / 2, 3) for b in layer_boxes(resistor.cell, METAL1)})
 
 
 def layer_boxes(cell, layer):
@@ -220,6 +230,13 @@ class Plan:
         self.rst = snap(self.reset + r1.y0 - 0.35)
         self.edge = snap(-self.rst + M2_WIDTH / 2 + M2_SPACE + M2_WIDTH + 0.1)
 
+        # widen the column where the foot needs more room than a cell
+        header, resistor, cap0, cap1 = (devices[k] for k in ("xhdr", "xres", "xcap0", "xcap1"))
+        pins = resistor_pins(resistor)
+        foot_half = max(CAP_GAP + max(cap0.length, cap1.length) + NWELL_ENCLOSURE,
+                        RESISTOR_GAP + pins[-1] - pins[0] + header.columns[1] - header.x0 + HEADER_GATE)
+        self.edge = max(self.edge, snap(foot_half))
+
 
 def draw_half(cell, devices, names, plan):
     """One node with its two drivers, access and reset devices, in the lower left of the cell.
@@ -319,7 +336,7 @@ def foot(top, devices, plan, bottom):
     # place the VDD_S capacitors, gates to VDD_S, diffusions to a VDD bar
     cap_top = bottom - 2.0
     for device, side in ((cap0, -1), (cap1, 1)):
-        x0 = -0.24 - device.length if side < 0 else 0.24
+        x0 = -CAP_GAP - device.length if side < 0 else CAP_GAP
         at = place(top, device, (x0 - device.x0, cap_top - device.y1))
         low, high = at(device.x0, device.y0), at(device.x1, device.y1)
         gate_y = high[1] + 0.36
@@ -339,15 +356,15 @@ def foot(top, devices, plan, bottom):
     via1(top, 0, gate_y)
 
     # line up the restore resistor and the header drain
-    pins = sorted({round((b[1] + b[3]) / 2, 3) for b in layer_boxes(resistor.cell, METAL1)})
-    resistor_x = -0.6 - pins[-1]
+    pins = resistor_pins(resistor)
+    resistor_x = -RESISTOR_GAP - pins[-1]
     drain_x = resistor_x + pins[0]
 
     # place the header in the same well
     header_top = bar - TAP_SIZE / 2 - PSD_TO_TAP - 0.3 - 0.03
     header_at = place(top, header, (drain_x - header.columns[1], header_top - header.y1))
     low, high = header_at(header.x0, header.y0), header_at(header.x1, header.y1)
-    if low[0] - 1.0 < -plan.edge:
+    if low[0] - HEADER_GATE < -plan.edge:
         raise SystemExit("sensor_column: the header and restore resistor do not fit the column width")
     for index, column_x in enumerate(header.columns):
         if index % 2 == 0:
