@@ -21,6 +21,7 @@ CORNERS = {
     "tt": {"process": "tt", "vdd": 1.20, "temp": 27},
     "ss_cold": {"process": "ss", "vdd": 1.08, "temp": -40},
     "ff_hot": {"process": "ff", "vdd": 1.32, "temp": 105},
+    "sf_cold": {"process": "sf", "vdd": 1.08, "temp": -40},
 }
 
 LENGTHS_UM = (0.13, 0.26, 0.5, 1.0)
