@@ -10,15 +10,17 @@ xp1 q qb vdd_s vdd sg13_lv_pmos w=0.53u l=0.5u
 * P2, long channel for matching: sigma VT 2.2 mV um / sqrt(0.15 um2) = 5.7 mV
 xp2 qb q vdd_s vdd sg13_lv_pmos w=0.30u l=0.5u
 * pull-downs, 3 um2 of gate each: the gate capacitance on each node keeps the reset
-* residue under 10 mV, and the area brings NMOS sigma VT down to 2.3 mV. L=0.5, not 1,
-* so the cell ratio holds the read SNM over 60 mV at 105 C.
-* mos_ff_hot nmos L=0.5 VGS=1.32: 218 uA/um, ratio 7.7 against the access device (339 uA/um)
-xn1 q qb vss vss sg13_lv_nmos w=6.0u l=0.5u
-xn2 qb q vss vss sg13_lv_nmos w=6.0u l=0.5u
-* access, strong enough to write a 0 against a fresh P1
-* mos_tt nmos L=0.26 VGS=1.20: 298 uA/um
-xa1 blb wl q vss sg13_lv_nmos w=0.50u l=0.26u
-xa2 bl wl qb vss sg13_lv_nmos w=0.50u l=0.26u
+* residue under 10 mV, and the area brings NMOS sigma VT down to 2.3 mV. L=1 rather than
+* 0.5 halves the standby leakage of the off pull-down at 105 C.
+* mos_ff_hot nmos L=1 VGS=0: 16.9 nA/um, 51 nA (6.0/0.5 at 18.0 nA/um: 108 nA)
+* mos_ff_hot nmos L=1 VGS=1.32: 120 uA/um, ratio 3.3 against the access device (218 uA/um)
+xn1 q qb vss vss sg13_lv_nmos w=3.0u l=1.0u
+xn2 qb q vss vss sg13_lv_nmos w=3.0u l=1.0u
+* access, L=0.5 to keep the cell ratio against the long pull-downs for the read SNM at
+* 105 C. It still writes a 0 against a fresh P1 at sf_cold.
+* mos_sf_cold nmos L=0.5 VGS=1.08: 183 uA/um, 91 uA; pmos L=0.5 VGS=1.08: 49 uA/um, 26 uA in P1
+xa1 blb wl q vss sg13_lv_nmos w=0.50u l=0.50u
+xa2 bl wl qb vss sg13_lv_nmos w=0.50u l=0.50u
 * node reset, minimum device for the least overlap charge at release
 xr1 q rst vss vss sg13_lv_nmos w=0.15u l=0.13u
 xr2 qb rst vss vss sg13_lv_nmos w=0.15u l=0.13u
