@@ -26,14 +26,15 @@ shows it, or the part that will. Figures come from the runs named in the README.
    * - R2
      - QB is the heavier node and takes more of the VDD_S edge.
      - breaks trip_shift_tt
-     - Both nodes carry the same 6.0/0.5 um pull-down gate and the n-wells stay on VDD,
-       so the node loads differ by about 1%.
+     - Both nodes carry the same 3.0/1.0 um pull-down gate and the n-wells stay on VDD,
+       so the node loads differ by about 2%.
      - sensor_trip prints the q and qb capacitances and coupled voltages at every corner
-       (15.9 and 16.1 fF at tt).
+       (11.5 and 11.7 fF at tt at commit b163264).
    * - R3
      - Reset release leaves the nodes off ground at ss_cold.
      - at the sensor_reset limit
-     - Minimum reset devices, 16 fF nodes from the large pull-downs, and a slow RST fall.
+     - Minimum reset devices, 11 to 13 fF nodes from the large pull-downs, and a slow RST
+       fall.
      - sensor_reset at every corner on the schematic. The extracted column comes with the
        layout.
    * - R4
@@ -71,7 +72,7 @@ shows it, or the part that will. Figures come from the runs named in the README.
    * - R9
      - A spare sensor loses its bit at each poll and may not take a 0 against a fresh P1.
      - breaks the spare function
-     - The access devices are 0.50/0.26 um against P1 at 0.53/0.5 um. A poll clears the
+     - The access devices are 0.50/0.50 um against P1 at 0.53/0.5 um. A poll clears the
        sensor column, which the datasheet states.
      - spare_write (sensor_spare bench through the macro's pins) at every corner.
    * - S1

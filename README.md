@@ -42,6 +42,8 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 Every figure below is from schematic simulation, because no layout is drawn yet. All of them come from one run, the CI run of commit 00c5aef (`.ci/run` on a clean clone, with `signoff run signoff/midlife_sram.toml -j 8` on 8 cores). Its verdict is SIGNOFF OPEN, so it is not signed off. A limit is the specification's unless the row is marked as the project's own.
 
+The sensor cell has changed since that run. Its pull-downs are now 3.0/1.0 um and its access devices 0.50/0.50 um, which cut the leakage at ff_hot to 2.64 uA. The sensor rows of the present cell, from single-bench runs, are in the note on standby leakage at ff_hot. Every sensor row is still met at every corner.
+
 | Row | Limit | Figure | Worst corner | Status |
 |---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt | met |

@@ -24,7 +24,7 @@ The q0 state is the weaker one because qb is held high by the narrow P2 (0.30/0.
 
 ## Fix
 
-The pull-downs are now 6.0/0.5. This keeps their gate area at 3 um2, so the node capacitance and the NMOS threshold mismatch stay where they were, and quadruples their W/L against the access devices. P1 went from 0.55 to 0.53 um to bring the trip shift at tt back near 50 mV. Variants tried first, each once as an edited copy of the netlist with the bench's own deck:
+The pull-downs were redrawn as 6.0/0.5. This keeps their gate area at 3 um2, so the node capacitance and the NMOS threshold mismatch stay where they were, and quadruples their W/L against the access devices. P1 went from 0.55 to 0.53 um to bring the trip shift at tt back near 50 mV. Variants tried first, each once as an edited copy of the netlist with the bench's own deck:
 
 | Variant | ff_hot worst | fs_hot worst |
 |---|---|---|
@@ -37,3 +37,7 @@ The pull-downs are now 6.0/0.5. This keeps their gate area at 3 um2, so the node
 A weaker access device would have made the write of a 0 against a fresh P1 harder, and a pull-down of half the area would have raised the reset residue, so the wider pull-down was taken.
 
 With the fix, `signoff sim signoff/midlife_sram.toml sensor_snm --corner C --samples 0` gives a worst lobe of 193.7 mV at tt, 273.4 at ss_cold, 118.3 at ff_hot, 260.8 at sf_cold and 101.3 at fs_hot (q0 state at 0 mV in each case; the tt, ss_cold and sf_cold runs were made with P1 at 0.55 um, the hot ones with 0.53 um). The sensor_trip bench, schematic without mismatch, gives trip shifts of 53.5, 48.5, 61.5, 43.5 and 58.5 mV at tt, ss_cold, ff_hot, sf_cold and fs_hot, and a reset residue of at most 7.1 mV.
+
+## Later change
+
+The pull-downs were later drawn as 3.0/1.0 again, with the access devices at 0.50/0.50, to cut the standby leakage at ff_hot (see the note on standby leakage at ff_hot). The longer access device keeps the pull-down to access ratio at 3.3 at ff_hot (mos_ff_hot nmos VGS=1.32: 120 uA/um at L=1 against 218 uA/um at L=0.5). At commit b163264, `signoff sim signoff/midlife_sram.toml sensor_snm --corner C --samples 0` gives a worst lobe of 165.6 mV at tt, 236.2 at ss_cold, 95.6 at ff_hot, 226.3 at sf_cold and 88.3 at fs_hot, the q0 state at 0 mV in each case. This is the variant of the table above with access devices of 0.50/0.5, now with P1 at 0.53 um.

@@ -10,3 +10,5 @@ Two changes brought the residue under the limit:
 The sensor_trip bench, schematic, prints the figures: reset_residual_mv 7.5 at tt and 8.9 at ss_cold, with the q and qb node capacitances 11.5 and 11.7 fF.
 
 The pull-downs were later redrawn as 6.0/0.5 um for the read SNM at 105 C (see the note on the sensor read SNM at the hot corners), which keeps their gate area. In the CI run of commit 00c5aef the sensor_trip bench gave reset_residual_mv 6.09 at tt and 7.14 at ss_cold, the worst corner, and in the whole sign-off run of commit b754e9c q and qb node capacitances of 15.90 and 16.09 fF at tt.
+
+The pull-downs are now 3.0/1.0 um again, with access devices of 0.50/0.50 um, to cut the standby leakage (see the note on standby leakage at ff_hot). Their narrower drains put less junction capacitance on each node. At commit b163264 the sensor_trip bench, schematic without mismatch, gives q and qb node capacitances of 11.48 and 11.68 fF at tt and a reset_residual_mv of 8.90 at ss_cold, the worst corner, 1.1 mV under the limit.
