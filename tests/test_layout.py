@@ -1,6 +1,7 @@
 """Tests of the sensor column layout script's reading of the schematic"""
 
 import pathlib
+import re
 import sys
 import tempfile
 import unittest
@@ -29,10 +30,11 @@ class SchematicSizes(unittest.TestCase):
         self.assertEqual(len(sizes), 13)
 
     def test_changed_size_is_read(self):
-        print("a longer pull-down in the schematic, expect its length")
-        text = (ROOT / "spice" / "sensor_column.spice").read_text().replace(
-            "xn1 q qb vss vss sg13_lv_nmos w=6.0u l=0.5u", "xn1 q qb vss vss sg13_lv_nmos w=6.0u l=1.0u")
-        self.assertEqual(self.read(text)["xn1"], ("sg13_lv_nmos", 6.0, 1.0, 1))
+        print("another pull-down size in the schematic, expect its width and length")
+        text, count = re.subn(r"(?m)^xn1 q qb vss vss sg13_lv_nmos .*$", "xn1 q qb vss vss sg13_lv_nmos w=4.5u l=0.8u",
+                              (ROOT / "spice" / "sensor_column.spice").read_text())
+        self.assertEqual(count, 1)
+        self.assertEqual(self.read(text)["xn1"], ("sg13_lv_nmos", 4.5, 0.8, 1))
 
     def test_missing_device_fails(self):
         print("a schematic without the reset device of qb must fail")
