@@ -36,7 +36,7 @@ def _logical_lines(text):
         if line.startswith("+"):
             if not lines:
                 raise NetlistError("continuation line before any element")
-            lines[-1] += " " + line[1:].strip()
+            lines[-1] += " " + re.sub(r"\s*=\s*", "=", line[1:].strip())
         elif line[0].isalpha() or line[0] == ".":
             lines.append(re.sub(r"\s*=\s*", "=", line))
         else:
@@ -96,6 +96,11 @@ def _walk(subcircuits, top):
 
     ports = subcircuits[top][0]
     yield from walk(top, "", {p: p for p in ports})
+
+
+def instances(text, top):
+    """Yield (path, model, nodes, parameters) for every leaf instance below subcircuit top."""
+    yield from _walk(parse_subcircuits(text), top.lower())
 
 
 def flatten(subcircuits, top):

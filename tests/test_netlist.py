@@ -132,6 +132,13 @@ class Parse(unittest.TestCase):
         self.assertEqual((instance, nodes, model), ("xm1", ["a", "b", "a", "b"], "sg13_lv_pmos"))
         self.assertAlmostEqual(netlist.spice_number(parameters["w"]), 1.5e-6)
 
+    def test_spaced_parameters_on_a_continuation_line(self):
+        print("w = 1.5u on a continuation line, expect the model and width")
+        text = ".subckt top a b\nxm1 a b a b sg13_lv_pmos l=0.13u\n+ w = 1.5u\n.ends\n"
+        (instance, nodes, model, parameters), = netlist.parse_subcircuits(text)["top"][1]
+        self.assertEqual((instance, nodes, model), ("xm1", ["a", "b", "a", "b"], "sg13_lv_pmos"))
+        self.assertAlmostEqual(netlist.spice_number(parameters["w"]), 1.5e-6)
+
     def test_port_count_mismatch_fails(self):
         print("an instance with one node too few must fail")
         text = ".subckt inner a b\n.ends\n.subckt outer x\nxi1 x inner\n.ends\n"
