@@ -23,6 +23,26 @@ class Corners(unittest.TestCase):
             run_char.load_corner("tt", CASES / "missing.toml")
 
 
+class IncludedCorners(unittest.TestCase):
+    def test_crossing_corner(self):
+        print("crossing corner of studies/crossings.toml, expect ss, 1.32 V, -40 C, wcs passives")
+        corner = run_char.load_corner("ss_cold_high", ROOT / "studies" / "crossings.toml")
+        self.assertEqual((corner["process"], corner["vdd"], corner["temp"]), ("ss", 1.32, -40))
+        self.assertEqual((corner["res"], corner["cap"]), ("wcs", "wcs"))
+
+    def test_locked_corner_through_two_includes(self):
+        print("ff_hot through the project's configuration and the limits, expect ff, 1.32 V, 105 C")
+        corner = run_char.load_corner("ff_hot", "studies/crossings.toml")
+        self.assertEqual((corner["process"], corner["vdd"], corner["temp"]), ("ff", 1.32, 105))
+
+    def test_loop_or_garbled_file_raises(self):
+        print("a file that includes itself, and one that is not TOML, must fail")
+        with self.assertRaisesRegex(run_char.CharError, "includes itself"):
+            run_char.load_corner("tt", ROOT / "tests" / "cases" / "crossings" / "loop.toml")
+        with self.assertRaisesRegex(run_char.CharError, "not TOML"):
+            run_char.load_corner("tt", ROOT / "tests" / "cases" / "crossings" / "garbled.toml")
+
+
 class Compose(unittest.TestCase):
     def test_header_follows_title(self):
         corner = run_char.load_corner("ss_cold")

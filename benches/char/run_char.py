@@ -25,11 +25,29 @@ class CharError(RuntimeError):
     pass
 
 
-def load_corner(name, limits=LIMITS):
-    if not Path(limits).is_file():
-        raise CharError(f"{limits} not found")
-    with open(limits, "rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
+def corners_of(config, seen=()):
+    """Corners of a configuration and of every file that it includes."""
+    path = Path(config)
+    if not path.is_absolute():
+        path = ROOT / path
+    if not path.is_file():
+        raise CharError(f"{config} not found")
+    if path.resolve() in seen:
+        raise CharError(f"{config} includes itself")
+    with open(path, "rb") as handle:
+        try:
+            data = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise CharError(f"{config} is not TOML: {error}") from error
+    includes = data.get("include", [])
+    corners = []
+    for include in [includes] if isinstance(includes, str) else includes:
+        corners += corners_of(include, seen + (path.resolve(),))
+    return corners + data.get("corner", [])
+
+
+def load_corner(name, config=LIMITS):
+    corners = corners_of(config)
     for corner in corners:
         if corner.get("name") == name:
             for key in ("process", "vdd", "temp"):
@@ -99,7 +117,7 @@ def check_log(log, returncode):
     return found
 
 
-def run(corner_name, deck_path):
+def run(corner_name, deck_path, config=LIMITS):
     deck_path = Path(deck_path)
     if not deck_path.is_file():
         raise CharError(f"{deck_path} not found")
@@ -110,7 +128,7 @@ def run(corner_name, deck_path):
     if not spiceinit.is_file():
         raise CharError("PDK_ROOT does not hold ihp-sg13g2")
 
-    corner = load_corner(corner_name)
+    corner = load_corner(corner_name, config)
     leaves, missing = leaf_files()
     folder = RUNS / f"{deck_path.stem}_{corner_name}"
     if folder.exists():
@@ -139,9 +157,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run a characterisation deck at one corner.")
     parser.add_argument("corner")
     parser.add_argument("deck")
+    parser.add_argument("--config", default=LIMITS,
+                        help="configuration whose corners, included ones too, are searched")
     arguments = parser.parse_args(argv)
     try:
-        found = run(arguments.corner, arguments.deck)
+        found = run(arguments.corner, arguments.deck, arguments.config)
     except CharError as error:
         print(f"run_char: FAILED: {error}", file=sys.stderr)
         return 1

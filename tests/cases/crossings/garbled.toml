@@ -1,0 +1,3 @@
+# not TOML
+[[corner]
+name = "tt"

@@ -1,0 +1,2 @@
+# loop
+include = "tests/cases/crossings/loop.toml"

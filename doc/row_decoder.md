@@ -42,7 +42,7 @@ These numbers come from the schematic with the estimated wire loads. No layout w
 python3 benches/char/run_char.py ss_cold benches/char/row_decoder.sp
 ```
 
-`run_char.py` takes the process, supply and temperature of the corner from the locked limits, loads the kit's MOS, resistor and capacitor corners, the kit's standard-cell SPICE and every leaf schematic listed for sign-off, and runs the deck in `build/char/DECK_CORNER/`. It exits non-zero when ngspice fails, a measure fails or no figure is printed. A deck run through it must not load models or leaf cells itself.
+`run_char.py` takes the process, supply and temperature of the corner from the locked limits, loads the kit's MOS, resistor and capacitor corners, the kit's standard-cell SPICE and every leaf schematic listed for sign-off, and runs the deck in `build/char/DECK_CORNER/`. It exits non-zero when ngspice fails, a measure fails or no figure is printed. A deck run through it must not load models or leaf cells itself. With `--config FILE` it takes the corner from that configuration and the files it includes instead, which is how `make crossings` runs the deck at the crossing corners of `studies/crossings.toml`.
 
 ## Sizing tables
 
