@@ -2,7 +2,8 @@
 CONFIG := signoff/midlife_sram.toml
 PYTHON := python3
 
-.PHONY: all deps generated check-generated macro-tt test signoff pending clean crossings crossing-runs
+.PHONY: all deps generated check-generated macro-tt test signoff pending clean crossings crossing-runs \
+	restore-sweep restore-sweep-runs
 
 all: check-generated test
 
@@ -55,6 +56,28 @@ build/crossings/%.log:
 	mkdir -p $(@D)
 	{ signoff sim studies/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 -j 1 \
 	    --out build/crossings/$*; echo "exit status $$?"; } > $@.part 2>&1
+	mv $@.part $@
+	@echo "done $@"
+
+# Trip against the VDD_S restore edge at half and twice its restore time: make -j3 restore-sweep
+RESTORE_CORNERS := ss_cold ff_hot
+RESTORE_FACTORS := 0.5 1 2
+RESTORE_LOGS := $(foreach corner,$(RESTORE_CORNERS),$(foreach factor,$(RESTORE_FACTORS),build/restore_sweep/$(corner)/x$(factor).log))
+
+restore-sweep: deps
+	rm -rf build/restore_sweep
+	mkdir -p build/restore_sweep
+	echo "$$(git rev-parse --short HEAD) $$(git diff --quiet HEAD && echo clean || echo modified)" > build/restore_sweep/commit
+	$(MAKE) --no-print-directory restore-sweep-runs
+	$(PYTHON) -m midlife.restore build/restore_sweep
+
+restore-sweep-runs: $(RESTORE_LOGS)
+
+build/restore_sweep/%.log:
+	mkdir -p $(@D)
+	{ signoff sim studies/restore_sweep.toml restore_sweep --corner $(patsubst %/,%,$(dir $*)) \
+	    --at restore_factor=$(patsubst x%,%,$(notdir $*)) --samples 0 -j 1 --out build/restore_sweep/$*; \
+	  echo "exit status $$?"; } > $@.part 2>&1
 	mv $@.part $@
 	@echo "done $@"
 
