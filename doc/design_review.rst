@@ -22,7 +22,9 @@ shows it, or the part that will. Figures come from the runs named in the README.
        set by a p-poly resistor and 250 fF on VDD_S instead of a current-limited header,
        which holds the 50% restore time between 0.85 and 1.18 ns over the corners.
      - sensor_trip at all five corners (trip_shift_tt, trip_shift). The restore-slew
-       sweep (x0.5, x2) at ss_cold and ff_hot is not built yet and is listed as pending.
+       sweep (``make restore-sweep``, x0.5 and x2 at ss_cold and ff_hot) moves the trip
+       by 9 to 16 mV per halving or doubling on the schematic, about 4 to 7 mV over the
+       corner spread of the edge. Its run on the extracted column is pending.
    * - R2
      - QB is the heavier node and takes more of the VDD_S edge.
      - breaks trip_shift_tt

@@ -134,6 +134,17 @@ CPU times are of one ngspice thread, from the CI run of commit 00c5aef. The samp
 
 The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The CPU times were measured with up to 8 simulations sharing 8 cores.
 
+## Studies outside CI
+
+Two make targets run studies that CI does not. Each uses a configuration in `studies/` that includes the project's own, so it simulates whatever netlist sign-off would (the extracted sensor column once it is drawn). Give make -j with the number of cores you can spare. Each signoff run uses one thread.
+
+| Target | What it runs | Time on 3 cores | Record |
+|---|---|---|---|
+| `make -j3 crossings` | the shortest bench of each block at the four crossings of the ranges, judged against the rows, table in `build/crossings/table.md` | 12 minutes | the note on the crossings of the ranges |
+| `make -j3 restore-sweep` | sensor_trip with the VDD_S restore time halved and doubled at ss_cold and ff_hot, table in `build/restore_sweep/table.md` | 1.5 minutes | the note on the restore-slew sweep |
+
+Both targets fail when a run fails, and `make crossings` also fails when a row is missed. On the schematic at commit f04038a every crossing row was met, and the trip moved by 9 to 16 mV for each halving or doubling of the restore time.
+
 ## Documents
 
 - `doc/datasheet.md`, the pins, access cycle, poll and characteristics

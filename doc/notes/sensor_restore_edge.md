@@ -7,3 +7,5 @@ The restore edge is now set by a p-poly resistor (rppd, about 2.2 kOhm) in serie
 A second try, with the n-well of P1 and P2 on VDD_S instead of VDD, made the spread worse, because the body effect then changes during the restore. The n-wells stay on VDD.
 
 Measured with the sensor_trip bench, schematic, without mismatch: trip shift 52.5 mV at tt, 46.5 mV at ss_cold and 59.5 mV at fs_hot.
+
+The restore-slew sweep (see the note on the restore-slew sweep) later found that at ss_cold the header is not small against the resistor. Shorting the resistor there shortens the 50% restore time only from 1.18 to 0.92 ns, and the header's drive current sets most of it. With the real edge the trip moves by 9 mV (ss_cold) to 16 mV (ff_hot) for each halving or doubling of the restore time.
