@@ -63,7 +63,7 @@ CROSSINGS := ss_cold_high ff_hot_low ss_cold_fast_passives ff_hot_slow_passives
 CROSSING_BENCHES := powerup sensor_trip sensor_snm column bitcell_snm bitcell_read_snm row_decoder
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
-crossings: deps
+crossings: layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	echo "$$(git rev-parse --short HEAD) $$(git diff --quiet HEAD && echo clean || echo modified)" > build/crossings/commit
@@ -91,7 +91,7 @@ RESTORE_CORNERS := ss_cold ff_hot
 RESTORE_FACTORS := 0.5 1 2
 RESTORE_LOGS := $(foreach corner,$(RESTORE_CORNERS),$(foreach factor,$(RESTORE_FACTORS),build/restore_sweep/$(corner)/x$(factor).log))
 
-restore-sweep: deps
+restore-sweep: layout
 	rm -rf build/restore_sweep
 	mkdir -p build/restore_sweep
 	echo "$$(git rev-parse --short HEAD) $$(git diff --quiet HEAD && echo clean || echo modified)" > build/restore_sweep/commit

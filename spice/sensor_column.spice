@@ -47,8 +47,10 @@ x13 bl blb wl13 rst vdd_s vdd vss sensor_cell
 x14 bl blb wl14 rst vdd_s vdd vss sensor_cell
 x15 bl blb wl15 rst vdd_s vdd vss sensor_cell
 
-* header, a switch: the restore edge is set by the resistor below
-* mos_tt pmos L=0.13 VGS=1.20: about 1 kOhm on, small against 2.2 kOhm
+* header, in series with the restore resistor below
+* mos_tt pmos L=0.13 VGS=1.20: about 1 kOhm on. At ss_cold its drive sets most of the
+* restore time, which still stays within 25% of typical over the corners, so the
+* header is kept at this size rather than moving every trip by widening it.
 xhdr hdr_x hdr_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
 
 * restore resistor, rppd 0.5 x 4 um: 8 squares of 260 Ohm plus heads, 2.2 kOhm
