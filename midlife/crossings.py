@@ -115,13 +115,21 @@ def char_figures(text):
 
 
 def netlist_kinds(folder):
-    """{cell: kind} from the netlists that signoff wrote (CELL.KIND.spice)."""
+    """{cell: kind} from the netlists that signoff wrote.
+
+    A schematic is written as CELL.KIND.spice, an extraction as CELL.spice whose first
+    line says that it was extracted.
+    """
     kinds = {}
     for path in sorted(pathlib.Path(folder).glob("netlists/*.spice")):
         parts = path.name.split(".")
-        if len(parts) != 3:
-            raise CrossingError(f"netlist name {path.name} is not CELL.KIND.spice")
-        kinds[parts[0]] = parts[1]
+        if len(parts) == 3:
+            kinds[parts[0]] = parts[1]
+            continue
+        first = path.read_text().split("\n", 1)[0]
+        if len(parts) != 2 or not first.startswith("*") or "extracted" not in first:
+            raise CrossingError(f"netlist {path.name} is neither CELL.KIND.spice nor an extraction")
+        kinds[parts[0]] = "extracted"
     if not kinds:
         raise CrossingError(f"no netlists in {folder}")
     return kinds

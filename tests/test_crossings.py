@@ -230,11 +230,11 @@ class Folder(unittest.TestCase):
     def test_netlists(self):
         print("one extracted cell among schematics, expect both named")
         netlists = self.folder / "ss_cold_high" / "sensor_trip" / "netlists"
-        (netlists / "sensor_column.extracted.spice").write_text("")
+        (netlists / "sensor_column.spice").write_text("* sensor_column, extracted by Magic\n.subckt sensor_column a\n")
         kinds = crossings.netlist_kinds(self.folder / "ss_cold_high" / "sensor_trip")
         self.assertEqual(kinds, {"bitcell": "schematic", "sensor_column": "extracted"})
         self.assertEqual(crossings.describe_kinds(kinds), "extracted: sensor_column; schematic: bitcell")
-        (netlists / "odd.spice").write_text("")
+        (netlists / "odd.spice").write_text(".subckt odd a\n")
         with self.assertRaises(CrossingError):
             crossings.netlist_kinds(self.folder / "ss_cold_high" / "sensor_trip")
         with self.assertRaises(CrossingError):

@@ -1,6 +1,6 @@
 # Crossings of the ranges
 
-Every block is signed off at the five locked corners, where process, supply and temperature move together (slow with cold and low supply, fast with hot and high supply). The crossings are the combinations that the specification's ranges allow but the locked corners leave out: slow and cold at the high supply, fast and hot at the low supply, and the kit's resistor and capacitor corners set opposite to the MOS corner. The shortest bench of each block was run once at each crossing, outside CI, on the same netlists that sign-off simulates.
+Every block is signed off at the five locked corners, where process, supply and temperature move together (slow with cold and low supply, fast with hot and high supply). The crossings are the combinations that the specification's ranges allow but the locked corners leave out: slow and cold at the high supply, fast and hot at the low supply, and the kit's resistor and capacitor corners set opposite to the MOS corner. The shortest bench of each block was run once at each crossing, outside CI, on the same netlists that sign-off simulates, with the sensor column extracted from its layout.
 
 | Corner | MOS | VDD (V) | Temperature (C) | res, cap, hbt |
 |---|---|---|---|---|
@@ -35,44 +35,44 @@ A row is judged at a crossing when it holds at every corner. Rows with their own
 
 ## Rows
 
-All figures below come from one run of `make -j3 crossings` at commit f04038a, with a clean tree, on the schematic of every block (no block is drawn yet). The 28 runs took 11.7 minutes on 3 cores. Each powerup run took 269 to 309 s of CPU, with other simulations sharing the machine.
+All figures below come from one run of `make -j7 crossings` at commit a949411, with a clean tree. The sensor column is its extracted netlist (present cell, 3.0/1.0 um pull-downs and 0.50/0.50 um access devices), and every other block is its schematic, as the Netlist column says. The 28 runs took about 13 minutes on 7 cores.
 
 | Corner | Block | Bench | Row | Limit | Figure | Status | Netlist |
 |---|---|---|---|---|---|---|---|
 | ss_cold_high | bitcell | bitcell_snm | hold_snm | at least 180 mV | 567.94 | met | schematic |
 | ss_cold_high | bitcell | bitcell_read_snm | bitcell_read_snm | at least 60 mV | 259.32 | met | schematic |
-| ss_cold_high | sensor_column | sensor_snm | sensor_read_snm | at least 60 mV | 295.2 | met | schematic |
-| ss_cold_high | sensor_column | sensor_trip | trip_shift | 30 to 75 mV | 53.5 | met | schematic |
-| ss_cold_high | sensor_column | sensor_trip | sensor_reset | at most 10 mV | 7.604 | met | schematic |
+| ss_cold_high | sensor_column | sensor_snm | sensor_read_snm | at least 60 mV | 255.57 | met | extracted |
+| ss_cold_high | sensor_column | sensor_trip | trip_shift | 30 to 75 mV | 51.5 | met | extracted: sensor_column; schematic: precharge, timing |
+| ss_cold_high | sensor_column | sensor_trip | sensor_reset | at most 10 mV | 8.856 | met | extracted: sensor_column; schematic: precharge, timing |
 | ss_cold_high | precharge, write_driver, sense_amp | column | read_mismatch | at most 0 bits | 0 | met | schematic |
 | ss_cold_high | row_decoder | row_decoder | | | | no row | schematic |
-| ss_cold_high | timing | powerup | powerup_state | at most 0 errors | 0 | met | schematic |
+| ss_cold_high | timing | powerup | powerup_state | at most 0 errors | 0 | met | extracted: sensor_column; schematic: precharge, row_decoder, sense_amp, timing, write_driver |
 | ff_hot_low | bitcell | bitcell_snm | hold_snm | at least 180 mV | 397.27 | met | schematic |
 | ff_hot_low | bitcell | bitcell_read_snm | bitcell_read_snm | at least 60 mV | 161.32 | met | schematic |
-| ff_hot_low | sensor_column | sensor_snm | sensor_read_snm | at least 60 mV | 96.11 | met | schematic |
-| ff_hot_low | sensor_column | sensor_trip | trip_shift | 30 to 75 mV | 53.5 | met | schematic |
-| ff_hot_low | sensor_column | sensor_trip | sensor_reset | at most 10 mV | 1.65 | met | schematic |
+| ff_hot_low | sensor_column | sensor_snm | sensor_read_snm | at least 60 mV | 84.61 | met | extracted |
+| ff_hot_low | sensor_column | sensor_trip | trip_shift | 30 to 75 mV | 54.5 | met | extracted: sensor_column; schematic: precharge, timing |
+| ff_hot_low | sensor_column | sensor_trip | sensor_reset | at most 10 mV | 1.239 | met | extracted: sensor_column; schematic: precharge, timing |
 | ff_hot_low | precharge, write_driver, sense_amp | column | read_mismatch | at most 0 bits | 0 | met | schematic |
 | ff_hot_low | row_decoder | row_decoder | | | | no row | schematic |
-| ff_hot_low | timing | powerup | powerup_state | at most 0 errors | 0 | met | schematic |
+| ff_hot_low | timing | powerup | powerup_state | at most 0 errors | 0 | met | extracted: sensor_column; schematic: precharge, row_decoder, sense_amp, timing, write_driver |
 | ss_cold_fast_passives | bitcell | bitcell_snm | hold_snm | at least 180 mV | 487.23 | met | schematic |
 | ss_cold_fast_passives | bitcell | bitcell_read_snm | bitcell_read_snm | at least 60 mV | 229.94 | met | schematic |
-| ss_cold_fast_passives | sensor_column | sensor_snm | sensor_read_snm | at least 60 mV | 273.64 | met | schematic |
-| ss_cold_fast_passives | sensor_column | sensor_trip | trip_shift | 30 to 75 mV | 49.5 | met | schematic |
-| ss_cold_fast_passives | sensor_column | sensor_trip | sensor_reset | at most 10 mV | 7.142 | met | schematic |
+| ss_cold_fast_passives | sensor_column | sensor_snm | sensor_read_snm | at least 60 mV | 236.42 | met | extracted |
+| ss_cold_fast_passives | sensor_column | sensor_trip | trip_shift | 30 to 75 mV | 47.5 | met | extracted: sensor_column; schematic: precharge, timing |
+| ss_cold_fast_passives | sensor_column | sensor_trip | sensor_reset | at most 10 mV | 8.628 | met | extracted: sensor_column; schematic: precharge, timing |
 | ss_cold_fast_passives | precharge, write_driver, sense_amp | column | read_mismatch | at most 0 bits | 0 | met | schematic |
 | ss_cold_fast_passives | row_decoder | row_decoder | | | | no row | schematic |
-| ss_cold_fast_passives | timing | powerup | powerup_state | at most 0 errors | 0 | met | schematic |
+| ss_cold_fast_passives | timing | powerup | powerup_state | at most 0 errors | 0 | met | extracted: sensor_column; schematic: precharge, row_decoder, sense_amp, timing, write_driver |
 | ff_hot_slow_passives | bitcell | bitcell_snm | hold_snm | at least 180 mV | 461.55 | met | schematic |
 | ff_hot_slow_passives | bitcell | bitcell_read_snm | bitcell_read_snm | at least 60 mV | 162.94 | met | schematic |
-| ff_hot_slow_passives | sensor_column | sensor_snm | sensor_read_snm | at least 60 mV | 117.9 | met | schematic |
-| ff_hot_slow_passives | sensor_column | sensor_trip | trip_shift | 30 to 75 mV | 58.5 | met | schematic |
-| ff_hot_slow_passives | sensor_column | sensor_trip | sensor_reset | at most 10 mV | 2.222 | met | schematic |
+| ff_hot_slow_passives | sensor_column | sensor_snm | sensor_read_snm | at least 60 mV | 94.83 | met | extracted |
+| ff_hot_slow_passives | sensor_column | sensor_trip | trip_shift | 30 to 75 mV | 60.5 | met | extracted: sensor_column; schematic: precharge, timing |
+| ff_hot_slow_passives | sensor_column | sensor_trip | sensor_reset | at most 10 mV | 1.676 | met | extracted: sensor_column; schematic: precharge, timing |
 | ff_hot_slow_passives | precharge, write_driver, sense_amp | column | read_mismatch | at most 0 bits | 0 | met | schematic |
 | ff_hot_slow_passives | row_decoder | row_decoder | | | | no row | schematic |
-| ff_hot_slow_passives | timing | powerup | powerup_state | at most 0 errors | 0 | met | schematic |
+| ff_hot_slow_passives | timing | powerup | powerup_state | at most 0 errors | 0 | met | extracted: sensor_column; schematic: precharge, row_decoder, sense_amp, timing, write_driver |
 
-Every row is met at every crossing, so no block needed a change and no row was added to the project's configuration.
+Every row is met at every crossing, so no block needed a change and no row was added to the project's configuration. An earlier run at commit f04038a, on the schematic of the first sensor cell (6.0/0.5 um pull-downs), also met every row.
 
 ## Figures
 
@@ -98,30 +98,30 @@ Every figure that the benches printed in the same run. A figure printed more tha
 
 | Figure | ss_cold_high | ff_hot_low | ss_cold_fast_passives | ff_hot_slow_passives |
 |---|---|---|---|---|
-| read_snm_mv | 295.2 | 96.11 | 273.64 | 117.9 |
-| read_snm_q1_0mv_mv | 308.57 | 114.5 | 284.44 | 134.53 |
-| read_snm_q0_0mv_mv | 295.2 | 96.11 | 273.64 | 117.9 |
-| read_snm_q1_75mv_mv | 302.73 | 106.28 | 276.21 | 128.59 |
-| read_snm_q0_75mv_mv | 295.22 | 96.98 | 273.64 | 119.22 |
-| vdd_s_sag_mv | 85.51 | 56.28 | 47.37 | 92.2 |
-| bitline_droop_mv | 8.9 | 6.61 | 5.36 | 10.19 |
+| read_snm_mv | 255.57 | 84.61 | 236.42 | 94.83 |
+| read_snm_q1_0mv_mv | 273.19 | 111.27 | 249.03 | 124.61 |
+| read_snm_q0_0mv_mv | 255.57 | 84.61 | 236.42 | 94.83 |
+| read_snm_q1_75mv_mv | 265.17 | 100.29 | 239.14 | 115 |
+| read_snm_q0_75mv_mv | 255.57 | 85.18 | 236.42 | 96.6 |
+| vdd_s_sag_mv | 70.92 | 40.88 | 38.78 | 69.16 |
+| bitline_droop_mv | 6.72 | 4.26 | 4.18 | 6.49 |
 
 ### sensor_trip
 
 | Figure | ss_cold_high | ff_hot_low | ss_cold_fast_passives | ff_hot_slow_passives |
 |---|---|---|---|---|
-| trip_shift_mv | 53.5 | 53.5 | 49.5 | 58.5 |
+| trip_shift_mv | 51.5 | 54.5 | 47.5 | 60.5 |
 | tripped_30mv | 0 | 0 | 0 | 0 |
 | tripped_50mv | 0 | 0 | 1 | 0 |
 | tripped_70mv | 1 | 1 | 1 | 1 |
-| reset_residual_mv | 7.604 | 1.65 | 7.142 | 2.222 |
+| reset_residual_mv | 8.856 | 1.239 | 8.628 | 1.676 |
 | bracket_edge_cells | 0 | 0 | 0 | 0 |
-| rst_to_restore_ns | 1.195 | 1.339 | 2.114 | 0.953 |
-| restore_half_ns | 0.966 | 0.926 | 1.112 | 0.968 |
-| q_cap_ff | 15.61 | 18.74 | 15.75 | 18.58 |
-| qb_cap_ff | 15.79 | 18.93 | 15.93 | 18.77 |
-| q_coupled_mv | -3.37 | 1.9 | -3.69 | 2.07 |
-| qb_coupled_mv | -2.23 | 2.72 | -2.75 | 3.07 |
+| rst_to_restore_ns | 0.977 | 0.909 | 1.898 | 0.6 |
+| restore_half_ns | 0.976 | 0.933 | 1.127 | 0.972 |
+| q_cap_ff | 11.73 | 13 | 12.18 | 12.8 |
+| qb_cap_ff | 11.86 | 13.14 | 12.32 | 12.94 |
+| q_coupled_mv | -2.32 | 4.4 | -3.77 | 4.87 |
+| qb_coupled_mv | -1.16 | 5.2 | -2.82 | 5.84 |
 
 ### column
 
@@ -184,10 +184,10 @@ Every figure that the benches printed in the same run. A figure printed more tha
 
 ## Against the locked corners
 
-The locked corners' figures are those of the README, from the CI run of commit 00c5aef and, for the restore edge, from run W of commit b754e9c. The crossings stay within the locked corners' spread, with these exceptions and remarks:
+The locked corners' figures of the extracted column are those of single sensor_trip runs at commit 92e57c3 (`signoff sim signoff/midlife_sram.toml sensor_trip --corner C --samples 0`): trip 52.5 mV at tt and 41.5 to 63.5 mV over the five corners, reset residue at most 8.63 mV (ss_cold), 50% restore time 0.858 to 1.191 ns. The crossings stay within that spread, with these remarks:
 
-- The read SNM of a sensor is 96.11 mV at ff_hot_low, the lowest of any corner so far (101.3 mV at fs_hot), 36 mV above the specification's 60 mV. The q0 state at 0 mV shift is again the weaker one.
-- The hold SNM of a data cell is 397.27 mV at ff_hot_low, below the 410.6 mV of fs_hot and far above the 180 mV limit.
-- The trip shift stays between 49.5 and 58.5 mV, inside the locked corners' 43.5 to 61.5 mV. The restore edge (restore_half_ns 0.926 to 1.112 ns) also stays inside their 0.853 to 1.176 ns.
-- The sensor reset residue is 7.604 mV at ss_cold_high, above the 7.14 mV of ss_cold and 2.4 mV below the 10 mV limit. RST swings by 1.32 V there instead of 1.08 V.
+- The read SNM of a sensor is 84.61 mV at ff_hot_low, the lowest figure of the extracted column so far and 25 mV above the specification's 60 mV. The q0 state at 0 mV shift is the weaker one.
+- The hold SNM of a data cell is 397.27 mV at ff_hot_low, far above the 180 mV limit.
+- The trip shift stays between 47.5 and 60.5 mV, inside the locked corners' spread, and so does the restore edge (restore_half_ns 0.933 to 1.127 ns).
+- The sensor reset residue is 8.856 mV at ss_cold_high, the highest of any corner and 1.1 mV below the 10 mV limit. RST swings by 1.32 V there instead of 1.08 V, so more charge couples through the reset devices' overlap at release.
 - The wordline rise of the row decoder is at most 0.078 ns (ss_cold_fast_passives), against the plan's budget of 0.3 ns. The decoder and its deck hold no resistor or capacitor of the kit, so ss_cold_fast_passives repeats the ss_cold figures of the row decoder document.

@@ -16,26 +16,26 @@ The target runs `signoff sim studies/restore_sweep.toml restore_sweep --corner C
 
 ## Results
 
-One run of `make -j3 restore-sweep` at commit f04038a, with a clean tree, on the schematic. The six runs took 1.3 minutes on 3 cores.
+One run of `make -j6 restore-sweep` at commit a949411, with a clean tree, on the extracted sensor column (the present cell, with 3.0/1.0 um pull-downs and 0.50/0.50 um access devices). The timing block and precharge of the bench are schematics.
 
-| Corner | Edge | Path resistance | restore_half_ns | Restore time against x1 | trip_shift_mv | Trip against x1 (mV) | reset_residual_mv |
-|---|---|---|---|---|---|---|---|
-| ss_cold | x0.5 | x0.461 | 0.589 | 0.501 | 57.5 | +9.0 | 7.155 |
-| ss_cold | x1 | x1.000 | 1.176 | 1.000 | 48.5 | +0.0 | 7.142 |
-| ss_cold | x2 | x2.055 | 2.350 | 1.998 | 39.5 | -9.0 | 7.138 |
-| ff_hot | x0.5 | x0.476 | 0.430 | 0.504 | 77.5 | +16.0 | 2.176 |
-| ff_hot | x1 | x1.000 | 0.853 | 1.000 | 61.5 | +0.0 | 2.221 |
-| ff_hot | x2 | x2.000 | 1.697 | 1.989 | 49.5 | -12.0 | 2.251 |
+| Corner | Edge | Path resistance | restore_half_ns | Restore time against x1 | trip_shift_mv | Trip against x1 (mV) | reset_residual_mv | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | x0.5 | x0.352 | 0.599 | 0.503 | 56.5 | +10.0 | 8.645 | extracted: sensor_column; schematic: precharge, timing |
+| ss_cold | x1 | x1.000 | 1.191 | 1.000 | 46.5 | +0.0 | 8.628 | extracted: sensor_column; schematic: precharge, timing |
+| ss_cold | x2 | x2.902 | 2.379 | 1.997 | 36.5 | -10.0 | 8.622 | extracted: sensor_column; schematic: precharge, timing |
+| ff_hot | x0.5 | x0.396 | 0.425 | 0.495 | 83.5 | +20.0 | 1.590 | extracted: sensor_column; schematic: precharge, timing |
+| ff_hot | x1 | x1.000 | 0.858 | 1.000 | 63.5 | +0.0 | 1.672 | extracted: sensor_column; schematic: precharge, timing |
+| ff_hot | x2 | x2.312 | 1.693 | 1.973 | 49.5 | -14.0 | 1.708 | extracted: sensor_column; schematic: precharge, timing |
 
-The scaled paths were a resistor of 1.84 um and a header of 4.34 um (ss_cold, x0.5), 8.22 um and 0.97 um (ss_cold, x2), 1.91 um and 4.20 um (ff_hot, x0.5), and 8.00 um and 1.00 um (ff_hot, x2). The x1 runs repeat the trip and reset figures of the CI run of commit 00c5aef at both corners.
+The scaled paths were a resistor of 1.41 um with header fingers of 2.84 um (ss_cold, x0.5), 11.61 um and 0.34 um (ss_cold, x2), 1.58 um and 2.53 um (ff_hot, x0.5), and 9.25 um and 0.43 um (ff_hot, x2). The drawn header extracts as two fingers of 1 um, and each finger is scaled.
 
-The trip moves by 9 mV for each halving or doubling of the restore time at ss_cold, and by 12 to 16 mV at ff_hot. A faster edge raises the trip. At ff_hot an edge twice as fast puts the trip at 77.5 mV, above the 75 mV of the specification's trip_shift row. An edge twice as slow leaves it at 39.5 mV (ss_cold) and 49.5 mV (ff_hot), inside the row. The reset residue does not move with the edge, because it is taken when the restore starts.
+The trip moves by 10 mV for each halving or doubling of the restore time at ss_cold, and by 14 to 20 mV at ff_hot. A faster edge raises the trip. At ff_hot an edge twice as fast puts the trip at 83.5 mV, above the 75 mV of the specification's trip_shift row. An edge twice as slow leaves it at 36.5 mV (ss_cold) and 49.5 mV (ff_hot), inside the row. The reset residue does not move with the edge, because it is taken when the restore starts.
+
+An earlier run at commit f04038a, on the schematic of the first sensor cell (6.0/0.5 um pull-downs), gave 9 mV per halving or doubling at ss_cold and 12 to 16 mV at ff_hot.
 
 ## Against the budget
 
-The architecture budgets the trip change over the corner spread of the restore slew at under 10 mV. No run varies the edge by that spread alone. In run W of the README the 50% restore time ranges from 0.853 ns (ff_hot) to 1.176 ns (ss_cold), a ratio of 1.38, or 0.46 of a doubling. At the sweep's 9 to 16 mV per doubling that is 4 to 7 mV of trip change, under the budget. This is an estimate from two corners, assuming that the trip moves with the logarithm of the restore time, as the three points at each corner do.
-
-The budget leaves little room for an extracted column whose edge moves further. Wiring capacitance on VDD_S and the sensor nodes slows the edge and lowers the trip. A restore time about 1.8 times the schematic's at ff_hot (12 mV per doubling of a slower edge), or 2.2 times at ss_cold, would move the trip by the whole 10 mV.
+The architecture budgets the trip change over the corner spread of the restore slew at under 10 mV. No run varies the edge by that spread alone. On the extracted column the 50% restore time ranges from 0.858 ns (ff_hot) to 1.191 ns (ss_cold) over the locked corners (the x1 runs above), a ratio of 1.39, or 0.47 of a doubling. At the sweep's 10 to 20 mV per doubling that is 5 to 9 mV of trip change, under the budget but with little room. This is an estimate from two corners, assuming that the trip moves with the logarithm of the restore time, as the three points at each corner do.
 
 ## The header sets most of the restore time at ss_cold
 
@@ -53,4 +53,4 @@ A first version of the sweep scaled the resistor alone and could not halve the r
 | 8.0 | x1 | 0.753 |
 | 8.0 | x0.02 | 0.296 |
 
-With the drawn header, shorting the resistor gains only 0.26 ns of the 1.18 ns, while doubling the header width gains 0.32 ns. At ss_cold the header does not act as a switch small against the resistor, and the restore edge at that corner follows the header's drive current. In the same runs VDD_S took 6.1 to 8.4 ns from 10% to 90% of VDD, far longer than the resistor and 250 fF account for, so VDD_S probably carries the sensor nodes, charging through P1 and P2, as load while the header is still in saturation. The spread of the restore time over the corners still lies within the 25% of its typical value that the architecture asks for (+22% at ss_cold in run W). Whether the header should be widened so that the resistor sets the edge is left to the design of the drawn column, because a change moves the trip at every corner and every trip row must then be run again.
+With the drawn header, shorting the resistor gains only 0.26 ns of the 1.18 ns, while doubling the header width gains 0.32 ns. At ss_cold the header does not act as a switch small against the resistor, and the restore edge at that corner follows the header's drive current. In the same runs VDD_S took 6.1 to 8.4 ns from 10% to 90% of VDD, far longer than the resistor and 250 fF account for, so VDD_S probably carries the sensor nodes, charging through P1 and P2, as load while the header is still in saturation. The spread of the restore time over the corners still lies within the 25% of its typical value that the architecture asks for (+22% at ss_cold in run W). The drawn column keeps the header at 2.0/0.13 um. On the extracted column the restore time still lies within 25% of its typical value at every locked corner (0.976 ns at tt, -12% at ff_hot and +22% at ss_cold), which is what the architecture asks of the edge, and every trip row is met. Widening the header would move the trip at every corner for no row that is missed.

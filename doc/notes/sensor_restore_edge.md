@@ -8,4 +8,4 @@ A second try, with the n-well of P1 and P2 on VDD_S instead of VDD, made the spr
 
 Measured with the sensor_trip bench, schematic, without mismatch: trip shift 52.5 mV at tt, 46.5 mV at ss_cold and 59.5 mV at fs_hot.
 
-The restore-slew sweep (see the note on the restore-slew sweep) later found that at ss_cold the header is not small against the resistor. Shorting the resistor there shortens the 50% restore time only from 1.18 to 0.92 ns, and the header's drive current sets most of it. With the real edge the trip moves by 9 mV (ss_cold) to 16 mV (ff_hot) for each halving or doubling of the restore time.
+The restore-slew sweep (see the note on the restore-slew sweep) later found that at ss_cold the header is not small against the resistor. Shorting the resistor there shortens the 50% restore time only from 1.18 to 0.92 ns, and the header's drive current sets most of it. With the real edge the trip moves by 9 mV (ss_cold) to 16 mV (ff_hot) for each halving or doubling of the restore time on the schematic, and by 10 to 20 mV on the extracted column. The header is kept, because the restore time stays within 25% of typical over the corners and every trip row is met.
