@@ -49,13 +49,13 @@ kit-lvs: layout
 	@grep -q "PASS (netlists match)" build/kit-lvs/run.log
 
 # Main job at typical: the whole macro with the logic in the loop
-macro-tt: deps
+macro-tt: layout
 	signoff sim $(CONFIG) macro --corner tt --samples 0
 
 test: deps
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: deps
+signoff: layout
 	signoff run $(CONFIG)
 
 # Crossings of the ranges, outside CI: make -j3 crossings
