@@ -120,7 +120,10 @@ csout sout 0 5f
 
 * Trapezoidal at a relative tolerance of 2e-3 and a 200 ps step cap runs the macro in
 * about a third of the time of gear at 1e-4 (doc/notes/macro_runtime.md).
-.options reltol=2e-3
+* The extracted restore resistor's body is a node held only by capacitance and 1e15 Ohm,
+* on which the cold corners crawl. A 1 TOhm shunt on every node, 1 pA at 1 V, lets
+* them run at the schematic's pace (doc/notes/resistor_body_node.md).
+.options reltol=2e-3 rshunt=1e12
 .save {saves}
 .control
 set num_threads=1
