@@ -21,24 +21,30 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - The trip is found by transient bisection with the real restore edge. The edge is
        set by a p-poly resistor and 250 fF on VDD_S instead of a current-limited header,
        which holds the 50% restore time between 0.85 and 1.18 ns over the corners.
-     - sensor_trip at all five corners (trip_shift_tt, trip_shift). The restore-slew
-       sweep (``make restore-sweep``, x0.5 and x2 at ss_cold and ff_hot) moves the trip
-       by 9 to 16 mV per halving or doubling on the schematic, about 4 to 7 mV over the
-       corner spread of the edge. Its run on the extracted column is pending.
+     - sensor_trip at all five corners on the extracted column (trip_shift_tt 52.5 mV,
+       trip_shift 41.5 to 63.5 mV, 50% restore time 0.858 to 1.191 ns, CI run of commit
+       86dc3ca). The restore-slew sweep (``make restore-sweep``, x0.5 and x2 at ss_cold
+       and ff_hot, extracted column, commit a949411) moves the trip by 10 mV at ss_cold
+       and 14 to 20 mV at ff_hot per halving or doubling, about 5 to 9 mV over the corner
+       spread of the edge.
    * - R2
      - QB is the heavier node and takes more of the VDD_S edge.
      - breaks trip_shift_tt
      - Both nodes carry the same 3.0/1.0 um pull-down gate and the n-wells stay on VDD,
-       so the node loads differ by about 2%.
+       so the node loads differ by about 1%. The drawn cell is mirrored about its centre
+       line, so q and qb get the same wiring and neighbours.
      - sensor_trip prints the q and qb capacitances and coupled voltages at every corner
-       (11.5 and 11.7 fF at tt at commit b163264).
+       on the extracted column (11.97 and 12.11 fF at tt, CI run of commit 86dc3ca).
+       ``make node-balance`` gives 1.864 and 1.848 fF of wiring on q and qb, 0.016 fF
+       apart.
    * - R3
      - Reset release leaves the nodes off ground at ss_cold.
      - at the sensor_reset limit
      - Minimum reset devices, 11 to 13 fF nodes from the large pull-downs, and a slow RST
        fall.
-     - sensor_reset at every corner on the schematic. The extracted column comes with the
-       layout.
+     - sensor_reset at every corner on the extracted column, at most 8.628 mV at ss_cold
+       (CI run of commit 86dc3ca), and 8.856 mV at the ss_cold_high crossing
+       (``make crossings``, commit a949411).
    * - R4
      - The poll takes 21 cycles by the user's count.
      - breaks poll_cycles
@@ -62,9 +68,12 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - Planted faults in the schematic do not reach an extracted column.
      - breaks the faults check
      - Benches find P1 by its nets and stop unless exactly 16 are found. The layout
-       script will take W, L and fingers from the schematic.
-     - netlist tests (15, 17, swapped widths). The layout, its reset-contact fault and
-       the P1 fault on model_trip_shift come with the layout and the model.
+       script takes W, L and fingers from the schematic, so a schematic patch with
+       ``build = "make layout"`` reaches the extraction.
+     - netlist tests (15, 17, swapped widths). The P1 search finds 16 devices in the
+       extracted netlist (sensor_trip log of every corner). The fault reset_contact is
+       caught by lvs in ``signoff/sensor_column.toml`` (CI run of commit 86dc3ca). The P1
+       fault on model_trip_shift comes with the model.
    * - R8
      - The model's agreement at 50 mV does not close, and its sigma has no source.
      - breaks agreement_50mv
@@ -76,7 +85,8 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - breaks the spare function
      - The access devices are 0.50/0.50 um against P1 at 0.53/0.5 um. A poll clears the
        sensor column, which the datasheet states.
-     - spare_write (sensor_spare bench through the macro's pins) at every corner.
+     - spare_write (sensor_spare bench through the macro's pins) at every corner, 0 bit
+       errors on the extracted column (CI run of commit 86dc3ca).
    * - S1
      - After power-on with a slow VDD ramp and no poll, an aged sensor below its trip can
        settle tripped and stop ageing.

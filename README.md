@@ -2,7 +2,11 @@
 
 midlife_sram is a 16-word by 16-bit synchronous SRAM macro in IHP SG13G2 for the line buffer of an automotive image sensor. A 17th column holds 16 NBTI aging sensors, one per row. Each sensor is an asymmetric 8T cell whose widened load PMOS (P1) ages under stress while the macro is powered. A poll collapses the sensor rail VDD_S, resets both nodes of every sensor, restores VDD_S with a defined edge and reads the column through the normal precharge and sense amplifiers. A sensor whose P1 has shifted by about 50 mV powers up the other way and reads as tripped. Every block uses sg13_lv devices from 1.08 to 1.32 V and -40 to 105 C.
 
-The macro exists as first-cut transistor schematics with its control logic. Nothing is drawn yet. The pins, the access cycle and the poll are described in the datasheet (`doc/datasheet.md`).
+The macro exists as transistor schematics with its control logic, and the sensor column is drawn, checked and extracted. Every bench that simulates the sensor column simulates its extracted netlist. The pins, the access cycle and the poll are described in the datasheet (`doc/datasheet.md`).
+
+![Sensor column layout](doc/plots/sensor_column_layout.png)
+
+The picture shows the drawn sensor column (`layout/sensor_column.py`, 1374.1 um²): the 16 sensor rows, and below them the header, the p-poly restore resistor, the VDD_S capacitor and the discharge device. The picture is made by `make layout-plot`.
 
 ## Block diagram
 
@@ -40,60 +44,60 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 ## Results
 
-Every figure below is from schematic simulation, because no layout is drawn yet. All of them come from one run, the CI run of commit 00c5aef (`.ci/run` on a clean clone, with `signoff run signoff/midlife_sram.toml -j 8` on 8 cores). Its verdict is SIGNOFF OPEN, so it is not signed off. A limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run, the CI run of commit 86dc3ca (`.ci/run` on a clean clone with an empty HOME, 6 cores, so `signoff run` with `-j 6`). Its verdict is SIGNOFF OPEN for `signoff/midlife_sram.toml`, so it is not signed off, and SIGNOFF PASS for `signoff/sensor_column.toml`. A limit is the specification's unless the row is marked as the project's own.
 
-The sensor cell has changed since that run. Its pull-downs are now 3.0/1.0 um and its access devices 0.50/0.50 um, which cut the leakage at ff_hot to 2.64 uA. The sensor rows of the present cell, from single-bench runs, are in the note on standby leakage at ff_hot. Every sensor row is still met at every corner.
+The Netlist column says what was simulated. Extracted means that the sensor column is its extracted netlist (devices and wiring capacitance from the drawn column), with every other block of the bench as schematic. Schematic means that no extracted block is in the bench.
 
-| Row | Limit | Figure | Worst corner | Status |
-|---|---|---|---|---|
-| function_tt | 0 bits | 0 bits | tt | met |
-| function | 0 bits | 0 bits at every corner | all equal | met |
-| poll_cycles | at most 20 | 19 at every corner | all equal | met |
-| read_power | at most 1 mW | 0.209 mW | tt | met |
-| read_mismatch | 0 bits, 30 samples | 0 bits in every sample | all equal | met |
-| hold_snm | at least 180 mV | 410.6 mV | fs_hot | met |
-| sensor_read_snm | at least 60 mV | 101.3 mV | fs_hot | met |
-| trip_shift_tt | 40 to 60 mV | 53.5 mV | tt | met |
-| trip_shift | 30 to 75 mV | 43.5 to 61.5 mV | sf_cold, ff_hot | met |
-| sensor_reset | at most 10 mV | 7.14 mV | ss_cold | met |
-| trip_sigma | at most 25 mV | 6.93 mV, 200 samples | tt | met |
-| mc_fraction_30mv, 50mv, 70mv (stretch) | none | 0.0013, 0.306, 0.986 | tt | printed |
-| leakage (stretch) | at most 1 uA | 4.92 uA | ff_hot | missed |
-| logic_bench | 0 failures | 0 | no corner | met |
-| logic_reset | 0 unknown outputs | 0 | no corner | met |
-| bitcell_read_snm (project's own) | at least 60 mV | 150.2 mV | fs_hot | met |
-| spare_write (project's own) | 0 bits | 0 bits at every corner | all equal | met |
-| powerup_state (project's own) | 0 errors | 0 at every corner | all equal | met |
-| population_confidence, model_fraction_30mv, 50mv, 70mv, agreement goals | see the specification | no figure | | pending, the model is not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | see the specification | no figure | | pending, the flow is not built |
+| Row | Limit | Figure | Worst corner | Status | Netlist |
+|---|---|---|---|---|---|
+| function_tt | 0 bits | 0 bits | tt | met | extracted |
+| function | 0 bits | 0 bits at every corner | all equal | met | extracted |
+| poll_cycles | at most 20 | 19 at every corner | all equal | met | extracted |
+| read_power | at most 1 mW | 0.2112 mW | tt | met | extracted |
+| read_mismatch | 0 bits, 30 samples | 0 bits in every sample | all equal | met | schematic |
+| hold_snm | at least 180 mV | 410.63 mV | fs_hot | met | schematic |
+| sensor_read_snm | at least 60 mV | 88.26 mV | fs_hot | met | extracted |
+| trip_shift_tt | 40 to 60 mV | 52.5 mV | tt | met | extracted |
+| trip_shift | 30 to 75 mV | 41.5 to 63.5 mV | sf_cold, ff_hot | met | extracted |
+| sensor_reset | at most 10 mV | 8.628 mV | ss_cold | met | extracted |
+| trip_sigma | at most 25 mV | 7.31 mV, 200 samples | tt | met | extracted |
+| mc_fraction_30mv, 50mv, 70mv (stretch) | none | 0.00125, 0.36125, 0.99375 | tt | printed | extracted |
+| leakage (stretch) | at most 1 uA | 2.64 uA | ff_hot | missed | extracted |
+| logic_bench | 0 failures | 0 | no corner | met | RTL |
+| logic_reset | 0 unknown outputs | 0 | no corner | met | RTL |
+| bitcell_read_snm (project's own) | at least 60 mV | 150.24 mV | fs_hot | met | schematic |
+| spare_write (project's own) | 0 bits | 0 bits at every corner | all equal | met | extracted |
+| powerup_state (project's own) | 0 errors | 0 at every corner | all equal | met | extracted |
+| column_read_snm (project's own, sensor column alone) | at least 60 mV | 88.26 mV | fs_hot | met | extracted |
+| population_confidence, model_fraction_30mv, 50mv, 70mv, agreement goals | see the specification | no figure | | pending, the model is not built | |
+| flow_setup_slack, flow_hold_slack, flow_violations | see the specification | no figure | | pending, the flow is not built | |
+
+The drawn column passes signoff's DRC (the kit's KLayout deck, 0 errors) and LVS (Magic and netgen, match), and its capacitance is extracted. The kit's own KLayout LVS (`make kit-lvs`, outside CI) reported "Comparison mode: PASS (netlists match)" on the same drawing. The planted faults bitcell_load_diode_read, poll_order and reset_contact were caught. The fault bitcell_load_diode is not caught by hold_snm, because the hold SNM with the fault stays above 180 mV at every corner, and it stays in the pending list.
 
 The figures of the transistor rows at each corner, from the same run:
 
-| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| bit errors, macro testbench | 0 | 0 | 0 | 0 | 0 |
-| poll cycles | 19 | 19 | 19 | 19 | 19 |
-| read power (mW) | 0.209 | 0.164 | 0.279 | 0.168 | 0.172 |
-| header and discharge overlap current (uA) | 0.000 | 0.000 | 0.018 | 0.000 | 0.003 |
-| hold SNM of a data cell (mV) | 485.9 | 487.2 | 461.6 | 461.0 | 410.6 |
-| read SNM of a data cell (mV) | 213.2 | 229.9 | 162.9 | 246.2 | 150.2 |
-| read SNM of a sensor (mV) | 193.7 | 273.4 | 118.3 | 260.8 | 101.3 |
-| trip shift (mV) | 53.5 | 48.5 | 61.5 | 43.5 | 58.5 |
-| sensor node voltage at restore start (mV) | 6.09 | 7.14 | 2.22 | 6.93 | 2.75 |
-| spare-cell bit errors | 0 | 0 | 0 | 0 | 0 |
-| power-up errors | 0 | 0 | 0 | 0 | 0 |
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
+|---|---|---|---|---|---|---|
+| bit errors, macro testbench | 0 | 0 | 0 | 0 | 0 | extracted |
+| poll cycles | 19 | 19 | 19 | 19 | 19 | extracted |
+| read power (mW) | 0.2112 | 0.1651 | 0.2771 | 0.1691 | 0.1723 | extracted |
+| header and discharge overlap current (uA) | 0.000 | 0.000 | 0.017 | 0.000 | 0.003 | extracted |
+| RST low to VDD_S rising, macro testbench (ns) | 1.002 | 1.988 | 0.546 | 1.298 | 1.617 | extracted |
+| hold SNM of a data cell (mV) | 485.90 | 487.23 | 461.55 | 461.00 | 410.63 | schematic |
+| read SNM of a data cell (mV) | 213.23 | 229.94 | 162.94 | 246.16 | 150.24 | schematic |
+| read SNM of a sensor (mV) | 165.62 | 236.20 | 95.58 | 226.30 | 88.26 | extracted |
+| trip shift (mV) | 52.5 | 46.5 | 63.5 | 41.5 | 58.5 | extracted |
+| sensor node voltage at restore start (mV) | 6.819 | 8.628 | 1.672 | 8.143 | 2.743 | extracted |
+| VDD_S restore, time to 50% (ns) | 0.976 | 1.191 | 0.858 | 0.992 | 1.123 | extracted |
+| q node capacitance (fF) | 11.97 | 12.18 | 12.80 | 11.87 | 12.50 | extracted |
+| qb node capacitance (fF) | 12.11 | 12.32 | 12.94 | 12.03 | 12.64 | extracted |
+| q and qb coupled voltage during the edge (mV) | -0.94, 0.11 | -3.77, -2.82 | 4.88, 5.84 | -2.67, -1.69 | 2.43, 3.25 | extracted |
+| spare-cell bit errors | 0 | 0 | 0 | 0 | 0 | extracted |
+| power-up errors | 0 | 0 | 0 | 0 | 0 | extracted |
 
-The sensor_trip testbench also prints the restore edge and the sensor node loads. These figures are taken from run W, the whole sign-off run `signoff run signoff/midlife_sram.toml -j 8` of commit b754e9c, because the CI run's folder was not kept. The sensor_trip testbench and the blocks it simulates are the same at both commits, and the trip and reset figures of the two runs agree.
+The q and qb capacitances are those of the sensor_trip testbench, which adds each node's devices to the extracted wiring. The wiring alone differs by 0.016 fF between q and qb (`make node-balance`). In every corner's macro run RST fell before VDD_S started to rise. Read power is judged at tt only. At ff_hot the standby current is 0.661 uA in the data array, 0.503 uA through the bitlines and 1.478 uA in the sensor column, so the array and bitlines alone are over the stretch limit (see the note on standby leakage at ff_hot).
 
-| Figure (run W) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| VDD_S restore, time to 50% (ns) | 0.965 | 1.176 | 0.853 | 0.982 | 1.111 |
-| q node capacitance (fF) | 15.90 | 15.75 | 18.58 | 15.76 | 17.13 |
-| qb node capacitance (fF) | 16.09 | 15.93 | 18.77 | 15.95 | 17.31 |
-
-In every corner's macro run RST fell before VDD_S started to rise. Read power is judged at tt only. The planted faults bitcell_load_diode_read and poll_order were caught. The fault bitcell_load_diode is not caught by hold_snm, because the hold SNM with the fault is still 189 mV at fs_hot, and it stays in the pending list.
-
-The population model, the OpenROAD flow of the logic and the sensor column layout are not built yet. The rows that wait for them, and every other open item, are listed with their reasons in `signoff/pending`, which CI prints.
+The population model and the OpenROAD flow of the logic are not built yet. The rows that wait for them, and every other open item, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -104,10 +108,11 @@ The project needs these tools on the PATH:
 | `signoff` | the project's sign-off command. It runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is in `signoff/pending`. |
 | ngspice 45 | every analog bench, with the PSP and resistor models that the PDK compiles for OSDI |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic bench, and the logic inside the ngspice benches through d_cosim |
-| Python 3 with NumPy | bench scripts, measurements and the sizing tables |
+| Python 3 with NumPy, gdstk and the klayout module | bench scripts, measurements, the sizing tables, and the layout script, which places the kit's PCells |
+| KLayout | the layout picture (`make layout-plot`) and the kit's own LVS (`make kit-lvs`) |
 | GNU make, git, patch | the Makefile, the check of generated files and the planted faults |
 
-The IHP SG13G2 PDK must be installed under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
+`signoff` itself runs KLayout for DRC and Magic with netgen for LVS and extraction. The Python packages are listed in `requirements.txt`, and `make deps` installs them. The IHP SG13G2 PDK must be installed under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 
 ## Getting started
 
@@ -122,30 +127,32 @@ make test
 
 ## Run times
 
-CPU times are of one ngspice thread, from the CI run of commit 00c5aef. The sample times are wall times of each run folder.
+CPU times are of one ngspice thread, from the CI run of commit 86dc3ca on 6 cores, with other work sharing the machine. The sample times are wall times of each run folder.
 
 | Run | Time |
 |---|---|
-| macro testbench, 105 cycles, one corner | 1611 to 1892 s of CPU (sf_cold the longest) |
-| spare-cell testbench, 56 cycles, one corner | 766 to 1017 s of CPU (sf_cold the longest) |
-| power-up testbench, one corner | 182 to 217 s of CPU |
-| sensor_trip, 200 mismatch samples | 14 to 24 s a sample, 3448 s in all, so about 7.2 minutes on 8 cores |
-| column, 30 mismatch samples | 21 to 36 s a sample |
-| unit tests (`make test`) | 100 s |
-| whole CI job | 49 minutes on 8 cores |
+| macro testbench, 105 cycles, one corner | 1589 to 2050 s of CPU (ff_hot the longest) |
+| spare-cell testbench, 56 cycles, one corner | 780 to 997 s of CPU (ff_hot the longest) |
+| power-up testbench, one corner | 192 to 220 s of CPU |
+| sensor_trip, 200 mismatch samples | 14 to 24 s a sample, 3288 s in all |
+| column, 30 mismatch samples | 16 to 25 s a sample |
+| unit tests (`make test`) | 104 s |
+| whole CI job | 55 minutes on 6 cores; the CI run that landed the same commit took 57 minutes (3432 s) on 8 cores |
 
-The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The CPU times were measured with up to 8 simulations sharing 8 cores.
+The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro and spare-cell testbenches take about 70% of the job's 18,026 s of CPU. On 8 cores the job was no shorter than on 6.
 
 ## Studies outside CI
 
-Two make targets run studies that CI does not. Each uses a configuration in `studies/` that includes the project's own, so it simulates whatever netlist sign-off would (the extracted sensor column once it is drawn). Give make -j with the number of cores you can spare. Each signoff run uses one thread.
+Two make targets run studies that CI does not. Each uses a configuration in `studies/` that includes the project's own, so it simulates whatever netlist sign-off would, which is the extracted sensor column. Give make -j with the number of cores you can spare. Each signoff run uses one thread.
 
 | Target | What it runs | Time on 3 cores | Record |
 |---|---|---|---|
 | `make -j3 crossings` | the shortest bench of each block at the four crossings of the ranges, judged against the rows, table in `build/crossings/table.md` | 12 minutes | the note on the crossings of the ranges |
 | `make -j3 restore-sweep` | sensor_trip with the VDD_S restore time halved and doubled at ss_cold and ff_hot, table in `build/restore_sweep/table.md` | 1.5 minutes | the note on the restore-slew sweep |
 
-Both targets fail when a run fails, and `make crossings` also fails when a row is missed. On the schematic at commit f04038a every crossing row was met, and the trip moved by 9 to 16 mV for each halving or doubling of the restore time.
+Both targets fail when a run fails, and `make crossings` also fails when a row is missed. On the extracted column at commit a949411 every crossing row was met (the lowest sensor read SNM was 84.61 mV at ff_hot_low, the highest reset residue 8.856 mV at ss_cold_high), and the trip moved by 10 mV at ss_cold and 14 to 20 mV at ff_hot for each halving or doubling of the restore time. The notes on the crossings and on the restore-slew sweep hold the tables.
+
+Three more targets work on the drawn column: `make extract` writes the extracted netlist to `build/extracted/`, `make node-balance` prints the wiring capacitance of each sensor's q and qb from it, and `make kit-lvs` runs the kit's own KLayout LVS.
 
 ## Documents
 

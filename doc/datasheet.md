@@ -2,7 +2,7 @@
 
 midlife_sram is a 16-word by 16-bit synchronous SRAM macro in IHP SG13G2 for the line buffer of an automotive image sensor. A 17th column holds 16 NBTI aging sensors, one per row. Each sensor is an asymmetric 8T cell whose widened load PMOS (P1) sits under NBTI stress while the macro is powered. When P1 has aged by about 50 mV of threshold shift, the sensor powers up the other way, and a poll reports it as tripped. A chip that carries several macros can read the fraction of tripped sensors as a measure of how far its PMOS devices have aged.
 
-The macro runs from 1.08 to 1.32 V and from -40 to 105 C, on sg13_lv devices only. The figures in this datasheet are from schematic simulation; the README names the run behind each one.
+The macro runs from 1.08 to 1.32 V and from -40 to 105 C, on sg13_lv devices only. The figures in this datasheet are from transistor simulation, with the sensor column extracted from its layout; the README names the run behind each one.
 
 ## Pins
 

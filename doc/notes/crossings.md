@@ -184,7 +184,7 @@ Every figure that the benches printed in the same run. A figure printed more tha
 
 ## Against the locked corners
 
-The locked corners' figures of the extracted column are those of single sensor_trip runs at commit 92e57c3 (`signoff sim signoff/midlife_sram.toml sensor_trip --corner C --samples 0`): trip 52.5 mV at tt and 41.5 to 63.5 mV over the five corners, reset residue at most 8.63 mV (ss_cold), 50% restore time 0.858 to 1.191 ns. The crossings stay within that spread, with these remarks:
+The locked corners' figures of the extracted column are those of the CI run of commit 86dc3ca (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`): trip 52.5 mV at tt and 41.5 to 63.5 mV over the five corners, reset residue at most 8.628 mV (ss_cold), 50% restore time 0.858 to 1.191 ns, and read SNM of a sensor at least 88.26 mV (fs_hot). Single sensor_trip runs at commit 92e57c3 gave the same trip, residue and restore figures. The crossings stay within that spread, with these remarks:
 
 - The read SNM of a sensor is 84.61 mV at ff_hot_low, the lowest figure of the extracted column so far and 25 mV above the specification's 60 mV. The q0 state at 0 mV shift is the weaker one.
 - The hold SNM of a data cell is 397.27 mV at ff_hot_low, far above the 180 mV limit.
