@@ -13,6 +13,7 @@ SHIFT_MV = 100.0
 SHIFTED_ROWS = [row for row in range(16) if row % 2 == 0]
 POWER_READS = 8        # back-to-back read cycles in the power window
 SAMPLE_BEFORE_EDGE = 0.2   # ns
+PLOTTED_ROWS = (0, 1)  # one shifted sensor that trips and one that does not
 
 
 def checkerboard(row, inverse):
@@ -48,28 +49,43 @@ def main():
     header, discharge = macro_deck.probes(text)
     outputs = ([f"dout{b}" for b in range(16)] + [f"trip{b}" for b in range(16)]
                + ["busy", "clk", "vdd_s", "xcore.rst", "xcore.hdr_n", "xcore.dis", "i(vcore)"]
-               + header + discharge)
+               + header + discharge + macro_deck.sensor_nodes(text, PLOTTED_ROWS))
     alters = macro_deck.shifts(text, SHIFTED_ROWS, SHIFT_MV)
     deck = macro_deck.deck(run, cycles, outputs, alters, "macro")
     seconds = macro_deck.simulate(run, deck, "macro")
     print(f"macro: ngspice took {seconds:.0f} s of CPU", flush=True)
 
-    figures = judge(run.folder / "macro.txt", run.vdd, reads, poll_edge, len(cycles),
-                    outputs, header, discharge)
+    time, signals = logic_wave.read_table(run.folder / "macro.txt", outputs)
+    rises = logic_wave.crossings(time, signals["clk"], run.vdd / 2, rising=True)
+    if len(rises) < len(cycles):
+        raise measure.MeasureError(f"{len(rises)} rising clock edges, expected {len(cycles)}")
+
+    # print the function figures before the timing, which fails on a read that never settles
+    figures = judge(time, signals, rises, run.vdd, reads, poll_edge, len(cycles), header, discharge)
     for name, value in figures.items():
+        print(f"{name} = {value}", flush=True)
+    for name, value in access_timing(time, signals, rises, run.vdd, reads).items():
         print(f"{name} = {value}")
     return 0
 
 
-def judge(path, vdd, reads, poll_edge, edges, names, header, discharge):
+def access_timing(time, signals, rises, vdd, reads):
+    """Clock to DOUT and DOUT hold over the reads, as measure.clock_to_output defines them."""
+    delay, index, bit = measure.clock_to_output(
+        time, signals, "dout", 16, [(rises[edge], rises[edge + 1], word) for edge, word in reads], vdd)
+    print(f"macro: slowest read at edge {reads[index][0]}, dout{bit} settled {delay * 1e9:.3f} ns after CLK")
+    hold, index, hold_bit = measure.output_hold(
+        time, signals, "dout", 16, [(rises[edge + 1], rises[edge + 2], word) for edge, word in reads], vdd)
+    print(f"macro: earliest change after the sample edge of the read at edge {reads[index][0]}, "
+          f"dout{hold_bit} {hold * 1e9:.3f} ns after CLK")
+    return {"clk_to_dout_ns": f"{delay * 1e9:.3f}", "dout_hold_ns": f"{hold * 1e9:.3f}"}
+
+
+def judge(time, signals, rises, vdd, reads, poll_edge, edges, header, discharge):
     """Bit errors, poll cycles, read power and the poll's ordering figures.
 
     header and discharge name the drain-current vectors of each device's fingers.
     """
-    time, signals = logic_wave.read_table(path, names)
-    rises = logic_wave.crossings(time, signals["clk"], vdd / 2, rising=True)
-    if len(rises) < edges:
-        raise measure.MeasureError(f"{len(rises)} rising clock edges, expected {edges}")
     before = [t - SAMPLE_BEFORE_EDGE * 1e-9 for t in rises]
 
     # data: a read at edge k is valid before edge k + 1

@@ -49,6 +49,12 @@ def probes(text):
             [f"@{netlist.psp_instance(SENSOR + path, netlist.NMOS)}[ids]" for path in discharge])
 
 
+def sensor_nodes(text, rows):
+    """q and qb of the sensors in the given rows, named as the netlist names them."""
+    nets = {int(cell.lstrip("x")): (q, qb) for cell, _, q, qb in netlist.find_p1(text)}
+    return [SENSOR + net for row in rows for net in nets[row]]
+
+
 def shifts(text, rows, shift_mv):
     """Control lines that add shift_mv to the drawn DELVTO of P1 in the given rows."""
     lines = []

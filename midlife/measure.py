@@ -130,3 +130,121 @@ def poll_cycles(busy_levels, start):
         if level == 0:
             return edge - start
     raise MeasureError("BUSY never fell")
+
+
+def _band_samples(time, wave, start, stop):
+    """Samples of a wave from start to stop, with both ends interpolated in."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if len(time) != len(wave):
+        raise MeasureError("time and wave differ in length")
+    if not np.all(np.isfinite(wave)):
+        raise MeasureError("a sample of the wave is not finite")
+    _window(time, start, stop)
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return grid, np.interp(grid, time, wave)
+
+
+def _band_crossing(grid, values, index, rail, band):
+    """Interpolated instant between samples index and index + 1 where the wave meets the band edge."""
+    bound = rail + band if max(values[index], values[index + 1]) > rail + band else rail - band
+    start, stop = values[index], values[index + 1]
+    fraction = (bound - start) / (stop - start) if stop != start else 0.0
+    return float(grid[index] + fraction * (grid[index + 1] - grid[index]))
+
+
+def settled_at(time, wave, start, stop, rail, band):
+    """Instant from which the wave stays within band of rail until stop.
+
+    Returns start if the wave never leaves the band, and fails if it is outside at stop.
+    """
+    grid, values = _band_samples(time, wave, start, stop)
+    outside = np.where(np.abs(values - rail) > band)[0]
+    if len(outside) == 0:
+        return float(start)
+    last = outside[-1]
+    if last == len(grid) - 1:
+        raise MeasureError(f"the wave is {values[-1]:.3f} V at {stop * 1e9:.3f} ns, "
+                           f"outside {band:.3f} V of {rail:.3f} V")
+    return _band_crossing(grid, values, last, rail, band)
+
+
+def first_departure(time, wave, start, stop, rail, band):
+    """First instant after start at which the wave leaves band of rail, or None if it stays.
+
+    Fails if the wave is outside the band at start.
+    """
+    grid, values = _band_samples(time, wave, start, stop)
+    outside = np.where(np.abs(values - rail) > band)[0]
+    if len(outside) == 0:
+        return None
+    first = outside[0]
+    if first == 0:
+        raise MeasureError(f"the wave is {values[0]:.3f} V at {start * 1e9:.3f} ns, "
+                           f"outside {band:.3f} V of {rail:.3f} V")
+    return _band_crossing(grid, values, first - 1, rail, band)
+
+
+def _bus(signals, prefix, width):
+    missing = [f"{prefix}{bit}" for bit in range(width) if f"{prefix}{bit}" not in signals]
+    if missing:
+        raise MeasureError(f"no wave for {', '.join(missing)}")
+    return [signals[f"{prefix}{bit}"] for bit in range(width)]
+
+
+def _rail(word, bit, width, vdd):
+    if not 0 <= word < 1 << width:
+        raise MeasureError(f"word {word:#x} does not fit in {width} bits")
+    return vdd if (word >> bit) & 1 else 0.0
+
+
+# Clock to DOUT is taken from the CLK pin crossing VDD/2 on the rising edge that samples
+# a read's address, to the instant from which every DOUT bit stays within 10% of VDD of
+# the rail of the word read, and the slowest read counts. DOUT hold is taken from the
+# CLK pin crossing VDD/2 on the next rising edge, where the word is sampled, to the first
+# instant a DOUT bit leaves that band, and the earliest read counts.
+
+def clock_to_output(time, signals, prefix, width, reads, vdd):
+    """Worst clock-to-output time over reads of (edge, sample edge, word), in s.
+
+    Returns (seconds, read index, bit). A bit outside the band of its word at the
+    sample edge fails.
+    """
+    waves = _bus(signals, prefix, width)
+    if not reads:
+        raise MeasureError("no read to time")
+    worst = None
+    for index, (edge, sample, word) in enumerate(reads):
+        for bit, wave in enumerate(waves):
+            rail = _rail(word, bit, width, vdd)
+            try:
+                delay = settled_at(time, wave, edge, sample, rail, logic_wave.LOW_FRACTION * vdd) - edge
+            except MeasureError as error:
+                raise MeasureError(f"read {index}, {prefix}{bit}: {error}") from None
+            if worst is None or delay > worst[0]:
+                worst = (delay, index, bit)
+    return worst
+
+
+def output_hold(time, signals, prefix, width, reads, vdd):
+    """Shortest hold over reads of (sample edge, stop, word), in s.
+
+    Returns (seconds, read index, bit), or fails if no bit of any read leaves its band
+    before its stop.
+    """
+    waves = _bus(signals, prefix, width)
+    if not reads:
+        raise MeasureError("no read to time")
+    shortest = None
+    for index, (sample, stop, word) in enumerate(reads):
+        for bit, wave in enumerate(waves):
+            rail = _rail(word, bit, width, vdd)
+            try:
+                left = first_departure(time, wave, sample, stop, rail, logic_wave.LOW_FRACTION * vdd)
+            except MeasureError as error:
+                raise MeasureError(f"read {index}, {prefix}{bit}: {error}") from None
+            if left is not None and (shortest is None or left - sample < shortest[0]):
+                shortest = (left - sample, index, bit)
+    if shortest is None:
+        raise MeasureError(f"no {prefix} bit changed after any sample edge, so no hold is bounded")
+    return shortest
