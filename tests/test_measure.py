@@ -308,5 +308,117 @@ class PollCycles(unittest.TestCase):
             measure.poll_cycles([0, 1, 0.5, 0], 0)
 
 
+def bus_wave(levels, edges):
+    """A wave on a 10 ps grid from 0 to 40 ns: levels[0] first, then a 1 ns ramp to levels[k] from edges[k - 1] ns."""
+    time = np.linspace(0.0, 40.0, 4001)
+    knots, values = [0.0], [levels[0] * VDD]
+    for start, level in zip(edges, levels[1:]):
+        knots += [start, start + 1.0]
+        values += [values[-1], level * VDD]
+    knots.append(40.0)
+    values.append(values[-1])
+    return time * NS, np.interp(time, knots, values)
+
+
+class ClockToOutput(unittest.TestCase):
+
+    def test_known_delay(self):
+        print("read at 10 ns, dout0 rising from 12 ns and dout1 falling from 11 ns, expect 2.9 ns on dout0")
+        time, rising = bus_wave([0, 1], [12.0])
+        _, falling = bus_wave([1, 0], [11.0])
+        signals = {"dout0": rising, "dout1": falling}
+        delay, index, bit = measure.clock_to_output(time, signals, "dout", 2, [(10 * NS, 20 * NS, 0b01)], VDD)
+        self.assertAlmostEqual(delay / NS, 2.9, places=6)
+        self.assertEqual((index, bit), (0, 0))
+
+    def test_bit_that_stays_counts_zero(self):
+        print("a bit already at its rail at the edge, expect 0 ns")
+        time, held = bus_wave([1], [])
+        delay, _, _ = measure.clock_to_output(time, {"dout0": held}, "dout", 1, [(10 * NS, 20 * NS, 1)], VDD)
+        self.assertEqual(delay, 0.0)
+
+    def test_glitch_counts_until_it_returns(self):
+        print("a bit that dips at 14 ns and is back by 16 ns, expect 15.9 - 10 = 5.9 ns")
+        time, dip = bus_wave([1, 0, 1], [14.0, 15.0])
+        delay, _, _ = measure.clock_to_output(time, {"dout0": dip}, "dout", 1, [(10 * NS, 20 * NS, 1)], VDD)
+        self.assertAlmostEqual(delay / NS, 5.9, places=6)
+
+    def test_slowest_read_in_both_orders(self):
+        print("reads at 10 and 20 ns settling after 2.9 and 1.9 ns, and the other way round, expect 2.9 ns")
+        reads = [(10 * NS, 20 * NS, 1), (20 * NS, 30 * NS, 0)]
+        for edges, slowest in (([12.0, 21.0], 0), ([11.0, 22.0], 1)):
+            time, wave = bus_wave([0, 1, 0], edges)
+            delay, index, _ = measure.clock_to_output(time, {"dout0": wave}, "dout", 1, reads, VDD)
+            self.assertAlmostEqual(delay / NS, 2.9, places=6)
+            self.assertEqual(index, slowest)
+
+    def test_unsettled_or_wrong_word_fails(self):
+        print("a bit still rising at the sample edge, or settled on the other rail, must fail")
+        time, late = bus_wave([0, 1], [19.5])
+        with self.assertRaisesRegex(MeasureError, "dout0"):
+            measure.clock_to_output(time, {"dout0": late}, "dout", 1, [(10 * NS, 20 * NS, 1)], VDD)
+        time, early = bus_wave([0, 1], [12.0])
+        with self.assertRaisesRegex(MeasureError, "outside"):
+            measure.clock_to_output(time, {"dout0": early}, "dout", 1, [(10 * NS, 20 * NS, 0)], VDD)
+
+    def test_missing_or_garbled_input_fails(self):
+        print("a missing bit, a NaN, no reads, a word too wide and a window past the run must fail")
+        time, wave = bus_wave([0, 1], [12.0])
+        read = [(10 * NS, 20 * NS, 1)]
+        with self.assertRaisesRegex(MeasureError, "dout1"):
+            measure.clock_to_output(time, {"dout0": wave}, "dout", 2, read, VDD)
+        broken = wave.copy()
+        broken[1500] = math.nan
+        with self.assertRaises(MeasureError):
+            measure.clock_to_output(time, {"dout0": broken}, "dout", 1, read, VDD)
+        with self.assertRaises(MeasureError):
+            measure.clock_to_output(time, {"dout0": wave}, "dout", 1, [], VDD)
+        with self.assertRaises(MeasureError):
+            measure.clock_to_output(time, {"dout0": wave}, "dout", 1, [(10 * NS, 20 * NS, 2)], VDD)
+        with self.assertRaises(MeasureError):
+            measure.clock_to_output(time, {"dout0": wave}, "dout", 1, [(30 * NS, 50 * NS, 1)], VDD)
+
+
+class OutputHold(unittest.TestCase):
+
+    def test_known_hold(self):
+        print("sampled at 20 ns, dout0 falling from 25.4 ns and dout1 steady, expect 5.5 ns on dout0")
+        time, falling = bus_wave([1, 0], [25.4])
+        _, steady = bus_wave([0], [])
+        signals = {"dout0": falling, "dout1": steady}
+        hold, index, bit = measure.output_hold(time, signals, "dout", 2, [(20 * NS, 30 * NS, 0b01)], VDD)
+        self.assertAlmostEqual(hold / NS, 5.5, places=6)
+        self.assertEqual((index, bit), (0, 0))
+
+    def test_earliest_read_in_both_orders(self):
+        print("holds of 5.5 and 3.1 ns, and the other way round, expect 3.1 ns")
+        reads = [(10 * NS, 20 * NS, 1), (20 * NS, 30 * NS, 0)]
+        for edges, earliest in (([15.4, 23.0], 1), ([13.0, 25.4], 0)):
+            time, wave = bus_wave([1, 0, 1], edges)
+            hold, index, _ = measure.output_hold(time, {"dout0": wave}, "dout", 1, reads, VDD)
+            self.assertAlmostEqual(hold / NS, 3.1, places=6)
+            self.assertEqual(index, earliest)
+
+    def test_no_change_fails(self):
+        print("DOUT steady after every sample edge must fail")
+        time, steady = bus_wave([1], [])
+        with self.assertRaisesRegex(MeasureError, "no dout bit"):
+            measure.output_hold(time, {"dout0": steady}, "dout", 1, [(20 * NS, 30 * NS, 1)], VDD)
+
+    def test_wrong_at_the_sample_edge_fails(self):
+        print("a bit off its rail at the sample edge must fail")
+        time, wave = bus_wave([0, 1], [19.5])
+        with self.assertRaisesRegex(MeasureError, "outside"):
+            measure.output_hold(time, {"dout0": wave}, "dout", 1, [(20 * NS, 30 * NS, 1)], VDD)
+
+    def test_missing_input_fails(self):
+        print("a missing bit and a window past the run must fail")
+        time, wave = bus_wave([1, 0], [25.4])
+        with self.assertRaises(MeasureError):
+            measure.output_hold(time, {"dout1": wave}, "dout", 1, [(20 * NS, 30 * NS, 1)], VDD)
+        with self.assertRaises(MeasureError):
+            measure.output_hold(time, {"dout0": wave}, "dout", 1, [(30 * NS, 45 * NS, 0)], VDD)
+
+
 if __name__ == "__main__":
     unittest.main()
