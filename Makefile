@@ -3,7 +3,7 @@ CONFIG := signoff/midlife_sram.toml
 PYTHON := python3
 
 .PHONY: all deps generated check-generated macro-tt test signoff pending clean layout layout-plot \
-	extract node-balance kit-lvs crossings crossing-runs restore-sweep restore-sweep-runs
+	extract node-balance kit-lvs plots crossings crossing-runs restore-sweep restore-sweep-runs
 
 all: check-generated test
 
@@ -28,6 +28,15 @@ layout: deps
 # Picture of the layout for the documents
 layout-plot: layout
 	klayout -zz -r layout/plot.py
+
+# Datasheet plots from a macro run folder (macro.txt) and a model run folder (model.json):
+# make plots MACRO_RUN=build/signoff/midlife_sram/spec/macro/tt MODEL_RUN=...
+MACRO_RUN :=
+MODEL_RUN :=
+REPORT := build/signoff/midlife_sram/report.json
+plots: deps
+	$(PYTHON) doc/plots/make_plots.py --out doc/plots $(if $(MACRO_RUN),--macro $(MACRO_RUN)) \
+		$(if $(MODEL_RUN),--model $(MODEL_RUN)/model.json --report $(REPORT))
 
 # Extracted column and the wiring capacitance of its storage nodes
 extract: layout
