@@ -154,6 +154,14 @@ class Model(Scratch):
         print("fractions 0.0013, 0.306 and 0.986, expect them at 30, 50 and 70 mV")
         self.assertEqual(plots.read_fractions(self.report), {30: 0.0013, 50: 0.306, 70: 0.986})
 
+    def test_fractions_from_the_spec_check(self):
+        print("fractions held by the spec check under their row names, expect them read the same")
+        path = self.folder / "checks.json"
+        figures = {"mc_fraction_30mv": {"value": 0.0013}, "mc_fraction_50mv": {"value": 0.306},
+                   "mc_fraction_70mv": {"value": 0.986}}
+        path.write_text(json.dumps({"figures": {}, "checks": {"spec": {"figures": figures}}}))
+        self.assertEqual(plots.read_fractions(path), {30: 0.0013, 50: 0.306, 70: 0.986})
+
     def test_model_pictures_are_small(self):
         print("the model pictures from the case table, expect three PNGs under 100 kB")
         arguments = ["--model", str(CASES / "model.json"), "--report", str(self.report), "--out", str(self.folder)]
