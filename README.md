@@ -91,6 +91,8 @@ The sensor_trip testbench also prints the restore edge and the sensor node loads
 | q node capacitance (fF) | 15.90 | 15.75 | 18.58 | 15.76 | 17.13 |
 | qb node capacitance (fF) | 16.09 | 15.93 | 18.77 | 15.95 | 17.31 |
 
+The access timing of the datasheet is from one macro testbench run at tt only, `signoff sim signoff/midlife_sram.toml macro --corner tt --samples 0 -j 1 --out build/signoff/plots-macro` at commit a461a39, with the sensor column extracted and the other blocks as schematics. It gave clk_to_dout_ns 5.733 (dout9 in the read of row 1) and dout_hold_ns 5.627, with 0 bit errors, 19 poll cycles and 0.2112 mW of read power. The other corners have not been run for these two figures. The poll pictures in `doc/plots` come from the same run.
+
 In every corner's macro run RST fell before VDD_S started to rise. Read power is judged at tt only. The planted faults bitcell_load_diode_read and poll_order were caught. The fault bitcell_load_diode is not caught by hold_snm, because the hold SNM with the fault is still 189 mV at fs_hot, and it stays in the pending list.
 
 The population model, the OpenROAD flow of the logic and the sensor column layout are not built yet. The rows that wait for them, and every other open item, are listed with their reasons in `signoff/pending`, which CI prints.
@@ -151,4 +153,5 @@ Both targets fail when a run fails, and `make crossings` also fails when a row i
 
 - `doc/datasheet.md`, the pins, access cycle, poll and characteristics
 - `doc/design_review.rst`, the findings of the plan's reviews and what covers each
+- `doc/plots/`, the datasheet plots and how to redraw them
 - `doc/notes/`, one note for each design failure met on the way, with its cause and fix

@@ -27,6 +27,13 @@ The macro runs from 1.08 to 1.32 V and from -40 to 105 C, on sg13_lv devices onl
 
 A rising edge samples CE, WE, ADDR, DIN, SWE and SDIN. In a write cycle the wordline of the addressed row is on during the high half of the clock and the write drivers force the bitlines. In a read cycle the cell discharges one bitline during the high half, the sense amplifiers latch at the falling edge, and DOUT and SOUT are valid at the next rising edge, where you sample them. Every access also opens the sensor of its row, so a read returns that sensor's bit on SOUT.
 
+DOUT holds the word of a read until the sense amplifiers fire for the next read, so it changes only after the falling edge that follows your sampling edge. If the next cycle is no read, DOUT keeps the word.
+
+| Access timing at tt | Figure |
+|---|---|
+| CLK rise that samples the address to every DOUT bit within 10% of VDD of its rail | 5.73 ns |
+| next CLK rise to the first DOUT bit leaving that band, next cycle a read | 5.63 ns |
+
 A write with SWE high also writes SDIN into the sensor of the row. A sensor that has tripped then works as an ordinary cell (spare bit). Note that a poll restores every sensor to its own power-up state, so data kept in the sensor column must be written again after each poll and after each reset.
 
 ## Poll
