@@ -97,6 +97,8 @@ The figures of the transistor rows at each corner, from the same run:
 
 The q and qb capacitances are those of the sensor_trip testbench, which adds each node's devices to the extracted wiring. The wiring alone differs by 0.016 fF between q and qb (`make node-balance`). In every corner's macro run RST fell before VDD_S started to rise. Read power is judged at tt only. At ff_hot the standby current is 0.661 uA in the data array, 0.503 uA through the bitlines and 1.478 uA in the sensor column, so the array and bitlines alone are over the stretch limit (see the note on standby leakage at ff_hot).
 
+The access timing of the datasheet is from one macro testbench run at tt only, `signoff sim signoff/midlife_sram.toml macro --corner tt --samples 0 -j 1 --out build/signoff/plots-macro` at commit a461a39, with the sensor column extracted and the other blocks as schematics. It gave clk_to_dout_ns 5.733 (dout9 in the read of row 1) and dout_hold_ns 5.627, with 0 bit errors, 19 poll cycles and 0.2112 mW of read power. The poll pictures in `doc/plots` come from the same run.
+
 The population model and the OpenROAD flow of the logic are not built yet. The rows that wait for them, and every other open item, are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Tools
@@ -158,4 +160,5 @@ Three more targets work on the drawn column: `make extract` writes the extracted
 
 - `doc/datasheet.md`, the pins, access cycle, poll and characteristics
 - `doc/design_review.rst`, the findings of the plan's reviews and what covers each
+- `doc/plots/`, the datasheet plots and how to redraw them
 - `doc/notes/`, one note for each design failure met on the way, with its cause and fix
