@@ -51,15 +51,15 @@ xsen bl blb {wordlines} rst hdr_n dis vdd_s vdd vss sensor_slice
 """
 
 
-def bisection_control(cells, vdd):
-    """ngspice script: bisect every cell's shift at once, STEPS transients."""
+def bisection_control(cells, vdd, low_mv=LOW_MV, high_mv=HIGH_MV, steps=STEPS):
+    """ngspice script: bisect every cell's shift at once, one transient a step."""
     lines = [".control", "set num_threads=1"]
     for index, (_, path, _, _) in enumerate(cells):
         lines.append(f"let drawn{index} = @{netlist.psp_instance('xsen.xcol.' + path)}[delvto]")
-        lines.append(f"set low{index} = {LOW_MV / 1000}")
-        lines.append(f"set high{index} = {HIGH_MV / 1000}")
+        lines.append(f"set low{index} = {low_mv / 1000}")
+        lines.append(f"set high{index} = {high_mv / 1000}")
         lines.append(f"echo DRAWN {index} $&drawn{index}")
-    lines += ["let step = 0", f"while step < {STEPS}"]
+    lines += ["let step = 0", f"while step < {steps}"]
     for index, (_, path, _, _) in enumerate(cells):
         lines.append(f"  let mid{index} = ($low{index} + $high{index}) / 2")
         lines.append(f"  set mid{index} = $&mid{index}")

@@ -132,7 +132,7 @@ def find_p1(text, top="sensor_column", supply="vdd_s", expected=SENSORS):
 
     Returns a list of (cell, path, q, qb) sorted by cell, where path is the instance path
     below top and q, qb are the storage nets. Raises NetlistError unless exactly
-    `expected` are found, one per cell, each wider than the P2 of its cell.
+    `expected` are found, one per cell, none narrower than the P2 of its cell.
     """
     loads = {"p1": {}, "p2": {}}
     for path, model, nodes, parameters in _walk(parse_subcircuits(text), top.lower()):
@@ -156,13 +156,14 @@ def find_p1(text, top="sensor_column", supply="vdd_s", expected=SENSORS):
     if len(found) != expected:
         raise NetlistError(f"found {len(found)} P1 devices in {top}, expected exactly {expected}")
 
-    # The trip direction assumes the wider load on q, so a swap must not pass.
+    # The trip direction assumes the wider load on q, so a swap must not pass. Equal
+    # loads are let through to the trip rows, which judge a cell with no built-in bias.
     for cell, (path, _, _, width) in found.items():
         if cell not in loads["p2"]:
             raise NetlistError(f"cell {cell} has no P2 opposite {path}")
         other, _, _, other_width = loads["p2"][cell]
-        if not width > other_width:
-            raise NetlistError(f"P1 {path} ({width * 1e6:.3g} um) is not wider than "
+        if width < other_width:
+            raise NetlistError(f"P1 {path} ({width * 1e6:.3g} um) is narrower than "
                                f"P2 {other} ({other_width * 1e6:.3g} um)")
 
     def order(cell):
@@ -170,6 +171,49 @@ def find_p1(text, top="sensor_column", supply="vdd_s", expected=SENSORS):
         return (int(digits[-1]) if digits else -1, cell)
 
     return [(cell,) + found[cell][:3] for cell in sorted(found, key=order)]
+
+
+CELL_DEVICES = 8
+
+
+def find_cell_devices(text, q, qb, top="sensor_column", supply="vdd_s", ground="vss", reset="rst"):
+    """The eight devices of the sensor cell whose storage nets are q and qb, found by their nets.
+
+    Returns {role: (path, model, width, length)} for p1, p2 (loads from VDD_S), n1, n2
+    (pull-downs), a1, a2 (access to a bitline) and r1, r2 (reset, gate on RST), where
+    the devices ending in 1 hold q and those ending in 2 hold qb. Raises NetlistError
+    unless exactly eight MOS touch q or qb, one in each role.
+    """
+    roles = {}
+    touching = 0
+    for path, model, nodes, parameters in _walk(parse_subcircuits(text), top.lower()):
+        if model not in (PMOS, NMOS) or not {q, qb} & set(nodes[:3]):
+            continue
+        touching += 1
+        drain, gate, source, _ = nodes
+        found = None
+        for node, other, side in ((q, qb, "1"), (qb, q, "2")):
+            if node not in (drain, source):
+                continue
+            far = source if drain == node else drain
+            if model == PMOS and far == supply and gate == other:
+                found = "p" + side
+            elif model == NMOS and far == ground and gate == other:
+                found = "n" + side
+            elif model == NMOS and far == ground and gate == reset:
+                found = "r" + side
+            elif model == NMOS and far not in (q, qb, supply, ground) and gate not in (q, qb, reset):
+                found = "a" + side
+        if found is None:
+            raise NetlistError(f"{path} ({model} {' '.join(nodes)}) touches {q} or {qb} in no role of a sensor cell")
+        if found in roles:
+            raise NetlistError(f"two {found.upper()} devices on {q}, {qb}: {roles[found][0]} and {path}")
+        if "l" not in parameters:
+            raise NetlistError(f"{path} has no length")
+        roles[found] = (path, model, _width(path, parameters), spice_number(parameters["l"]))
+    if touching != CELL_DEVICES or len(roles) != CELL_DEVICES:
+        raise NetlistError(f"found {touching} MOS on {q} and {qb} in {top}, expected exactly {CELL_DEVICES}")
+    return roles
 
 
 def find_by_gate(text, model, gate, top="sensor_column"):

@@ -69,8 +69,15 @@ class FindP1(unittest.TestCase):
 
     def test_swapped_widths_fail(self):
         print("P1 narrower than P2 must fail")
-        with self.assertRaisesRegex(NetlistError, "not wider"):
+        with self.assertRaisesRegex(NetlistError, "narrower"):
             netlist.find_p1(case("swapped_widths.spice"))
+
+    def test_equal_widths_pass(self):
+        print("P1 as wide as P2, expect the same 16 P1 devices for the trip rows to judge")
+        text = case("column16.spice")
+        equal = text.replace("xp1 q qb vdd_s vdd sg13_lv_pmos w=0.55u", "xp1 q qb vdd_s vdd sg13_lv_pmos w=0.30u")
+        self.assertNotEqual(equal, text)
+        self.assertEqual(netlist.find_p1(equal), netlist.find_p1(text))
 
     def test_garbled_instance_fails(self):
         print("an instance with two nets run together must fail")
