@@ -29,8 +29,9 @@ V_DEC_LOW = 0.6
 SEARCH_STEPS = 12
 CROSSING_TOLERANCE_MV = 0.05
 
-# Transient trips: 10 steps resolve 0.125 mV over the trip bench's bracket
-TRIP_STEPS = 10
+# Transient trips, 0.125 mV resolution. The bracket reaches below zero so that a cell
+# which has already tripped fresh still gets a trip of its own.
+TRIP_LOW_MV, TRIP_HIGH_MV, TRIP_STEPS = -64.0, 192.0, 11
 TEMPERATURES_C = (-40, 105)
 SUPPLIES_V = (1.08, 1.32)
 
@@ -194,7 +195,8 @@ def sensitivity_cases(shift_mv):
 def header_at(run, temp, vdd, name):
     """A copy of the corner's header at another temperature and supply."""
     text = run.header.read_text()
-    edits = ((r"^\.temp\s+\S+\s*$", f".temp {temp:g}"), (r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}"))
+    edits = ((r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}"),
+             (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}"))
     for pattern, line in edits:
         text, count = re.subn(pattern, line, text, flags=re.M | re.I)
         if count != 1:
@@ -207,12 +209,16 @@ def header_at(run, temp, vdd, name):
 def transient_trips(run, cells, header, vdd, name):
     """Trip of every cell in mV from the trip bench's bisection with TRIP_STEPS steps."""
     circuit = types.SimpleNamespace(header=header, netlist=run.netlist, vdd=vdd)
-    deck = sensor_trip.circuit(circuit, cells) + sensor_trip.bisection_control(cells, vdd, steps=TRIP_STEPS)
-    output = spice.run(deck, run.folder, name)
+    control = sensor_trip.bisection_control(cells, vdd, TRIP_LOW_MV, TRIP_HIGH_MV, TRIP_STEPS)
+    output = spice.run(sensor_trip.circuit(circuit, cells) + control, run.folder, name)
     results = spice.records(output, "RESULT", 3)
     if len(spice.records(output, "EDGES", 4)) != TRIP_STEPS:
         raise spice.SpiceError(f"{name} printed an incomplete bisection")
-    return bisect.trips_mv(results, len(cells))
+    trips = bisect.trips_mv(results, len(cells))
+    if bisect.at_bracket_edge([trips[CELL]], TRIP_LOW_MV, TRIP_HIGH_MV, TRIP_STEPS):
+        raise ModelBenchError(f"{name}: the trip of cell {cells[CELL][0]} ({trips[CELL]:.3f} mV) lies in "
+                              f"the end interval of the bracket {TRIP_LOW_MV:g} to {TRIP_HIGH_MV:g} mV")
+    return trips
 
 
 def point_name(value, unit):
@@ -313,8 +319,10 @@ def main():
     steepest_k = model.steepest_segment(temperature_points)
     # Poll temperature tolerance: the error in the poll temperature that the +-5 mV
     # population figure can bear. The trip drift over that error, taken on the steeper
-    # segment, plus the population's 98% half-width just fills the 5 mV.
-    tolerance_k = model.temperature_tolerance(steepest_k, readback, WINDOW_MV, TARGET)
+    # segment, plus the population's 98% half-width just fills the 5 mV. It is capped
+    # at the span of the temperature points, the operating range.
+    span_k = temperature_points[-1][0] - temperature_points[0][0]
+    tolerance_k = model.temperature_tolerance(steepest_k, readback, WINDOW_MV, TARGET, span_k)
 
     for threshold in THRESHOLDS_MV:
         print(f"fraction_{threshold}mv = {trip_model.probability(threshold):.4f}")

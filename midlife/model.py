@@ -243,19 +243,23 @@ def steepest_segment(points):
     return max(slopes, key=abs)
 
 
-def temperature_tolerance(slope_mv_per_k, readback_mv, window_mv, target):
+def temperature_tolerance(slope_mv_per_k, readback_mv, window_mv, target, range_k):
     """Poll temperature error in K that the +-window population figure can bear.
 
     It is the error whose trip drift, added to the population's half-width at the
     target confidence (z sigma_N), just fills the window:
     dT = (window - z sigma_N) / |dtrip/dT|. It is zero when the population alone fills
-    the window.
+    the window, and no more than the temperature range, since a poll is never further
+    than that from the temperature assumed for it.
     """
     slope = abs(_finite(slope_mv_per_k, "temperature slope"))
-    if slope == 0:
-        raise ModelError("the trip does not move with temperature, so no tolerance can be formed")
+    span = _positive(range_k, "temperature range")
     margin = _positive(window_mv, "window") - NORMAL.inv_cdf((1 + target) / 2) * _positive(readback_mv, "read-back sigma")
-    return max(0.0, margin / slope)
+    if margin <= 0:
+        return 0.0
+    if slope * span <= margin:
+        return span
+    return margin / slope
 
 
 def bracket(points, target):
