@@ -3,7 +3,7 @@ CONFIG := signoff/midlife_sram.toml
 PYTHON := python3
 
 .PHONY: all deps generated check-generated macro-tt test signoff pending clean layout layout-plot \
-	extract node-balance kit-lvs crossings crossing-runs restore-sweep restore-sweep-runs
+	extract node-balance kit-lvs crossings crossing-runs restore-sweep restore-sweep-runs flow
 
 all: check-generated test
 
@@ -51,6 +51,10 @@ kit-lvs: layout
 # Main job at typical: the whole macro with the logic in the loop
 macro-tt: layout
 	signoff sim $(CONFIG) macro --corner tt --samples 0
+
+# Control logic through the stock OpenROAD flow, with the figures of the flow testbench
+flow: deps
+	$(PYTHON) benches/flow.py build/flow
 
 test: deps
 	$(PYTHON) -m unittest discover -s tests -v

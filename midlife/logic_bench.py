@@ -37,19 +37,22 @@ def parse_report(text):
     return figures
 
 
-def run_testbench(folder, rtl=RTL, testbench=TESTBENCH):
-    """Compile and run the testbench in folder and return its counts."""
+def run_testbench(folder, rtl=RTL, testbench=TESTBENCH, libraries=()):
+    """Compile and run the testbench in folder and return its counts.
+
+    libraries are more Verilog files, such as cell models for a gate-level netlist in rtl.
+    """
     folder = pathlib.Path(folder)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
-    for source in (rtl, testbench):
+    for source in (rtl, testbench, *libraries):
         if not pathlib.Path(source).is_file():
             raise BenchError(f"{source} is missing")
 
     program = folder / "midlife_ctrl_tb.vvp"
     result = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(program), str(testbench), str(rtl)],
+        ["iverilog", "-g2012", "-o", str(program), str(testbench), str(rtl), *map(str, libraries)],
         capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")

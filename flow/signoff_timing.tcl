@@ -1,0 +1,56 @@
+# Sign-off timing of the routed midlife_ctrl, one corner
+foreach name {FLOW_RESULTS FLOW_LIBERTY FLOW_SDC FLOW_HARNESS_LOADS FLOW_REPORT} {
+    if {![info exists ::env($name)]} {
+        puts "signoff_timing: $name is not set"
+        exit 1
+    }
+}
+set results $::env(FLOW_RESULTS)
+set report $::env(FLOW_REPORT)
+set digits 4
+
+proc section {report name} {
+    set file [open $report a]
+    puts $file "== $name"
+    close $file
+}
+
+# Load the routed design with one corner
+read_liberty $::env(FLOW_LIBERTY)
+read_db $results/6_final.odb
+read_sdc $::env(FLOW_SDC)
+
+# Load each port like the kit buffer it drives in the co-simulation harness
+source $::env(FLOW_HARNESS_LOADS)
+
+# Read the parasitics after the loads, which OpenSTA otherwise times wrongly
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]
+
+# Report worst slacks
+close [open $report w]
+section $report "worst slack"
+report_worst_slack -max -digits $digits >> $report
+report_worst_slack -min -digits $digits >> $report
+
+# Report the worst path to each array-facing output
+section $report "array outputs"
+set array_outputs [get_ports {row[*] acc rd wr swr wdata[*] collapse reset}]
+report_checks -to $array_outputs -path_delay max -group_path_count 1000 -endpoint_path_count 1 \
+    -format full -fields {slew cap} -digits $digits >> $report
+
+# Report setup and hold at each input pin
+foreach check {max min} {
+    section $report "inputs $check"
+    foreach port [get_ports {rst_n ce we swe poll addr[*] din[*] sdin}] {
+        report_checks -from $port -path_delay $check -format full -digits $digits >> $report
+    }
+}
+
+# Count antenna violations on the routed nets
+set antennas [check_antennas -report_file [file rootname $report].antennas]
+section $report "antennas"
+set file [open $report a]
+puts $file "antenna violations $antennas"
+close $file
+section $report "end"
