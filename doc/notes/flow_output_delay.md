@@ -1,0 +1,9 @@
+# Routed output delay against the co-simulation
+
+The first runs of the stock flow, from the working tree before commit fd381bb with CORE_UTILIZATION at 35%, the default clock buffers and buffered outputs, gave acc 1.157 ns after the CLK pin at the slow corner with the 5% derate, over the 1.0 ns of the SDC (setup slack -0.157 ns), and every other array-facing output 0.87 to 0.92 ns, over the harness's 0.733 ns to a buffer input. The clock tree of two sg13g2_buf_4 levels took 0.44 ns, and the output buffer that the flow puts on every port took 0.12 to 0.18 ns.
+
+The flow now builds the tree from sg13g2_buf_16, places at 55% utilisation, buffers no output and repairs to a setup margin of 0.3 ns. The tree takes 0.34 ns and the outputs other than acc settle within 0.70 ns. A margin of 0.5 ns and a tree of sg13g2_buf_8 gave the same acc to within 5 ps.
+
+acc still takes 0.864 ns from the falling edge and 0.829 ns from the rising edge (`report_checks -rise_from [get_clocks clk] -to [get_ports acc]` in the sign-off session at slow). acc is the XOR of acc_rise and acc_fall, and acc_fall is clocked through one more inverter. Its path is the tree (0.34 ns), the inverter (0.05 ns), the flop (0.29 ns) and the sg13g2_xor2_1 (0.19 ns), which is the only XOR of the kit, so sizing can do no more. The XOR's edge at the port is 0.118 ns against the harness's 0.060 ns.
+
+This is a miss of the row flow_output_margin by 0.131 ns, and it stays in the pending list. Note that acc is the decode replica of the timing block, so a late rising acc delays WLEN and shortens the wordline pulse rather than opening a wordline on an unsettled address, and its fall at the falling edge comes after WLEN has already fallen with CLK. The flow can't close the gap. The harness can be brought up to the routed logic, with a cosim delay of at least 0.794 ns for the present 100 ps ramp, or a 200 ps ramp with a delay of at least 0.744 ns to cover the edge too, and the macro testbenches rerun at every corner. Otherwise acc must be made without the XOR after its flops.
