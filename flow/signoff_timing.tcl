@@ -15,7 +15,7 @@ proc section {report name} {
     close $file
 }
 
-# Load the routed design with one corner
+# Load the routed design with one corner, and the SDC with its 5% derates
 read_liberty $::env(FLOW_LIBERTY)
 read_db $results/6_final.odb
 read_sdc $::env(FLOW_SDC)

@@ -106,6 +106,7 @@ The project needs these tools on the PATH:
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic bench, and the logic inside the ngspice benches through d_cosim |
 | Python 3 with NumPy | bench scripts, measurements and the sizing tables |
 | GNU make, git, patch | the Makefile, the check of generated files and the planted faults |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow testbench of the control logic (`make flow`), described in the note on the stock OpenROAD flow of the control logic |
 
 The IHP SG13G2 PDK must be installed under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 
