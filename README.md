@@ -113,6 +113,7 @@ The project needs these tools on the PATH:
 | Python 3 with NumPy, gdstk and the klayout module | bench scripts, measurements, the sizing tables, and the layout script, which places the kit's PCells |
 | KLayout | the layout picture (`make layout-plot`) and the kit's own LVS (`make kit-lvs`) |
 | GNU make, git, patch | the Makefile, the check of generated files and the planted faults |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow testbench of the control logic (`make flow`), described in the note on the stock OpenROAD flow of the control logic |
 
 `signoff` itself runs KLayout for DRC and Magic with netgen for LVS and extraction. The Python packages are listed in `requirements.txt`, and `make deps` installs them. The IHP SG13G2 PDK must be installed under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
 
