@@ -102,7 +102,11 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - The logic's array-facing outputs must settle within 1.0 ns of the CLK pin, clock
        tree and buffers included, and the flow must fail when the routed delay exceeds
        the co-simulation delay.
-     - Not built yet: the flow is pending.
+     - The flow testbench (``signoff sim signoff/midlife_sram.toml flow``, commit fd381bb)
+       prints the routed delay to every array-facing output against the harness's 0.733 ns
+       (row flow_output_margin). Every output but acc settles within 0.701 ns. acc takes
+       0.864 ns, so the row is missed by 0.131 ns and stays in the pending list, as the
+       note on the routed output delay records.
    * - S3
      - The sensor column had no write data input, so a tripped sensor could not store an
        independent bit.

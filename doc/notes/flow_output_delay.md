@@ -7,3 +7,5 @@ The flow now builds the tree from sg13g2_buf_16, places at 55% utilisation, buff
 acc still takes 0.864 ns from the falling edge and 0.829 ns from the rising edge (`report_checks -rise_from [get_clocks clk] -to [get_ports acc]` in the sign-off session at slow). acc is the XOR of acc_rise and acc_fall, and acc_fall is clocked through one more inverter. Its path is the tree (0.34 ns), the inverter (0.05 ns), the flop (0.29 ns) and the sg13g2_xor2_1 (0.19 ns), which is the only XOR of the kit, so sizing can do no more. The XOR's edge at the port is 0.118 ns against the harness's 0.060 ns.
 
 This is a miss of the row flow_output_margin by 0.131 ns, and it stays in the pending list. Note that acc is the decode replica of the timing block, so a late rising acc delays WLEN and shortens the wordline pulse rather than opening a wordline on an unsettled address, and its fall at the falling edge comes after WLEN has already fallen with CLK. The flow can't close the gap. The harness can be brought up to the routed logic, with a cosim delay of at least 0.794 ns for the present 100 ps ramp, or a 200 ps ramp with a delay of at least 0.744 ns to cover the edge too, and the macro testbenches rerun at every corner. Otherwise acc must be made without the XOR after its flops.
+
+The harness is kept as it is. In the logic_cosim testbench the last output settles 0.886 ns after the clock at tt with the present cosim delay, so a delay raised by the 0.131 ns of the miss would put it at about 1.02 ns, over the 1.0 ns settle budget that the timing block is designed for and that the logic_cosim test holds. That figure is an estimate from the two delays and was not simulated. The three flow settings above are the recorded attempts, the best figure is -0.1307 ns, and the row stays open until acc is formed without a gate after its flops.
