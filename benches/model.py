@@ -41,6 +41,7 @@ WINDOW_MV = 5
 TARGET = 0.98
 THRESHOLDS_MV = (30, 50, 70)
 CURVE_MV = (0, 100, 1)
+PRECISIONS_MV = (0.5, 1, 2, 3, 5, 7, 10)   # population window for the datasheet's count curve
 
 # Driver and source resistances in Ohm
 WORDLINE_OHM = 100
@@ -361,7 +362,14 @@ def main():
         "parameters": {"mu0_mv": mu0, "mu1_mv": mu1, "v0": v0, "v1": v1, "sigma_d_mv": sigma_d,
                        "decision_supply_v": v_dec, "trip_shift_mv": trip_model.trip_shift,
                        "trip_sigma_mv": sigma_trip, "transient_trip_mv": trip},
-        "probability": [[shift, trip_model.probability(shift)] for shift in range(start, stop + step, step)],
+        "shift_mv": list(range(start, stop + step, step)),
+        "probability": [trip_model.probability(shift) for shift in range(start, stop + step, step)],
+        "trip_vs_temperature": [{"temperature_c": temp, "trip_shift_mv": value}
+                                for temp, value in temperature_points],
+        "trip_vs_supply": [{"vdd_v": vdd, "trip_shift_mv": value} for vdd, value in supply_points],
+        "sensors_needed": [{"precision_mv": precision,
+                            "sensors": model.sensors_needed(sigma_trip, precision, TARGET)}
+                           for precision in PRECISIONS_MV],
         "margins_mv": [[shift, snm1, snm0] for shift, (snm1, snm0) in sorted(tables[v_dec].items())],
         "decision_search": [[v, c] for v, c in search],
         "sensitivities": {role: {"dsnm0": sensitivities[role][0], "dsnm1": sensitivities[role][1],

@@ -1,8 +1,18 @@
 # midlife_sram datasheet
 
-midlife_sram is a 16-word by 16-bit synchronous SRAM macro in IHP SG13G2 for the line buffer of an automotive image sensor. A 17th column holds 16 NBTI aging sensors, one per row. Each sensor is an asymmetric 8T cell whose widened load PMOS (P1) sits under NBTI stress while the macro is powered. When P1 has aged by about 50 mV of threshold shift, the sensor powers up the other way, and a poll reports it as tripped. A chip that carries several macros can read the fraction of tripped sensors as a measure of how far its PMOS devices have aged.
+midlife_sram is a 16-word by 16-bit synchronous SRAM macro in IHP SG13G2 for the line buffer of an automotive image sensor. A 17th column holds 16 NBTI aging sensors, one per row. Each sensor is an asymmetric 8T cell whose widened load PMOS (P1) sits under NBTI stress while the macro is powered. When P1 has aged by about 50 mV of threshold shift, the sensor powers up the other way, and a poll reports it as tripped. A chip that carries several macros reads the fraction of tripped sensors as a measure of how far its PMOS devices have aged.
 
-The macro runs from 1.08 to 1.32 V and from -40 to 105 C, on sg13_lv devices only. The figures in this datasheet are from transistor simulation, with the sensor column extracted from its layout; the README names the run behind each one.
+The macro runs from 1.08 to 1.32 V and from -40 to 105 C, on sg13_lv devices only. Each figure below says whether it comes from the model, from the schematic or from the extracted sensor column (the column's netlist extracted from its layout, with the other blocks of the testbench as schematics), and names its run. Only a last line of SIGNOFF PASS from the `signoff` command signs a figure off. The runs named here ended in SIGNOFF OPEN, with the open items listed in `signoff/pending`.
+
+## Design
+
+The data array holds 256 symmetric 6T cells. A 2+2 bit predecoder and 16 wordline drivers select a row, and each of the 17 columns has a precharge and equaliser, a write driver and a latch-type sense amplifier with an output latch. A timing block makes the wordline enable, sense enable, precharge and write enables from CLK, and waits for a replica of the decode path before it opens a wordline. The control logic (access registers and the poll sequencer) is synthesised from SystemVerilog with the kit's standard cells.
+
+The sensor column shares the row decoder, precharge and sense amplifiers with the array. Its cells sit on a rail of their own, VDD_S, which a PMOS header with a p-poly resistor restores with a defined edge and an NMOS device discharges. Two minimum reset devices per cell pull both storage nodes to ground from the column reset line RST. P1 is 0.53/0.5 um against 0.30/0.5 um for the other load (P2), so a fresh sensor powers up with Q high, which keeps P1 under stress. As P1 ages its drive falls, until at the trip shift the cell powers up with Q low. The race is decided near threshold while VDD_S rises, so the trip shift depends on the width ratio, on the restore edge and on the balance of the two node loads. The drawn cell is mirrored about its centre line, so q and qb carry the same wiring.
+
+![Sensor column layout](plots/sensor_column_layout.png)
+
+The drawn sensor column is 1374.1 um². It holds the 16 sensor rows, and below them the header, the restore resistor, the VDD_S capacitor and the discharge device.
 
 ## Pins
 
@@ -29,12 +39,19 @@ A rising edge samples CE, WE, ADDR, DIN, SWE and SDIN. In a write cycle the word
 
 DOUT holds the word of a read until the sense amplifiers fire for the next read, so it changes only after the falling edge that follows your sampling edge. If the next cycle is no read, DOUT keeps the word.
 
-| Access timing at tt | Figure |
-|---|---|
-| CLK rise that samples the address to every DOUT bit within 10% of VDD of its rail | 5.73 ns |
-| next CLK rise to the first DOUT bit leaving that band, next cycle a read | 5.63 ns |
-
 A write with SWE high also writes SDIN into the sensor of the row. A sensor that has tripped then works as an ordinary cell (spare bit). Note that a poll restores every sensor to its own power-up state, so data kept in the sensor column must be written again after each poll and after each reset.
+
+## Access timing
+
+The clock-to-DOUT time runs from the CLK pin crossing VDD/2 at the edge that samples a read's address to the moment every DOUT bit stays within 10% of VDD of its final rail. The DOUT hold time runs from the next rising edge to the first DOUT bit that leaves that band when the next cycle is a read. Both are the worst over the reads of the macro testbench (checkerboard and inverse, 5 fF on each pin), on the extracted sensor column.
+
+ACCESS_TABLE
+
+The input setup and hold times are those that the routed control logic needs at its pins, from the flow testbench's timing of the routed layout with a 5% derate, at the kit's three Liberty corners. The worst pin is named. A negative hold time means that the input may change before the edge.
+
+INPUT_TABLE
+
+The macro testbenches drive every input half a cycle before the edge that samples it, so they hold it for 5 ns on either side, far beyond these figures.
 
 ## Poll
 
@@ -48,21 +65,20 @@ A poll collapses the sensor rail VDD_S, resets both nodes of every sensor to gro
 | 3 to 18 | the bit of row k enters TRIP at edge 3 + k |
 | 19 | TRIP complete and BUSY low, so a register can sample TRIP here |
 
+![A poll at tt](plots/poll.png)
+
+The picture shows a requested poll from the macro testbench at tt, with the sensor column extracted (`signoff sim signoff/midlife_sram.toml macro --corner tt --samples 0 -j 1` at commit a461a39). Sensor 0 has P1 shifted by 100 mV and powers up with q low (tripped), and sensor 1 is fresh and powers up with q high. RST falls about 1 ns before VDD_S starts to rise.
+
 POLL has priority over an access. An access presented at the same rising edge as POLL is ignored and must be repeated after BUSY has fallen, and so is every access presented while BUSY is high.
 
 After RST_N is released, the logic runs the same poll without a request, and BUSY stays high until it has finished. At power-on VDD_S would otherwise follow VDD with no node reset and no defined edge, and a slow supply ramp can leave an aged sensor in its unstressed state, where it stops ageing. Keep accesses back until BUSY is low.
 
+## Sensor trip and population
+
+MODEL_SECTION
+
 ## Characteristics
 
-| Figure | Limit | Condition |
-|---|---|---|
-| access rate | 100 MHz | every corner |
-| poll length | at most 20 cycles | from the edge that samples POLL to the edge that can sample TRIP |
-| hold SNM of a data cell | at least 180 mV | every corner |
-| read SNM of a sensor | at least 60 mV | both states, 0 mV and 75 mV shift, every corner |
-| trip shift | 50 +- 10 mV at tt, 30 to 75 mV at every corner | P1 threshold shift at which the sensor powers up the other way |
-| trip-shift sigma | at most 25 mV | mismatch only, tt, before any trim |
-| read power | at most 1 mW | back-to-back reads at 100 MHz, tt, 1.2 V, 27 C |
-| standby current | at most 1 uA (stretch) | array and sensor column, ff_hot, 105 C |
+CHAR_TABLE
 
-The measured figures, with the corner where each is worst, are in the table of results in the README.
+APPNOTES
