@@ -21,7 +21,7 @@ The trip shift is -(mu0 - mu1) / (v0 - v1) and its sigma is sigma_d / |v0 - v1|.
 
 1. The nominal transient trip of cell x0 is found with the circuit and bisection of the sensor_trip bench, 11 steps from -64 to 192 mV (0.125 mV resolution). The bracket reaches below zero so that a cell which trips fresh still gets a trip of its own.
 2. The hold SNM of both states is taken from forced-node transfer curves of cell x0, every wordline low, bitlines at VDD, the header off and VDD_S driven to V_dec through 1 Ohm. P1 is shifted to 30, 40, 50, 60 and 70 mV with `alter` on its DELVTO, and both margins are fitted linearly. The shift where the fitted margins are equal is the SNM crossing.
-3. V_dec is solved by regula falsi between 0.6 V and VDD until the crossing lies within 0.05 mV of the transient trip. The crossing rises with V_dec (22 mV at 0.6 V, 121 mV at 1.2 V). When the trip lies outside the crossings at both ends, the nearer end is kept, and the row model_calibration fails on the error.
+3. V_dec is solved by regula falsi between 0.6 V and VDD until the crossing lies within 0.05 mV of the transient trip. The crossing rises strictly with V_dec (22 mV at 0.6 V, 121 mV at 1.2 V). It falls to about 16 mV near the PMOS threshold and does not reach the trip anywhere from 0.25 to 0.6 V, so the search range holds the only solution. When the trip lies outside the crossings at both ends, the nearer end is kept, and the row model_calibration fails on the error.
 4. At V_dec and the trip shift, each of the eight devices of cell x0 is stepped by -10 and +10 mV of DELVTO. The central differences give dSNM0/dVT and dSNM1/dVT of each device. Each device's sigma VT is A_VT / sqrt(W L) with the PDK's coefficients, 3.9 mV um for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, and sigma_d is the root sum square of (dSNM0/dVT - dSNM1/dVT) sigma_VT. A device that moves both margins alike adds nothing, so the correlation of SNM0 and SNM1 is kept.
 
 The coefficients are read from the PDK's ngspice mismatch library, and the bench checks that the model library draws each device's DELVTO as that coefficient over sqrt(W L). The SG13G2 Process Specification (Rev. 1.2, Attachment A, condition A.am, MOS Transistor Matching Coefficient) defines the coefficient, but its tables for the low-voltage NMOS and PMOS give no figure. Mobility, width and length mismatch are left out of the model.
@@ -39,7 +39,7 @@ The bench writes `model.json` into its run folder. It holds the probability agai
 
 ## Results
 
-One run of `signoff sim signoff/midlife_sram.toml model --corner tt --samples 0 -j 1 --out build/signoff/model-model` at commit 178eb9f with a clean tree, on the extracted sensor column. The timing block and precharge of the bench are schematics. The run took 3 minutes 43 seconds of one ngspice thread on a shared 8-core machine.
+One run of `signoff sim signoff/midlife_sram.toml model --corner tt --samples 0 -j 1 --out build/signoff/model-final` at commit 4c670bd with a clean tree, after `make layout`, on the extracted sensor column. The timing block and precharge of the bench are schematics. The run took 3 minutes 56 seconds of one thread on a shared 8-core machine. An earlier run of the same bench at commit 178eb9f printed the same figures.
 
 | Figure | Value |
 |---|---|
@@ -78,4 +78,4 @@ The P1 sensitivities match the fitted slopes v0 and v1 to 0.0004, which checks t
 
 The fitted slopes are 0.100 mV/K (trip_slope_mv_per_k) and 25.0 mV/V (trip_slope_mv_per_v). The steeper temperature segment is 0.111 mV/K, so the poll temperature must be known within 37.6 K (poll_temp_tolerance_k) for the +-5 mV population figure to hold.
 
-The model's sigma is larger than the sigma of the mismatch samples, which the note on the model's trip sigma explains. The model rows are compared with the 200-sample rows in the CI run, which forms the agreement goals. No 200-sample run was made for this note.
+The model's sigma is 26.3% above the 7.307 mV of the 200 mismatch samples on the extracted column (CI run of commit 86dc3ca), which misses the goal model_sigma_agreement of 20%. The note on the model's trip sigma gives the cause and three recorded attempts. The model's fractions at 30, 50 and 70 mV lie within 0.031 of the samples' 0.00125, 0.36125 and 0.99375 in that run. The model rows are compared with the 200-sample rows in the CI run, which forms the agreement goals. No 200-sample run was made for this note.
