@@ -64,7 +64,7 @@ The crossing rises strictly with V_dec from about 16 mV near threshold to 121 mV
 
 ## Attempt 3: numerics of the sensitivities
 
-The sensitivities were checked for linearity and for an artefact of the steps at the bench's V_dec of 0.8639 V and trip shift of 52.538 mV. Each of the eight devices was stepped by -2 and +2 mV and by -10 and +10 mV of DELVTO from the trip shift, with the sweep step of the transfer curves at 1 mV (STEP_MV of the bench) and halved to 0.5 mV. The fit over 30 to 70 mV was repeated at 0.5 mV too. Each was a one-off Python run of `hold_margins` of benches/model.py at commit 1aa09d7, with STEP_MV and the steps overridden, on the same header and extracted column as attempt 2. The hold decks took 38 to 42 s at 1 mV and 77 to 81 s at 0.5 mV of one ngspice thread.
+The sensitivities were checked for linearity and for an artefact of the steps at the bench's V_dec of 0.8639 V and trip shift of 52.538 mV. With P1 held at the trip shift, each of the eight devices was stepped by -2 and +2 mV and by -10 and +10 mV of DELVTO, with the sweep step of the transfer curves at 1 mV (STEP_MV of the bench) and halved to 0.5 mV. The fit over 30 to 70 mV was repeated at 0.5 mV too. Each was a one-off Python run of `hold_margins` of benches/model.py at commit 1aa09d7, with STEP_MV and the steps overridden, on the same header and extracted column as attempt 2. The hold decks took 38 to 42 s at 1 mV and 77 to 81 s at 0.5 mV of one ngspice thread.
 
 | Sweep step, DELVTO step | dSNM0/dVT, dSNM1/dVT of P1 | of P2 | of N1 | of N2 | sigma_d (mV) | v0, v1 | Trip sigma (mV) |
 |---|---|---|---|---|---|---|---|
