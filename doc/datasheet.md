@@ -79,6 +79,26 @@ MODEL_SECTION
 
 ## Characteristics
 
-CHAR_TABLE
+Unless a row says otherwise, the figures come from the CI run of commit 86dc3ca (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`), and each is the worst over the five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+
+| Figure | Limit | Measured | Worst corner | Source |
+|---|---|---|---|---|
+| access rate, bit errors of the macro testbench | 100 MHz, 0 bits | 0 bits at every corner | all equal | extracted |
+| poll length | at most 20 cycles | 19 cycles at every corner | all equal | extracted |
+| hold SNM of a data cell | at least 180 mV | 410.63 mV | fs_hot | schematic |
+| read SNM of a data cell | at least 60 mV (the project's own) | 150.24 mV | fs_hot | schematic |
+| read SNM of a sensor, both states, 0 mV and 75 mV shift | at least 60 mV | 88.26 mV | fs_hot | extracted |
+| trip shift at tt | 40 to 60 mV | 52.5 mV | tt | extracted |
+| trip shift, every corner | 30 to 75 mV | 41.5 to 63.5 mV | sf_cold, ff_hot | extracted |
+| sensor node voltage when VDD_S starts to restore | at most 10 mV | 8.628 mV | ss_cold | extracted |
+| trip-shift sigma, mismatch only, tt, before any trim | at most 25 mV | 7.31 mV, 200 samples | tt | extracted |
+| read power of the macro, back-to-back reads at 100 MHz | at most 1 mW with the logic | 0.2112 mW | tt | extracted |
+| standby current of the array and sensor column | at most 1 uA (stretch) | 2.64 uA, not met | ff_hot | extracted |
+
+The read power of the macro testbench is that of the array, periphery and timing on VDD, with the logic as a co-simulated model on a supply of its own. The flow testbench gives the routed logic's own power during back-to-back reads at typical, LOGIC_POWER, so the macro with its logic draws about TOTAL_POWER, inside the 1 mW of the specification.
+
+The standby current misses the stretch limit. At ff_hot the data array draws 0.661 uA, the bitlines 0.503 uA through the precharge, and the sensor column 1.478 uA, so the array and bitlines alone are over 1 uA.
+
+The clock-to-output delay of the routed logic is the one open item of the access path. Every array-facing output of the logic but one settles within 0.701 ns of the CLK pin at the slow Liberty corner with the 5% derate, inside the 0.733 ns that the macro testbenches give the logic. The access strobe acc settles at 0.864 ns, and the macro testbenches have not been run with that delay. The timing block waits for acc through its decode replica, so a late acc delays the wordline and shortens its pulse. It does not open a wordline on an unsettled address.
 
 APPNOTES
