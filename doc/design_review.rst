@@ -72,14 +72,20 @@ shows it, or the part that will. Figures come from the runs named in the README.
        ``build = "make layout"`` reaches the extraction.
      - netlist tests (15, 17, swapped widths). The P1 search finds 16 devices in the
        extracted netlist (sensor_trip log of every corner). The fault reset_contact is
-       caught by lvs in ``signoff/sensor_column.toml`` (CI run of commit 86dc3ca). The P1
-       fault on model_trip_shift comes with the model.
+       caught by lvs in ``signoff/sensor_column.toml`` and the fault p1_width by
+       model_trip_shift (CI run of commit 0a84ba5).
    * - R8
      - The model's agreement at 50 mV does not close, and its sigma has no source.
      - breaks agreement_50mv
-     - Fractions over all 16 cells of each sample. The model is not built yet.
-     - Pending: the model, population_confidence, the model fraction rows and the
-       agreement goals.
+     - Fractions over all 16 cells of each sample. V_dec is solved once so that the
+       model's nominal crossing equals the nominal transient trip at tt (0.8639 V), and
+       sigma_d comes from the DELVTO sensitivities of the eight devices times the kit's
+       Pelgrom coefficients. The model is not fitted to the samples.
+     - The model testbench and the 200-sample sensor_trip run in the CI run of commit
+       0a84ba5: agreement_30mv, _50mv and _70mv 0.006, 0.030 and 0.023, population
+       confidence 100%. The project's goal on the model's sigma is missed (9.231 against
+       7.307 mV, 0.263 against 0.2) after three recorded attempts, and stays in the
+       pending list. The planted fault p1_width is caught by model_trip_shift (0.82 mV).
    * - R9
      - A spare sensor loses its bit at each poll and may not take a 0 against a fresh P1.
      - breaks the spare function
@@ -102,8 +108,7 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - The logic's array-facing outputs must settle within 1.0 ns of the CLK pin, clock
        tree and buffers included, and the flow must fail when the routed delay exceeds
        the co-simulation delay.
-     - The flow testbench (``signoff sim signoff/midlife_sram.toml flow``, commit fd381bb)
-       prints the routed delay to every array-facing output against the harness's 0.733 ns
+     - The flow testbench (CI run of commit 0a84ba5) prints the routed delay to every array-facing output against the harness's 0.733 ns
        (row flow_output_margin). Every output but acc settles within 0.701 ns. acc takes
        0.864 ns, so the row is missed by 0.131 ns and stays in the pending list, as the
        note on the routed output delay records.

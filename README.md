@@ -2,11 +2,13 @@
 
 midlife_sram is a 16-word by 16-bit synchronous SRAM macro in IHP SG13G2 for the line buffer of an automotive image sensor. A 17th column holds 16 NBTI aging sensors, one per row. Each sensor is an asymmetric 8T cell whose widened load PMOS (P1) ages under stress while the macro is powered. A poll collapses the sensor rail VDD_S, resets both nodes of every sensor, restores VDD_S with a defined edge and reads the column through the normal precharge and sense amplifiers. A sensor whose P1 has shifted by about 50 mV powers up the other way and reads as tripped. Every block uses sg13_lv devices from 1.08 to 1.32 V and -40 to 105 C.
 
-The macro exists as transistor schematics with its control logic, and the sensor column is drawn, checked and extracted. Every bench that simulates the sensor column simulates its extracted netlist. The pins, the access cycle and the poll are described in the datasheet (`doc/datasheet.md`).
+The macro exists as transistor schematics with its control logic, and the sensor column is drawn, checked and extracted. Every bench that simulates the sensor column simulates its extracted netlist. The control logic goes through the kit's stock OpenROAD flow, and a Python model of the sensor population gives the trip probability and the precision of a population of sensors. The datasheet (`doc/datasheet.md`) describes the pins, the access timing, the poll, the trip model and how to use the sensors.
 
 ![Sensor column layout](doc/plots/sensor_column_layout.png)
 
 The picture shows the drawn sensor column (`layout/sensor_column.py`, 1374.1 um²): the 16 sensor rows, and below them the header, the p-poly restore resistor, the VDD_S capacitor and the discharge device. The picture is made by `make layout-plot`.
+
+`signoff` is the tool that signs the macro off, and only a last line of SIGNOFF PASS from it is signed off.
 
 ## Block diagram
 
@@ -44,11 +46,11 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 ## Results
 
-Every figure below comes from one run, the CI run of commit 86dc3ca (`.ci/run` on a clean clone with an empty HOME, 6 cores, so `signoff run` with `-j 6`). Its verdict is SIGNOFF OPEN for `signoff/midlife_sram.toml`, so it is not signed off, and SIGNOFF PASS for `signoff/sensor_column.toml`. A limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run, the CI run of commit 0a84ba5 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF OPEN for `signoff/midlife_sram.toml`, so it is not signed off, and SIGNOFF PASS for `signoff/sensor_column.toml`. A limit is the specification's unless the row is marked as the project's own.
 
-The Netlist column says what was simulated. Extracted means that the sensor column is its extracted netlist (devices and wiring capacitance from the drawn column), with every other block of the bench as schematic. Schematic means that no extracted block is in the bench.
+The Source column says what was simulated. Extracted means that the sensor column is its extracted netlist (devices and wiring capacitance from the drawn column), with every other block of the testbench as schematic. Schematic means that no extracted block is in the testbench. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
 
-| Row | Limit | Figure | Worst corner | Status | Netlist |
+| Row | Limit | Figure | Worst corner | Status | Source |
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt | met | extracted |
 | function | 0 bits | 0 bits at every corner | all equal | met | extracted |
@@ -62,27 +64,43 @@ The Netlist column says what was simulated. Extracted means that the sensor colu
 | sensor_reset | at most 10 mV | 8.628 mV | ss_cold | met | extracted |
 | trip_sigma | at most 25 mV | 7.31 mV, 200 samples | tt | met | extracted |
 | mc_fraction_30mv, 50mv, 70mv (stretch) | none | 0.00125, 0.36125, 0.99375 | tt | printed | extracted |
+| population_confidence | at least 98% | 100.0% for 1024 sensors and +-5 mV | tt | met | model |
+| model_fraction_30mv, 50mv, 70mv (stretch) | none | 0.0073, 0.3917, 0.9707 | tt | printed | model |
+| agreement_30mv, 50mv, 70mv (goals) | at most 0.1 | 0.006, 0.030, 0.023 | tt | met | model against extracted |
 | leakage (stretch) | at most 1 uA | 2.64 uA | ff_hot | missed | extracted |
 | logic_bench | 0 failures | 0 | no corner | met | RTL |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL |
+| flow_setup_slack | at least 0 | 0.1363 ns | slow and fast Liberty | met | routed |
+| flow_hold_slack | at least 0 | 0.1886 ns | slow and fast Liberty | met | routed |
+| flow_violations | 0 | 0 (routing, DRC and antenna) | no corner | met | routed |
+| model_trip_shift (project's own) | 40 to 60 mV | 52.538 mV | tt | met | model |
+| model_calibration (project's own) | -0.5 to 0.5 mV | -0.025 mV | tt | met | model |
+| model_trip_sigma (project's own, stretch) | none | 9.231 mV | tt | printed | model |
+| model_sigma_agreement (project's goal) | at most 0.2 | 0.263 (9.231 against 7.307 mV) | tt | missed | model against extracted |
+| flow_output_margin (project's own) | at least 0 | -0.1307 ns (acc) | slow Liberty | missed | routed |
+| flow_output_slew (project's own, stretch) | at least 0 | -0.0581 ns (acc) | slow Liberty | missed | routed |
+| flow_netlist_bench (project's own) | 0 failures | 0 | no corner | met | routed, no delays |
+| flow_netlist_reset (project's own) | 0 unknown outputs | 0 | no corner | met | routed, no delays |
 | bitcell_read_snm (project's own) | at least 60 mV | 150.24 mV | fs_hot | met | schematic |
 | spare_write (project's own) | 0 bits | 0 bits at every corner | all equal | met | extracted |
 | powerup_state (project's own) | 0 errors | 0 at every corner | all equal | met | extracted |
 | column_read_snm (project's own, sensor column alone) | at least 60 mV | 88.26 mV | fs_hot | met | extracted |
-| population_confidence, model_fraction_30mv, 50mv, 70mv, agreement goals | see the specification | no figure | | pending, the model is not built | |
-| flow_setup_slack, flow_hold_slack, flow_violations | see the specification | no figure | | pending, the flow is not built | |
 
-The drawn column passes signoff's DRC (the kit's KLayout deck, 0 errors) and LVS (Magic and netgen, match), and its capacitance is extracted. The kit's own KLayout LVS (`make kit-lvs`, outside CI) reported "Comparison mode: PASS (netlists match)" on the same drawing. The planted faults bitcell_load_diode_read, poll_order and reset_contact were caught. The fault bitcell_load_diode is not caught by hold_snm, because the hold SNM with the fault stays above 180 mV at every corner, and it stays in the pending list.
+The drawn column passes signoff's DRC (the kit's KLayout deck, 0 errors) and LVS (Magic and netgen, match), and its capacitance is extracted. The kit's own KLayout LVS (`make kit-lvs`, outside CI) reported "Comparison mode: PASS (netlists match)" on the same drawing at commit 86dc3ca. The planted faults bitcell_load_diode_read, poll_order, p1_width and reset_contact were caught. The fault bitcell_load_diode is not caught by hold_snm, because the hold SNM with the fault stays above 180 mV at every corner, and it stays in the pending list.
+
+Three rows are missed and listed in `signoff/pending` with their best figures. The model's trip sigma is 26% above the 200-sample sigma after three recorded attempts, because in hold the margins weigh the pull-downs' mismatch more than the race does (the note on the model's trip sigma). The routed access strobe acc settles 0.131 ns later than the co-simulation assumes, after three recorded flow settings (the note on the routed output delay). The standby current misses its stretch limit.
 
 The figures of the transistor rows at each corner, from the same run:
 
-| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
 |---|---|---|---|---|---|---|
 | bit errors, macro testbench | 0 | 0 | 0 | 0 | 0 | extracted |
 | poll cycles | 19 | 19 | 19 | 19 | 19 | extracted |
 | read power (mW) | 0.2112 | 0.1651 | 0.2771 | 0.1691 | 0.1723 | extracted |
 | header and discharge overlap current (uA) | 0.000 | 0.000 | 0.017 | 0.000 | 0.003 | extracted |
 | RST low to VDD_S rising, macro testbench (ns) | 1.002 | 1.988 | 0.546 | 1.298 | 1.617 | extracted |
+| clock to DOUT, slowest read (ns) | 5.733 | 6.227 | 5.520 | 5.902 | 5.928 | extracted |
+| DOUT hold after the next edge (ns) | 5.627 | 6.094 | 5.449 | 5.803 | 5.810 | extracted |
 | hold SNM of a data cell (mV) | 485.90 | 487.23 | 461.55 | 461.00 | 410.63 | schematic |
 | read SNM of a data cell (mV) | 213.23 | 229.94 | 162.94 | 246.16 | 150.24 | schematic |
 | read SNM of a sensor (mV) | 165.62 | 236.20 | 95.58 | 226.30 | 88.26 | extracted |
@@ -97,9 +115,7 @@ The figures of the transistor rows at each corner, from the same run:
 
 The q and qb capacitances are those of the sensor_trip testbench, which adds each node's devices to the extracted wiring. The wiring alone differs by 0.016 fF between q and qb (`make node-balance`). In every corner's macro run RST fell before VDD_S started to rise. Read power is judged at tt only. At ff_hot the standby current is 0.661 uA in the data array, 0.503 uA through the bitlines and 1.478 uA in the sensor column, so the array and bitlines alone are over the stretch limit (see the note on standby leakage at ff_hot).
 
-The access timing of the datasheet is from one macro testbench run at tt only, `signoff sim signoff/midlife_sram.toml macro --corner tt --samples 0 -j 1 --out build/signoff/plots-macro` at commit a461a39, with the sensor column extracted and the other blocks as schematics. It gave clk_to_dout_ns 5.733 (dout9 in the read of row 1) and dout_hold_ns 5.627, with 0 bit errors, 19 poll cycles and 0.2112 mW of read power. The poll pictures in `doc/plots` come from the same run.
-
-The population model and the OpenROAD flow of the logic are not built yet. The rows that wait for them, and every other open item, are listed with their reasons in `signoff/pending`, which CI prints.
+The control logic draws 0.5117 mW during back-to-back reads at typical (flow testbench, routed netlist, activity from a gate-level simulation), so the macro with its logic draws 0.723 mW, inside the 1 mW of the read_power row, which the macro testbench judges without the logic. The routed logic needs at most 2.291 ns of input setup (POLL, slow Liberty), and every input hold time is negative. The datasheet gives the access timing, the model's figures and the plots.
 
 ## Tools
 
@@ -110,7 +126,7 @@ The project needs these tools on the PATH:
 | `signoff` | the project's sign-off command. It runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is in `signoff/pending`. |
 | ngspice 45 | every analog bench, with the PSP and resistor models that the PDK compiles for OSDI |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic bench, and the logic inside the ngspice benches through d_cosim |
-| Python 3 with NumPy, gdstk and the klayout module | bench scripts, measurements, the sizing tables, and the layout script, which places the kit's PCells |
+| Python 3 with NumPy, matplotlib, gdstk and the klayout module | bench scripts, measurements, the sizing tables, the trip model, the datasheet plots (`make plots`), and the layout script, which places the kit's PCells |
 | KLayout | the layout picture (`make layout-plot`) and the kit's own LVS (`make kit-lvs`) |
 | GNU make, git, patch | the Makefile, the check of generated files and the planted faults |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow testbench of the control logic (`make flow`), described in the note on the stock OpenROAD flow of the control logic |
@@ -130,19 +146,21 @@ make test
 
 ## Run times
 
-CPU times are of one ngspice thread, from the CI run of commit 86dc3ca on 6 cores, with other work sharing the machine. The sample times are wall times of each run folder.
+CPU times are of one thread, from the CI run of commit 0a84ba5 on 8 cores. The sample times are wall times of each run folder.
 
 | Run | Time |
 |---|---|
-| macro testbench, 105 cycles, one corner | 1589 to 2050 s of CPU (ff_hot the longest) |
-| spare-cell testbench, 56 cycles, one corner | 780 to 997 s of CPU (ff_hot the longest) |
-| power-up testbench, one corner | 192 to 220 s of CPU |
-| sensor_trip, 200 mismatch samples | 14 to 24 s a sample, 3288 s in all |
-| column, 30 mismatch samples | 16 to 25 s a sample |
-| unit tests (`make test`) | 104 s |
-| whole CI job | 55 minutes on 6 cores; the CI run that landed the same commit took 57 minutes (3432 s) on 8 cores |
+| macro testbench, 105 cycles, one corner | 1633 to 2160 s of CPU (ff_hot the longest) |
+| spare-cell testbench, 56 cycles, one corner | 931 to 1150 s of CPU (ff_hot the longest) |
+| power-up testbench, one corner | 215 to 276 s of CPU |
+| sensor_trip, 200 mismatch samples | 14 to 26 s a sample, 3350 s in all |
+| column, 30 mismatch samples | 18 to 26 s a sample |
+| model testbench, tt | 260 s of wall time |
+| flow testbench, stock flow and its checks | 113 s of wall time |
+| unit tests (`make test`) | 108 s |
+| whole CI job | 52 minutes on 8 cores (19,952 s of CPU) |
 
-The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro and spare-cell testbenches take about 70% of the job's 18,026 s of CPU. On 8 cores the job was no shorter than on 6.
+The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro and spare-cell testbenches take about 69% of the job's CPU time.
 
 ## Studies outside CI
 

@@ -45,11 +45,25 @@ A write with SWE high also writes SDIN into the sensor of the row. A sensor that
 
 The clock-to-DOUT time runs from the CLK pin crossing VDD/2 at the edge that samples a read's address to the moment every DOUT bit stays within 10% of VDD of its final rail. The DOUT hold time runs from the next rising edge to the first DOUT bit that leaves that band when the next cycle is a read. Both are the worst over the reads of the macro testbench (checkerboard and inverse, 5 fF on each pin), on the extracted sensor column.
 
-ACCESS_TABLE
+| Corner | Clock to DOUT (ns) | DOUT hold (ns) |
+|---|---|---|
+| tt | 5.733 | 5.627 |
+| ss_cold | 6.227 | 6.094 |
+| ff_hot | 5.520 | 5.449 |
+| sf_cold | 5.902 | 5.803 |
+| fs_hot | 5.928 | 5.810 |
+
+The figures are from the macro testbench in the CI run of commit 0a84ba5 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.227 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.8 ns of margin at 100 MHz.
 
 The input setup and hold times are those that the routed control logic needs at its pins, from the flow testbench's timing of the routed layout with a 5% derate, at the kit's three Liberty corners. The worst pin is named. A negative hold time means that the input may change before the edge.
 
-INPUT_TABLE
+| Liberty corner | Setup (ns) | Hold (ns) |
+|---|---|---|
+| slow, 1.08 V, 125 C | 2.291 (POLL) | -0.519 (DIN[9]) |
+| typical, 1.20 V, 25 C | 1.426 (POLL) | -0.316 (DIN[9]) |
+| fast, 1.32 V, -40 C | 0.953 (POLL) | -0.208 (DIN[9]) |
+
+The figures are from the flow testbench in the same run.
 
 The macro testbenches drive every input half a cycle before the edge that samples it, so they hold it for 5 ns on either side, far beyond these figures.
 
@@ -67,7 +81,7 @@ A poll collapses the sensor rail VDD_S, resets both nodes of every sensor to gro
 
 ![A poll at tt](plots/poll.png)
 
-The picture shows a requested poll from the macro testbench at tt, with the sensor column extracted (`signoff sim signoff/midlife_sram.toml macro --corner tt --samples 0 -j 1` at commit a461a39). Sensor 0 has P1 shifted by 100 mV and powers up with q low (tripped), and sensor 1 is fresh and powers up with q high. RST falls about 1 ns before VDD_S starts to rise.
+The picture shows a requested poll from the macro testbench at tt, with the sensor column extracted, in the CI run of commit 0a84ba5. Sensor 0 has P1 shifted by 100 mV and powers up with q low (tripped), and sensor 1 is fresh and powers up with q high. RST falls about 1 ns before VDD_S starts to rise.
 
 POLL has priority over an access. An access presented at the same rising edge as POLL is ignored and must be repeated after BUSY has fallen, and so is every access presented while BUSY is high.
 
@@ -75,11 +89,64 @@ After RST_N is released, the logic runs the same poll without a request, and BUS
 
 ## Sensor trip and population
 
-MODEL_SECTION
+A sensor powers up in the state whose hold noise margin is the larger at the supply where the race is decided. The trip model takes the hold SNM of both states of one sensor (SNM1 with q high, fresh, and SNM0 with q low, tripped) at a decision supply V_dec, fitted linearly against the P1 shift s:
+
+SNM1(s) = mu1 + v1 s and SNM0(s) = mu0 + v0 s
+
+Device mismatch adds a normal error of sigma sigma_d to SNM0 - SNM1, so one sensor has tripped at shift s with the probability
+
+P(s) = Phi(((mu0 - mu1) + s (v0 - v1)) / sigma_d)
+
+The trip shift, where P is one half, is -(mu0 - mu1) / (v0 - v1), and its sigma is sigma_d / (v0 - v1). V_dec is the supply at which the model's nominal crossing equals the nominal trip of a transient poll at tt, which the model testbench finds itself. sigma_d comes from the sensitivity of both margins to the threshold of each of the eight devices of the cell, times the PDK's threshold mismatch (3.9 mV um over sqrt(WL) for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos), so the correlation of the two margins is kept. The model is never fitted to the mismatch samples.
+
+| Model figure | Value |
+|---|---|
+| decision supply V_dec | 0.8639 V |
+| mu0, mu1 | 239.48 mV, 257.08 mV |
+| v0, v1 (mV of SNM per mV of shift) | 0.02523, -0.30978 |
+| sigma_d | 3.092 mV |
+| trip shift | 52.54 mV (40 to 60 mV, the project's own row) |
+| trip sigma | 9.231 mV |
+
+The figures are from the model testbench on the extracted sensor column at tt in the CI run of commit 0a84ba5.
+
+![Trip probability against shift](plots/trip_probability.png)
+
+The curve is the model's. The points are the tripped fractions of the 200 mismatch samples of the sensor_trip testbench (3,200 sensors) in the same run.
+
+| Shift | Model | 200 samples | Difference (goal at most 0.1) |
+|---|---|---|---|
+| 30 mV | 0.0073 | 0.00125 | 0.006 |
+| 50 mV | 0.3917 | 0.36125 | 0.030 |
+| 70 mV | 0.9707 | 0.99375 | 0.023 |
+
+The model's trip sigma is 9.231 mV, 26% above the sigma of the 200 samples (7.307 mV), against the project's goal of 20%. In hold the margins weigh the mismatch of each pull-down about 8 times more than the transient race does, so the model overstates the spread and the population figures below are conservative. The goal is listed as open. The model also leaves out mobility, width and length mismatch, which the mismatch samples include. By the PDK's coefficients (0.33% um of mobility for the PMOS, 4 nm of width and 2 nm of length) they move the drive of P2 by about 1.6% (one sigma), which is worth under 1 mV of threshold at the gm/ID of about 19.5 /V at which the race runs. That is an estimate from the coefficients and was not simulated alone.
+
+### Population
+
+A population of N sensors reads the shift back from its tripped fraction with a sigma of 1.25 sigma_trip / sqrt(N). For 1,024 sensors that is 0.361 mV, so the population locates the trip shift within +-5 mV with a confidence of 100.0% (the specification asks for 98%). 98% needs only 29 sensors.
+
+![Sensors needed against precision](plots/sensors_needed.png)
+
+### Poll temperature and supply
+
+The trip shift moves with the temperature and supply of the poll. The model testbench finds the nominal trip by transient polls at tt:
+
+| Poll condition | Trip shift (mV) |
+|---|---|
+| -40 C, 1.20 V | 46.69 |
+| 27 C, 1.20 V | 52.56 |
+| 105 C, 1.20 V | 61.19 |
+| 27 C, 1.08 V | 49.44 |
+| 27 C, 1.32 V | 55.44 |
+
+![Trip shift against poll temperature and supply](plots/trip_conditions.png)
+
+The slopes are 0.100 mV/K and 25.0 mV/V. For the +-5 mV population figure to hold, the poll temperature must be known within 37.6 K, on the steeper of the two temperature segments. Over the 145 K of the temperature range the trip moves by about 14.5 mV, so a poll at an unknown temperature does not hold +-5 mV.
 
 ## Characteristics
 
-Unless a row says otherwise, the figures come from the CI run of commit 86dc3ca (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`), and each is the worst over the five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Unless a row says otherwise, the figures come from the CI run of commit 0a84ba5 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`), and each is the worst over the five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Figure | Limit | Measured | Worst corner | Source |
 |---|---|---|---|---|
@@ -92,13 +159,36 @@ Unless a row says otherwise, the figures come from the CI run of commit 86dc3ca 
 | trip shift, every corner | 30 to 75 mV | 41.5 to 63.5 mV | sf_cold, ff_hot | extracted |
 | sensor node voltage when VDD_S starts to restore | at most 10 mV | 8.628 mV | ss_cold | extracted |
 | trip-shift sigma, mismatch only, tt, before any trim | at most 25 mV | 7.31 mV, 200 samples | tt | extracted |
-| read power of the macro, back-to-back reads at 100 MHz | at most 1 mW with the logic | 0.2112 mW | tt | extracted |
+| read power, back-to-back reads at 100 MHz | at most 1 mW | 0.2112 mW for the macro, 0.723 mW with the routed logic | tt | extracted, and routed logic |
 | standby current of the array and sensor column | at most 1 uA (stretch) | 2.64 uA, not met | ff_hot | extracted |
 
-The read power of the macro testbench is that of the array, periphery and timing on VDD, with the logic as a co-simulated model on a supply of its own. The flow testbench gives the routed logic's own power during back-to-back reads at typical, LOGIC_POWER, so the macro with its logic draws about TOTAL_POWER, inside the 1 mW of the specification.
+The read power of the macro testbench is that of the array, periphery and timing on VDD, with the logic as a co-simulated model on a supply of its own. The flow testbench gives the routed logic's own power during back-to-back reads at typical, 0.512 mW, so the macro with its logic draws about 0.72 mW, inside the 1 mW of the specification.
 
 The standby current misses the stretch limit. At ff_hot the data array draws 0.661 uA, the bitlines 0.503 uA through the precharge, and the sensor column 1.478 uA, so the array and bitlines alone are over 1 uA.
 
 The clock-to-output delay of the routed logic is the one open item of the access path. Every array-facing output of the logic but one settles within 0.701 ns of the CLK pin at the slow Liberty corner with the 5% derate, inside the 0.733 ns that the macro testbenches give the logic. The access strobe acc settles at 0.864 ns, and the macro testbenches have not been run with that delay. The timing block waits for acc through its decode replica, so a late acc delays the wordline and shortens its pulse. It does not open a wordline on an unsettled address.
 
-APPNOTES
+## Application notes
+
+### Reading a population of sensors
+
+One sensor tells you little, because its own trip shift scatters with device mismatch by about 7.3 mV (one sigma) around 52.5 mV. The shift of a chip is read from the fraction of its sensors that have tripped. A macro holds 16 sensors, so a chip that needs the population figure of the specification carries 64 macros (1,024 sensors) and polls every one of them under the same conditions.
+
+Poll every macro, count the TRIP bits that are set, and divide by the number of sensors. The median sensor trips when the fraction reaches 0.5, and at that point the average P1 shift of the chip equals the model's trip shift. Between polls the fraction follows the trip probability curve, so a fraction f reads back as the shift at which the model's probability equals f. Read the shift only where f lies well inside 0 and 1 (about 0.05 to 0.95), since the curve is flat outside. The read-back shift has a sigma of 1.25 sigma/sqrt(N) for N sensors, so you can trade sensor count against precision with the curve of sensors needed.
+
+### Polling at a known temperature
+
+The race between the two storage nodes is decided near threshold while VDD_S rises, so the trip shift moves with the temperature and supply of the poll (see Poll temperature and supply above). Run every poll at a known temperature, ideally the same one each time, and at the nominal supply. Keep the poll temperature known within the tolerance given there, or correct the read-back shift with the slope.
+
+### A poll clears the sensor column
+
+A poll sets every sensor to its own power-up state. If you use tripped sensors as spare cells (SWE with SDIN), their data is lost at every poll and after every reset, because the logic polls after RST_N. Write the spare data again after BUSY has fallen. Data in the 16 x 16 array is not touched by a poll.
+
+### Recovery
+
+NBTI recovers in part when the stress is removed. P1 is stressed while VDD_S is up and the sensor holds Q high. While VDD_S is collapsed during a poll (about two clock cycles) P1 is not stressed, which is negligible at any reasonable poll rate. A sensor that has tripped holds Q low after each poll, so its P1 is no longer stressed and starts to recover, and the sensor may power up untripped again at a later poll. Treat a sensor as tripped from the first poll that reports it, and keep a record outside the macro if you need a monotonic count. A tripped sensor whose bit you overwrite through SWE is stressed again while it holds Q high.
+
+### PBTI
+
+The column tracks NBTI of the PMOS loads. The same cell with one pull-down NMOS widened instead of P1 would trip on a PBTI shift of the pull-down side, and a chip where both matter could carry both columns. No such column is built.
+
