@@ -172,9 +172,9 @@ The clock-to-output delay of the routed logic is the one open item of the access
 
 ### Reading a population of sensors
 
-One sensor tells you little, because its own trip shift scatters with device mismatch by about 7.3 mV (one sigma) around 52.5 mV. The shift of a chip is read from the fraction of its sensors that have tripped. A macro holds 16 sensors, so a chip that needs the population figure of the specification carries 64 macros (1,024 sensors) and polls every one of them under the same conditions.
+One sensor tells you little, because its own trip shift scatters with device mismatch by about 7.3 mV (one sigma) around 52.5 mV. The shift of a chip is read from the fraction of its sensors that have tripped. A macro holds 16 sensors. The specification states the population figure for 1,024 sensors (64 macros), and by the model 29 sensors (two macros) already locate the trip shift within +-5 mV with 98% confidence.
 
-Poll every macro, count the TRIP bits that are set, and divide by the number of sensors. The median sensor trips when the fraction reaches 0.5, and at that point the average P1 shift of the chip equals the model's trip shift. Between polls the fraction follows the trip probability curve, so a fraction f reads back as the shift at which the model's probability equals f. Read the shift only where f lies well inside 0 and 1 (about 0.05 to 0.95), since the curve is flat outside. The read-back shift has a sigma of 1.25 sigma/sqrt(N) for N sensors, so you can trade sensor count against precision with the curve of sensors needed.
+Poll every macro of the population under the same conditions, count the TRIP bits that are set, and divide by the number of sensors. The median sensor trips when the fraction reaches 0.5, and at that point the average P1 shift of the chip equals the model's trip shift. As the chip ages, the fraction follows the trip probability curve, so a fraction f reads back as the shift at which the model's probability equals f. Read the shift only where f lies well inside 0 and 1 (about 0.05 to 0.95), since the curve is flat outside. The read-back shift has a sigma of 1.25 sigma/sqrt(N) for N sensors, so you can trade sensor count against precision with the curve of sensors needed.
 
 ### Polling at a known temperature
 
