@@ -31,7 +31,7 @@ signoff sim signoff/midlife_sram.toml flow --corner tt --samples 0 -j 1
 
 ## Sign-off steps
 
-The testbench times the routed `6_final.odb` with its `6_final.spef` in one OpenROAD session for each of the kit's slow, typical and fast Liberty (`flow/signoff_timing.tcl`), with the SDC above and every port loaded by the input of the buffer that the co-simulation harness puts on it (`spice/levels/logic.spice`). It counts the detailed router's last violations, the items of the kit's KLayout DRC deck on `6_final.gds` and the antenna violations. The density rules of that deck are left out, as the note on the density rules of the logic block explains.
+The testbench times the routed `6_final.odb` with its `6_final.spef` in one OpenROAD session for each of the kit's slow, typical and fast Liberty (`flow/signoff_timing.tcl`, which loads the design through `flow/load_routed.tcl`), with the SDC above and every port loaded by the input of the buffer that the co-simulation harness puts on it (`spice/levels/logic.spice`). It counts the detailed router's last violations, the items of the kit's KLayout DRC deck on `6_final.gds` and the antenna violations. The density rules of that deck are left out, as the note on the density rules of the logic block explains.
 
 The routed netlist `6_final.v` runs the self-checking logic testbench in Icarus with the kit's cell models. The cells' specify blocks are not used, so this simulation has no delays, and the timing rests on the STA.
 
