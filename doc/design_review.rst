@@ -111,7 +111,7 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - The flow testbench (CI run of commit 0a84ba5) prints the routed delay to every array-facing output against the harness's 0.733 ns
        (row flow_output_margin). Every output but acc settles within 0.701 ns. acc takes
        0.864 ns, so the row is missed by 0.131 ns and stays in the pending list, as the
-       note on the routed output delay records.
+       note on the routed output delay records with four attempts.
    * - S3
      - The sensor column had no write data input, so a tripped sensor could not store an
        independent bit.

@@ -88,7 +88,7 @@ The Source column says what was simulated. Extracted means that the sensor colum
 
 The drawn column passes signoff's DRC (the kit's KLayout deck, 0 errors) and LVS (Magic and netgen, match), and its capacitance is extracted. The kit's own KLayout LVS (`make kit-lvs`, outside CI) reported "Comparison mode: PASS (netlists match)" on the same drawing at commit 86dc3ca. The planted faults bitcell_load_diode_read, poll_order, p1_width and reset_contact were caught. The fault bitcell_load_diode is not caught by hold_snm, because the hold SNM with the fault stays above 180 mV at every corner, and it stays in the pending list.
 
-Three rows are missed and listed in `signoff/pending` with their best figures. The model's trip sigma is 26% above the 200-sample sigma after three recorded attempts, because in hold the margins weigh the pull-downs' mismatch more than the race does (the note on the model's trip sigma). The routed access strobe acc settles 0.131 ns later than the co-simulation assumes, after three recorded flow settings (the note on the routed output delay). The standby current misses its stretch limit.
+Three rows are missed and listed in `signoff/pending` with their best figures. The model's trip sigma is 26% above the 200-sample sigma after three recorded attempts, because in hold the margins weigh the pull-downs' mismatch more than the race does (the note on the model's trip sigma). The routed access strobe acc settles 0.131 ns later than the co-simulation assumes, after three recorded flow settings. A fourth attempt gated CLK with a latch and settled in time on an uncommitted tree, but the sign-off timing has no check of such a gate yet, so it was not taken (the note on the routed output delay). The standby current misses its stretch limit.
 
 The figures of the transistor rows at each corner, from the same run:
 
