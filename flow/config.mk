@@ -25,9 +25,10 @@ export CORE_UTILIZATION = 55
 export PLACE_DENSITY = 0.75
 
 # Clock tree, within the Liberty fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_16
+# The clock gate of acc is a sink of the same tree as the flops. Without
+# -no_insertion_delay it gets a tree of its own, and the flops an extra level.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+    -distance_between_buffers 100 -buf_list sg13g2_buf_16 -no_insertion_delay
 
 # Buffer the inputs only. Every output drives a kit buffer of the macro at the
 # port, and a second buffer would only add its delay.

@@ -25,11 +25,10 @@ set user_inputs [get_ports {rst_n ce we swe poll addr[*] din[*] sdin}]
 set_input_delay -clock clk -max [expr {$clk_period / 2}] $user_inputs
 set_input_delay -clock clk -min 0.0 $user_inputs
 
-# Reset release against the falling edge
-# Only acc_fall is clocked on the falling edge. Its D input is acc_rise, which
-# the reset holds at 0 and which can change only at a rising edge after the
-# release, so a release near a falling edge leaves acc_fall at 0 either way.
-set_false_path -from [get_ports rst_n] -fall_to [get_clocks clk]
+# Reset to acc
+# RST_N forces acc low at once. Its release can't raise acc, because the clock
+# gate holds a request of 0 then.
+set_false_path -from [get_ports rst_n] -to [get_ports acc]
 
 # Sense amplifier bit
 # SOUT comes from the sense amplifiers, which latch at the falling edge and reach

@@ -9,10 +9,12 @@ report_worst_slack -max -digits $digits >> $report
 report_worst_slack -min -digits $digits >> $report
 
 # Report the worst path to each array-facing output
+# The clock tree is listed cell by cell, because acc is CLK through the clock
+# gate and its path would otherwise give no slew at the port.
 section $report "array outputs"
 set array_outputs [get_ports {row[*] acc rd wr swr wdata[*] collapse reset}]
 report_checks -to $array_outputs -path_delay max -group_path_count 1000 -endpoint_path_count 1 \
-    -format full -fields {slew cap} -digits $digits >> $report
+    -format full_clock_expanded -fields {slew cap} -digits $digits >> $report
 
 # Report setup and hold at each input pin
 foreach check {max min} {

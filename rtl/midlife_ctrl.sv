@@ -32,8 +32,7 @@ module midlife_ctrl (
     localparam logic [4:0] LAST_TAKE    = 5'd18;
 
     logic [4:0] edge_count;
-    logic       acc_rise;
-    logic       acc_fall;
+    logic       acc_clock;
     logic       start_access;
     logic       poll_read;
     logic [4:0] read_row;
@@ -98,22 +97,23 @@ module midlife_ctrl (
         end
     end
 
-    // Access strobe, high for the first half of an access cycle. Each edge
-    // owns one toggle register, so acc needs no gating of the clock.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            acc_rise <= 1'b0;
-        else if (start_access)
-            acc_rise <= !acc_rise;
+    // Access strobe, high for the first half of an access cycle
+    // CLK is gated by the kit's clock gate, whose latch holds the request while
+    // CLK is high, so acc follows CLK through the gate without a glitch. RST_N
+    // forces acc low at once, as its flops force the other array outputs.
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 acc_gate (.CLK(clk), .GATE(start_access), .GCLK(acc_clock));
+`else
+    logic acc_enable;
+
+    always_latch begin
+        if (!clk)
+            acc_enable <= start_access;
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
-            acc_fall <= 1'b0;
-        else
-            acc_fall <= acc_rise;
-    end
+    assign acc_clock = clk && acc_enable;
+`endif
 
-    assign acc = acc_rise ^ acc_fall;
+    assign acc = acc_clock && rst_n;
 
 endmodule

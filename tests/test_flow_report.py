@@ -98,6 +98,28 @@ class Timing(unittest.TestCase):
         self.assertAlmostEqual(figures["hold"]["din[9]"], -0.5191, places=6)
         self.assertEqual(figures["antenna_violations"], 0)
 
+    def test_clock_gate_report(self):
+        print("acc through the clock gate, expect its delay and slew from the expanded clock path")
+        figures = flow_report.timing_report(case("timing_clock_gate.rpt"), ["acc", "reset"], ["ce"])
+        self.assertEqual((figures["setup_slack_ns"], figures["hold_slack_ns"]), (0.3141, 0.4500))
+        self.assertAlmostEqual(figures["outputs"]["acc"][0], 0.6486, places=6)
+        self.assertAlmostEqual(figures["outputs"]["acc"][1], 0.0706, places=6)
+        self.assertAlmostEqual(figures["outputs"]["reset"][0], 0.6859, places=6)
+        self.assertAlmostEqual(figures["outputs"]["reset"][1], 0.0403, places=6)
+        self.assertAlmostEqual(figures["setup"]["ce"], 10 - 5 - 2.9051, places=6)
+        self.assertAlmostEqual(figures["hold"]["ce"], -0.7773, places=6)
+
+    def test_clock_path_without_port_slew_fails(self):
+        print("a clock path to acc listed as one network delay gives no slew and must fail")
+        text = case("timing_clock_gate.rpt")
+        start = text.index("                       0.0000    0.0000   clock source latency\n", text.index("Endpoint: acc "))
+        end = text.index("             0.0706    0.0003    0.6486 ^ acc (out)\n", start)
+        text = text[:start] + "                       0.6486    0.6486   clock network delay\n" + \
+            "                                 0.6486 ^ acc (out)\n" + \
+            text[end + len("             0.0706    0.0003    0.6486 ^ acc (out)\n"):]
+        with self.assertRaisesRegex(FlowReportError, "path to acc does not end at an output port with a slew"):
+            flow_report.timing_report(text, ["acc", "reset"], ["ce"])
+
     def test_missing_output_fails(self):
         print("a port without a path in the report must fail")
         with self.assertRaisesRegex(FlowReportError, r"no path to wr"):
