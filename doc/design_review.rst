@@ -108,10 +108,11 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - The logic's array-facing outputs must settle within 1.0 ns of the CLK pin, clock
        tree and buffers included, and the flow must fail when the routed delay exceeds
        the co-simulation delay.
-     - The flow testbench (CI run of commit 0a84ba5) prints the routed delay to every array-facing output against the harness's 0.733 ns
-       (row flow_output_margin). Every output but acc settles within 0.701 ns. acc takes
-       0.864 ns, so the row is missed by 0.131 ns and stays in the pending list, as the
-       note on the routed output delay records with four attempts.
+     - The flow testbench prints the routed delay to every array-facing output against
+       the harness's 0.733 ns (row flow_output_margin). acc came from two toggle flops and
+       an XOR and missed by 0.131 ns (CI run of commit 0a84ba5). It now comes from the
+       kit's clock gate, and every output settles within 0.6859 ns, acc within 0.6486 ns
+       (flow testbench at commit cf440d6), as the note on the routed output delay records.
    * - S3
      - The sensor column had no write data input, so a tripped sensor could not store an
        independent bit.

@@ -14,7 +14,7 @@ signoff sim signoff/midlife_sram.toml flow --corner tt --samples 0 -j 1
 | CORNERS | slow fast, with the kit's own Liberty | repair at both ends of the range |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns, 0.3 ns | the setup margin pushes the array-facing outputs well inside their 1.0 ns |
 | CORE_UTILIZATION, PLACE_DENSITY | 55%, 0.75 | short clock and output wires |
-| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE, CTS_BUF_LIST | 8, 100 um, sg13g2_buf_16 | Liberty fanout limit of 8, and a faster tree |
+| CTS_ARGS | clusters of 8, 100 um between buffers, sg13g2_buf_16, -no_insertion_delay | Liberty fanout limit of 8, a faster tree, and one tree for the flops and the clock gate of acc |
 | BUFFER_PORTS_ARGS | -inputs | every output drives a kit buffer of the macro at the port |
 | MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the cells' grid |
 | FASTROUTE_TCL | layer adjustment 0.3 | global routing on the tracks above |
@@ -43,28 +43,28 @@ The harness models the logic as an adc_bridge, the cosim delay and a dac_bridge 
 
 ## Record
 
-Run `signoff sim signoff/midlife_sram.toml flow --corner tt --samples 0 -j 1 --out build/signoff/flow-flow` at commit fd381bb, with a clean tree, on 8 cores shared with other work. The stock flow took 99 s of wall time and 103 s of CPU, and the whole command 106 s of wall time and 110 s of CPU.
+Run `signoff sim signoff/midlife_sram.toml flow --corner tt --samples 0 -j 1 --out build/signoff/acc-rec` at commit cf440d6, with a clean tree, on 8 cores shared with other work. The stock flow took 197 s of wall time and 201 s of CPU, and the whole command 204 s of wall time.
 
 | Figure | Value |
 |---|---|
-| worst setup slack, slow and fast (flow_setup_slack) | 0.1363 ns |
-| worst hold slack, slow and fast (flow_hold_slack) | 0.1886 ns |
+| worst setup slack, slow and fast (flow_setup_slack) | 0.3141 ns |
+| worst hold slack, slow and fast (flow_hold_slack) | 0.1894 ns |
 | routing, DRC and antenna violations (flow_violations) | 0, 0 and 0 |
 | harness delay to a buffer input | 0.733 ns |
-| latest array-facing output, slow (acc, from the falling edge) | 0.8637 ns |
-| margin (flow_output_margin) | -0.1307 ns, missed |
+| latest array-facing output, slow (collapse and reset) | 0.6859 ns |
+| margin (flow_output_margin) | 0.0471 ns, met |
 | harness edge, 20 to 80% | 0.060 ns |
-| slowest array-facing edge, slow (acc) | 0.1181 ns |
-| margin (flow_output_slew, stretch) | -0.0581 ns, missed |
+| slowest array-facing edge, slow (row[2]) | 0.0958 ns |
+| margin (flow_output_slew, stretch) | -0.0358 ns, missed |
 | logic testbench on the routed netlist (flow_netlist_bench, flow_netlist_reset) | 0 failures, 0 unknown outputs |
-| logic power during back-to-back reads, typical | 0.5117 mW |
+| logic power during back-to-back reads, typical | 0.4905 mW |
 
 The input times that the routed logic needs at its pins, worst over CE, WE, ADDR, DIN, SWE, SDIN, POLL and RST_N (recovery and removal for RST_N), each against the CLK edge that captures it:
 
 | Liberty | Setup (ns) | Hold (ns) |
 |---|---|---|
-| slow, 1.08 V 125 C | 2.2909 (POLL) | -0.5191 (DIN[9]) |
-| typical, 1.20 V 25 C | 1.4255 (POLL) | -0.3164 (DIN[9]) |
-| fast, 1.32 V -40 C | 0.9530 (POLL) | -0.2077 (DIN[9]) |
+| slow, 1.08 V 125 C | 2.4131 (POLL) | -0.5167 (DIN[0]) |
+| typical, 1.20 V 25 C | 1.5015 (POLL) | -0.3109 (DIN[0]) |
+| fast, 1.32 V -40 C | 1.0052 (POLL) | -0.2004 (DIN[0]) |
 
-Every array-facing output other than acc settles within 0.7011 ns at slow (collapse and reset), inside the harness's 0.733 ns, but wr, row[0] and rd have edges of 0.068 to 0.101 ns. Why acc misses is in the note on the routed output delay.
+acc, formed by the kit's clock gate, settles 0.6486 ns after the rising edge, and every array-facing output settles inside the harness's 0.733 ns, but the flops' outputs have edges up to 0.0958 ns (row[2]). Before commit cf440d6 acc came from two toggle flops and an XOR and missed the row by 0.131 ns, as the note on the routed output delay records.
