@@ -73,7 +73,7 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - netlist tests (15, 17, swapped widths). The P1 search finds 16 devices in the
        extracted netlist (sensor_trip log of every corner). The fault reset_contact is
        caught by lvs in ``signoff/sensor_column.toml`` and the fault p1_width by
-       model_trip_shift (CI run of commit 0a84ba5).
+       model_trip_shift (CI runs of commits 0a84ba5 and 89f8c15).
    * - R8
      - The model's agreement at 50 mV does not close, and its sigma has no source.
      - breaks agreement_50mv
@@ -81,8 +81,8 @@ shows it, or the part that will. Figures come from the runs named in the README.
        model's nominal crossing equals the nominal transient trip at tt (0.8639 V), and
        sigma_d comes from the DELVTO sensitivities of the eight devices times the kit's
        Pelgrom coefficients. The model is not fitted to the samples.
-     - The model testbench and the 200-sample sensor_trip run in the CI run of commit
-       0a84ba5: agreement_30mv, _50mv and _70mv 0.006, 0.030 and 0.023, population
+     - The model testbench and the 200-sample sensor_trip run in the CI runs of commits
+       0a84ba5 and 89f8c15: agreement_30mv, _50mv and _70mv 0.006, 0.030 and 0.023, population
        confidence 100%. The project's goal on the model's sigma is missed (9.231 against
        7.307 mV, 0.263 against 0.2) after three recorded attempts, and stays in the
        pending list. The planted fault p1_width is caught by model_trip_shift (0.82 mV).

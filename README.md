@@ -46,7 +46,7 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 ## Results
 
-Every figure below comes from one run, the CI run of commit 0a84ba5 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF OPEN for `signoff/midlife_sram.toml`, so it is not signed off, and SIGNOFF PASS for `signoff/sensor_column.toml`. A limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run, the CI run of commit 89f8c15 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF OPEN for `signoff/midlife_sram.toml`, so it is not signed off, and SIGNOFF PASS for `signoff/sensor_column.toml`. A limit is the specification's unless the row is marked as the project's own.
 
 The Source column says what was simulated. Extracted means that the sensor column is its extracted netlist (devices and wiring capacitance from the drawn column), with every other block of the testbench as schematic. Schematic means that no extracted block is in the testbench. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
 
@@ -70,15 +70,15 @@ The Source column says what was simulated. Extracted means that the sensor colum
 | leakage (stretch) | at most 1 uA | 2.64 uA | ff_hot | missed | extracted |
 | logic_bench | 0 failures | 0 | no corner | met | RTL |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL |
-| flow_setup_slack | at least 0 | 0.1363 ns | slow and fast Liberty | met | routed |
-| flow_hold_slack | at least 0 | 0.1886 ns | slow and fast Liberty | met | routed |
+| flow_setup_slack | at least 0 | 0.3141 ns | slow and fast Liberty | met | routed |
+| flow_hold_slack | at least 0 | 0.1894 ns | slow and fast Liberty | met | routed |
 | flow_violations | 0 | 0 (routing, DRC and antenna) | no corner | met | routed |
 | model_trip_shift (project's own) | 40 to 60 mV | 52.538 mV | tt | met | model |
 | model_calibration (project's own) | -0.5 to 0.5 mV | -0.025 mV | tt | met | model |
 | model_trip_sigma (project's own, stretch) | none | 9.231 mV | tt | printed | model |
 | model_sigma_agreement (project's goal) | at most 0.2 | 0.263 (9.231 against 7.307 mV) | tt | missed | model against extracted |
-| flow_output_margin (project's own) | at least 0 | -0.1307 ns (acc) | slow Liberty | missed | routed |
-| flow_output_slew (project's own, stretch) | at least 0 | -0.0581 ns (acc) | slow Liberty | missed | routed |
+| flow_output_margin (project's own) | at least 0 | 0.0471 ns (collapse and reset) | slow Liberty | met | routed |
+| flow_output_slew (project's own, stretch) | at least 0 | -0.0358 ns (row[2]) | slow Liberty | missed | routed |
 | flow_netlist_bench (project's own) | 0 failures | 0 | no corner | met | routed, no delays |
 | flow_netlist_reset (project's own) | 0 unknown outputs | 0 | no corner | met | routed, no delays |
 | bitcell_read_snm (project's own) | at least 60 mV | 150.24 mV | fs_hot | met | schematic |
@@ -88,7 +88,7 @@ The Source column says what was simulated. Extracted means that the sensor colum
 
 The drawn column passes signoff's DRC (the kit's KLayout deck, 0 errors) and LVS (Magic and netgen, match), and its capacitance is extracted. The kit's own KLayout LVS (`make kit-lvs`, outside CI) reported "Comparison mode: PASS (netlists match)" on the same drawing at commit 86dc3ca. The planted faults bitcell_load_diode_read, poll_order, p1_width and reset_contact were caught. The fault bitcell_load_diode is not caught by hold_snm, because the hold SNM with the fault stays above 180 mV at every corner, and it stays in the pending list.
 
-Three rows are missed and listed in `signoff/pending` with their best figures. The model's trip sigma is 26% above the 200-sample sigma after three recorded attempts, because in hold the margins weigh the pull-downs' mismatch more than the race does (the note on the model's trip sigma). The routed access strobe acc settles 0.131 ns later than the co-simulation assumes, after three recorded flow settings. A fourth attempt gated CLK with a latch and settled in time on an uncommitted tree, but the sign-off timing has no check of such a gate yet, so it was not taken (the note on the routed output delay). The standby current misses its stretch limit.
+Two rows are missed and listed in `signoff/pending` with their best figures. The model's trip sigma is 26% above the 200-sample sigma after three recorded attempts, because in hold the margins weigh the pull-downs' mismatch more than the race does (the note on the model's trip sigma). The standby current misses its stretch limit. The stretch row flow_output_slew is missed too, because the flops' outputs reach the ports with edges of up to 0.096 ns, slower than the 0.060 ns ramp of the co-simulation. The access strobe acc is CLK through the kit's clock gate and settles 0.649 ns after the CLK pin. It missed flow_output_margin by 0.131 ns while it came from two toggle flops and an XOR (the note on the routed output delay).
 
 The figures of the transistor rows at each corner, from the same run:
 
@@ -115,7 +115,7 @@ The figures of the transistor rows at each corner, from the same run:
 
 The q and qb capacitances are those of the sensor_trip testbench, which adds each node's devices to the extracted wiring. The wiring alone differs by 0.016 fF between q and qb (`make node-balance`). In every corner's macro run RST fell before VDD_S started to rise. Read power is judged at tt only. At ff_hot the standby current is 0.661 uA in the data array, 0.503 uA through the bitlines and 1.478 uA in the sensor column, so the array and bitlines alone are over the stretch limit (see the note on standby leakage at ff_hot).
 
-The control logic draws 0.5117 mW during back-to-back reads at typical (flow testbench, routed netlist, activity from a gate-level simulation), so the macro with its logic draws 0.723 mW, inside the 1 mW of the read_power row, which the macro testbench judges without the logic. The routed logic needs at most 2.291 ns of input setup (POLL, slow Liberty), and every input hold time is negative. The datasheet gives the access timing, the model's figures and the plots.
+The control logic draws 0.4905 mW during back-to-back reads at typical (flow testbench, routed netlist, activity from a gate-level simulation), so the macro with its logic draws 0.702 mW, inside the 1 mW of the read_power row, which the macro testbench judges without the logic. The routed logic needs at most 2.413 ns of input setup (POLL, slow Liberty), and every input hold time is negative. The datasheet gives the access timing, the model's figures and the plots.
 
 ## Tools
 
@@ -146,21 +146,21 @@ make test
 
 ## Run times
 
-CPU times are of one thread, from the CI run of commit 0a84ba5 on 8 cores. The sample times are wall times of each run folder.
+CPU times are of one thread, from the CI run of commit 89f8c15 on 8 cores. The sample times are wall times of each run folder.
 
 | Run | Time |
 |---|---|
-| macro testbench, 105 cycles, one corner | 1633 to 2160 s of CPU (ff_hot the longest) |
-| spare-cell testbench, 56 cycles, one corner | 931 to 1150 s of CPU (ff_hot the longest) |
-| power-up testbench, one corner | 215 to 276 s of CPU |
-| sensor_trip, 200 mismatch samples | 14 to 26 s a sample, 3350 s in all |
-| column, 30 mismatch samples | 18 to 26 s a sample |
-| model testbench, tt | 260 s of wall time |
-| flow testbench, stock flow and its checks | 113 s of wall time |
-| unit tests (`make test`) | 108 s |
-| whole CI job | 52 minutes on 8 cores (19,952 s of CPU) |
+| macro testbench, 105 cycles, one corner | 1614 to 2158 s of CPU (ff_hot the longest) |
+| spare-cell testbench, 56 cycles, one corner | 905 to 1125 s of CPU (ff_hot the longest) |
+| power-up testbench, one corner | 209 to 283 s of CPU |
+| sensor_trip, 200 mismatch samples | 14 to 28 s a sample, 3454 s in all |
+| column, 30 mismatch samples | 17 to 29 s a sample |
+| model testbench, tt | 239 s of wall time |
+| flow testbench, stock flow and its checks | 247 s of wall time |
+| unit tests (`make test`) | 104 s |
+| whole CI job | 52 minutes on 8 cores (20,236 s of CPU) |
 
-The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro and spare-cell testbenches take about 69% of the job's CPU time.
+The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro and spare-cell testbenches take about 68% of the job's CPU time.
 
 ## Studies outside CI
 

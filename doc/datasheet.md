@@ -53,15 +53,15 @@ The clock-to-DOUT time runs from the CLK pin crossing VDD/2 at the edge that sam
 | sf_cold | 5.902 | 5.803 |
 | fs_hot | 5.928 | 5.810 |
 
-The figures are from the macro testbench in the CI run of commit 0a84ba5 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.227 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.8 ns of margin at 100 MHz.
+The figures are from the macro testbench in the CI run of commit 89f8c15 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.227 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.8 ns of margin at 100 MHz.
 
 The input setup and hold times are those that the routed control logic needs at its pins, from the flow testbench's timing of the routed layout with a 5% derate, at the kit's three Liberty corners. The worst pin is named. A negative hold time means that the input may change before the edge.
 
 | Liberty corner | Setup (ns) | Hold (ns) |
 |---|---|---|
-| slow, 1.08 V, 125 C | 2.291 (POLL) | -0.519 (DIN[9]) |
-| typical, 1.20 V, 25 C | 1.426 (POLL) | -0.316 (DIN[9]) |
-| fast, 1.32 V, -40 C | 0.953 (POLL) | -0.208 (DIN[9]) |
+| slow, 1.08 V, 125 C | 2.413 (POLL) | -0.517 (DIN[0]) |
+| typical, 1.20 V, 25 C | 1.502 (POLL) | -0.311 (DIN[0]) |
+| fast, 1.32 V, -40 C | 1.005 (POLL) | -0.200 (DIN[0]) |
 
 The figures are from the flow testbench in the same run.
 
@@ -81,7 +81,7 @@ A poll collapses the sensor rail VDD_S, resets both nodes of every sensor to gro
 
 ![A poll at tt](plots/poll.png)
 
-The picture shows a requested poll from the macro testbench at tt, with the sensor column extracted, in the CI run of commit 0a84ba5. Sensor 0 has P1 shifted by 100 mV and powers up with q low (tripped), and sensor 1 is fresh and powers up with q high. RST falls about 1 ns before VDD_S starts to rise.
+The picture shows a requested poll from the macro testbench at tt, with the sensor column extracted, in the CI run of commit 89f8c15. Sensor 0 has P1 shifted by 100 mV and powers up with q low (tripped), and sensor 1 is fresh and powers up with q high. RST falls about 1 ns before VDD_S starts to rise.
 
 POLL has priority over an access. An access presented at the same rising edge as POLL is ignored and must be repeated after BUSY has fallen, and so is every access presented while BUSY is high.
 
@@ -108,7 +108,7 @@ The trip shift, where P is one half, is -(mu0 - mu1) / (v0 - v1), and its sigma 
 | trip shift | 52.54 mV (40 to 60 mV, the project's own row) |
 | trip sigma | 9.231 mV |
 
-The figures are from the model testbench on the extracted sensor column at tt in the CI run of commit 0a84ba5.
+The figures are from the model testbench on the extracted sensor column at tt in the CI run of commit 89f8c15.
 
 ![Trip probability against shift](plots/trip_probability.png)
 
@@ -146,7 +146,7 @@ The slopes are 0.100 mV/K and 25.0 mV/V. For the +-5 mV population figure to hol
 
 ## Characteristics
 
-Unless a row says otherwise, the figures come from the CI run of commit 0a84ba5 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`), and each is the worst over the five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Unless a row says otherwise, the figures come from the CI run of commit 89f8c15 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`), and each is the worst over the five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Figure | Limit | Measured | Worst corner | Source |
 |---|---|---|---|---|
@@ -159,14 +159,14 @@ Unless a row says otherwise, the figures come from the CI run of commit 0a84ba5 
 | trip shift, every corner | 30 to 75 mV | 41.5 to 63.5 mV | sf_cold, ff_hot | extracted |
 | sensor node voltage when VDD_S starts to restore | at most 10 mV | 8.628 mV | ss_cold | extracted |
 | trip-shift sigma, mismatch only, tt, before any trim | at most 25 mV | 7.31 mV, 200 samples | tt | extracted |
-| read power, back-to-back reads at 100 MHz | at most 1 mW | 0.2112 mW for the macro, 0.723 mW with the routed logic | tt | extracted, and routed logic |
+| read power, back-to-back reads at 100 MHz | at most 1 mW | 0.2112 mW for the macro, 0.702 mW with the routed logic | tt | extracted, and routed logic |
 | standby current of the array and sensor column | at most 1 uA (stretch) | 2.64 uA, not met | ff_hot | extracted |
 
-The read power of the macro testbench is that of the array, periphery and timing on VDD, with the logic as a co-simulated model on a supply of its own. The flow testbench gives the routed logic's own power during back-to-back reads at typical, 0.512 mW, so the macro with its logic draws about 0.72 mW, inside the 1 mW of the specification.
+The read power of the macro testbench is that of the array, periphery and timing on VDD, with the logic as a co-simulated model on a supply of its own. The flow testbench gives the routed logic's own power during back-to-back reads at typical, 0.491 mW, so the macro with its logic draws about 0.70 mW, inside the 1 mW of the specification.
 
 The standby current misses the stretch limit. At ff_hot the data array draws 0.661 uA, the bitlines 0.503 uA through the precharge, and the sensor column 1.478 uA, so the array and bitlines alone are over 1 uA.
 
-The clock-to-output delay of the routed logic is the one open item of the access path. Every array-facing output of the logic but one settles within 0.701 ns of the CLK pin at the slow Liberty corner with the 5% derate, inside the 0.733 ns that the macro testbenches give the logic. The access strobe acc settles at 0.864 ns, and the macro testbenches have not been run with that delay. The timing block waits for acc through its decode replica, so a late acc delays the wordline and shortens its pulse. It does not open a wordline on an unsettled address.
+Every array-facing output of the routed logic settles within 0.686 ns of the CLK pin at the slow Liberty corner with the 5% derate (collapse and reset), inside the 0.733 ns that the macro testbenches give the logic. The access strobe acc is CLK through the kit's clock gate and settles at 0.649 ns. The edges of the outputs at their ports, up to 0.096 ns (20 to 80%), are slower than the 0.060 ns ramp of the macro testbenches, which the flow testbench reports as a missed stretch row.
 
 ## Application notes
 

@@ -29,4 +29,4 @@ Run `signoff sim signoff/midlife_sram.toml flow --corner tt --samples 0 -j 1` at
 | margin to the harness's 0.060 ns edge (flow_output_slew, stretch) | -0.0358 ns, missed |
 | hold slack of the clock gate's request pin, from CE | 0.7773 ns |
 
-The stretch row flow_output_slew stays missed, now by the edges of the flops' outputs and no longer by acc.
+The flow testbench in the CI run of commit 89f8c15 printed the same figures. The stretch row flow_output_slew stays missed, now by the edges of the flops' outputs and no longer by acc.

@@ -43,7 +43,7 @@ The harness models the logic as an adc_bridge, the cosim delay and a dac_bridge 
 
 ## Record
 
-Run `signoff sim signoff/midlife_sram.toml flow --corner tt --samples 0 -j 1 --out build/signoff/acc-rec` at commit cf440d6, with a clean tree, on 8 cores shared with other work. The stock flow took 197 s of wall time and 201 s of CPU, and the whole command 204 s of wall time.
+Run `signoff sim signoff/midlife_sram.toml flow --corner tt --samples 0 -j 1 --out build/signoff/acc-rec` at commit cf440d6, with a clean tree, on 8 cores shared with other work. The stock flow took 197 s of wall time and 201 s of CPU, and the whole command 204 s of wall time. The flow testbench in the CI run of commit 89f8c15 printed the same figures, with 240 s of wall time for the stock flow while the other benches shared the cores.
 
 | Figure | Value |
 |---|---|

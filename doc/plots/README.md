@@ -12,7 +12,7 @@ make plots MODEL_RUN=build/signoff/midlife_sram/spec/model/tt REPORT=build/signo
 | Picture | Content | Made by |
 |---|---|---|
 | `sensor_column_layout.png` | the drawn sensor column | `make layout-plot` at commit 0a84ba5 |
-| `poll.png` | a requested poll: CLK, BUSY, RST with VDD_S, and q with qb of sensor 0 (P1 shifted by 100 mV, trips) and sensor 1 (unshifted) | the macro testbench at tt in the CI run of commit 0a84ba5, then `make plots` |
+| `poll.png` | a requested poll: CLK, BUSY, RST with VDD_S, and q with qb of sensor 0 (P1 shifted by 100 mV, trips) and sensor 1 (unshifted) | the macro testbench at tt in the CI run of commit 89f8c15, then `make plots` |
 | `poll_restore.png` | the same poll from the reset release to the end of the race | the same run |
 | `trip_probability.png` | trip probability against the P1 shift from the model, with the 200-sample fractions | the model testbench and report.json of the same run |
 | `trip_conditions.png` | trip shift against poll temperature and poll supply from the model | the model testbench of the same run |
