@@ -69,4 +69,4 @@ The input times that the routed logic needs at its pins, worst over CE, WE, ADDR
 
 acc, formed by the kit's clock gate, settles 0.6486 ns after the rising edge, and every array-facing output settles inside the harness's 0.733 ns, but the flops' outputs have edges up to 0.0958 ns (row[2]). Before commit cf440d6 acc came from two toggle flops and an XOR and missed the row by 0.131 ns, as the note on the routed output delay records.
 
-One attempt at the stretch row flow_output_slew is recorded. A `set_max_transition 0.060` on the array-facing ports in the SDC (working tree after commit 3b5407a, not committed) left every driver as it was, and the flow testbench printed the same figures, so the SDC was kept without it. The edges can be made faster only by larger drivers of those ports, at the cost of the margin to the harness's 0.733 ns.
+One attempt at the stretch row flow_output_slew is recorded. A `set_max_transition 0.060` on the array-facing ports in the SDC (working tree after commit 3b5407a, not committed) left every driver as it was, and the flow testbench printed the same figures, so the SDC was kept without it.
