@@ -191,3 +191,7 @@ The locked corners' figures of the extracted column are those of the CI run of c
 - The trip shift stays between 47.5 and 60.5 mV, inside the locked corners' spread, and so does the restore edge (restore_half_ns 0.933 to 1.127 ns).
 - The sensor reset residue is 8.856 mV at ss_cold_high, the highest of any corner and 1.1 mV below the 10 mV limit. RST swings by 1.32 V there instead of 1.08 V, so more charge couples through the reset devices' overlap at release.
 - The wordline rise of the row decoder is at most 0.078 ns (ss_cold_fast_passives), against the plan's budget of 0.3 ns. The decoder and its deck hold no resistor or capacitor of the kit, so ss_cold_fast_passives repeats the ss_cold figures of the row decoder document.
+
+## Rerun after the clock gate of acc
+
+After acc was formed by the kit's clock gate (commit cf440d6), `make -j3 crossings` was run again at commit 13d9979 with a clean tree. The 28 runs took 8 minutes 38 seconds on 3 cores. Every row was met, and every figure in the Rows table above came out the same, powerup_state included (0 errors and 19 busy cycles at every crossing). The macro bench was again not run at the crossings.
