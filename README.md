@@ -171,7 +171,7 @@ Two make targets run studies that CI does not. Each uses a configuration in `stu
 | `make -j3 crossings` | the shortest bench of each block at the four crossings of the ranges, judged against the rows, table in `build/crossings/table.md` | 12 minutes | the note on the crossings of the ranges |
 | `make -j3 restore-sweep` | sensor_trip with the VDD_S restore time halved and doubled at ss_cold and ff_hot, table in `build/restore_sweep/table.md` | 1.5 minutes | the note on the restore-slew sweep |
 
-Both targets fail when a run fails, and `make crossings` also fails when a row is missed. On the extracted column at commit a949411 every crossing row was met (the lowest sensor read SNM was 84.61 mV at ff_hot_low, the highest reset residue 8.856 mV at ss_cold_high), and the trip moved by 10 mV at ss_cold and 14 to 20 mV at ff_hot for each halving or doubling of the restore time. The notes on the crossings and on the restore-slew sweep hold the tables.
+Both targets fail when a run fails, and `make crossings` also fails when a row is missed. On the extracted column at commit a949411 every crossing row was met, and again with the same figures at commit 13d9979 (the lowest sensor read SNM was 84.61 mV at ff_hot_low, the highest reset residue 8.856 mV at ss_cold_high), and the trip moved by 10 mV at ss_cold and 14 to 20 mV at ff_hot for each halving or doubling of the restore time. The notes on the crossings and on the restore-slew sweep hold the tables.
 
 Three more targets work on the drawn column: `make extract` writes the extracted netlist to `build/extracted/`, `make node-balance` prints the wiring capacitance of each sensor's q and qb from it, and `make kit-lvs` runs the kit's own KLayout LVS.
 
