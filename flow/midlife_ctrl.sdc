@@ -26,8 +26,9 @@ set_input_delay -clock clk -max [expr {$clk_period / 2}] $user_inputs
 set_input_delay -clock clk -min 0.0 $user_inputs
 
 # Reset to acc
-# RST_N forces acc low at once. Its release can't raise acc, because the clock
-# gate holds a request of 0 then.
+# RST_N forces acc low at once. It is held low through at least one CLK low
+# phase, in which the clock gate takes the reset request of 0, so its release
+# can't raise acc.
 set_false_path -from [get_ports rst_n] -to [get_ports acc]
 
 # Sense amplifier bit

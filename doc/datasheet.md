@@ -19,7 +19,7 @@ The drawn sensor column is 1374.1 um². It holds the 16 sensor rows, and below t
 | Pin | Direction | Function |
 |---|---|---|
 | CLK | input | clock, 100 MHz, 50% duty |
-| RST_N | input | asynchronous reset, active low; a full poll runs after its release |
+| RST_N | input | asynchronous reset, active low, held for at least one cycle of a running CLK; a full poll runs after its release |
 | CE | input | access enable, sampled at the rising edge |
 | WE | input | write (1) or read (0), sampled with CE |
 | ADDR[3:0] | input | word address |

@@ -14,7 +14,7 @@ A fourth attempt formed acc as the AND of CLK with a latch that is open while CL
 
 ## Fix, the kit's clock gate
 
-acc is now CLK through the kit's integrated clock gate sg13g2_lgcp_1, whose latch holds the access request while CLK is high, and an AND with RST_N, so that reset still forces acc low at once. The Liberty of the gate gives its request pin a setup and hold check against the rising CLK, so OpenSTA times the gate like a flop and nothing borrows. The RTL instantiates the cell when it is synthesised (SYNTHESIS is defined by the flow's read_slang) and uses the same latch and AND in plain SystemVerilog in the Icarus testbenches. The routed netlist with the cell's own model passes the logic testbench (flow_netlist_bench).
+acc is now CLK through the kit's integrated clock gate sg13g2_lgcp_1, whose latch holds the access request while CLK is high, and an AND with RST_N, so that reset still forces acc low at once. The Liberty of the gate gives its request pin a setup and hold check against the rising CLK, so OpenSTA times the gate like a flop and nothing borrows. The RTL instantiates the cell when it is synthesised (SYNTHESIS is defined by the flow's read_slang) and uses the same latch and AND in plain SystemVerilog in the Icarus testbenches. The routed netlist with the cell's own model passes the logic testbench (flow_netlist_bench). The gate has no clear of its own, so a reset pulse that ends inside one CLK high phase, or a reset with CLK stopped high, could leave a request of 1 latched and let acc rise again at the release. The datasheet therefore asks for RST_N low through at least one cycle of a running CLK, and the SDC's false path from RST_N to acc rests on that.
 
 Two more changes came with it. By default the clock tree synthesis gives a clock gate a tree of its own and puts a buffer level in front of the flops, which moved collapse and reset to 0.838 ns (working tree before commit cf440d6). `-no_insertion_delay` among the CTS arguments keeps one tree for the gate and the flops. The timing script lists the clock tree cell by cell in the array-output section, so the path from the clock source to acc shows the edge at the port.
 
