@@ -32,7 +32,7 @@ xarray15 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 
 * sensor column, idle with VDD_S restored through its header; placed here as the cell
 * itself, so that its inner nodes are named as in the schematic on the extracted column too
 xsensor bl16 blb16 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ rst hdr_n dis vdd_s vsensor 0 sensor_column
++ rst hdr_n hold_n dis vdd_s vsensor 0 sensor_column
 
 * bitline precharge, on
 xprecharge0 bl0 blb0 pre_n vprecharge precharge
@@ -74,6 +74,7 @@ xdriver15 wl15 0 vdrive 0 sg13g2_buf_2
 * precharge and sensor controls, all low
 xdriver_pre pre_n 0 vdrive 0 sg13g2_buf_2
 xdriver_hdr hdr_n 0 vdrive 0 sg13g2_buf_2
+xdriver_hold hold_n 0 vdrive 0 sg13g2_buf_2
 xdriver_dis dis 0 vdrive 0 sg13g2_buf_2
 xdriver_rst rst 0 vdrive 0 sg13g2_buf_2
 

@@ -99,9 +99,9 @@ rclk clk_source clk 100
 xlogic {logic_ports} logic_cosim
 
 * poll path, connected as in the core
-xtiming clk acc rd wr swr collapse reset wlen sae pre_n wden wden_s hdr_n dis rst vdd vss timing
+xtiming clk acc rd wr swr collapse reset wlen sae pre_n wden wden_s hdr_n hold_n dis rst vdd vss timing
 xdecoder row0 row1 row2 row3 wlen {wordlines} vdd vss row_decoder
-xsensor bl16 blb16 {wordlines} rst hdr_n dis vdd_s vdd vss sensor_slice
+xsensor bl16 blb16 {wordlines} rst hdr_n hold_n dis vdd_s vdd vss sensor_slice
 xperiphery16 bl16 blb16 pre_n sae wden_s wd16 sout_sa vdd vss periphery
 xsout sout sout_sa vdd vss sg13g2_buf_2
 csout sout 0 5f

@@ -36,8 +36,20 @@ def figure_name(state, shift_mv):
     return f"read_snm_{state}_{shift_mv}mv_mv"
 
 
-def circuit(run, cells):
-    """The sensor column in read: one wordline high, bitlines at VDD, VDD_S through its header."""
+def supply(vdd_s):
+    """Header gates on, or both headers off and VDD_S held at vdd_s."""
+    if vdd_s is None:
+        return f"rhdr vss hdr_n {CONTROL_OHM}\nrhold vss hold_n {CONTROL_OHM}"
+    return (f"rhdr vdd hdr_n {CONTROL_OHM}\nrhold vdd hold_n {CONTROL_OHM}\n"
+            f"vsupply supply 0 {vdd_s}\nrsupply supply vdd_s {BITLINE_OHM}")
+
+
+def circuit(run, cells, vdd_s=None):
+    """The sensor column in read: one wordline high, bitlines at VDD, VDD_S through its headers.
+
+    With vdd_s given, both headers are off and VDD_S is held at vdd_s, the level that a
+    read finds before the column has settled.
+    """
     _, path, q, qb = cells[CELL]
     _, _, held_q, held_qb = cells[HELD]
     psp = netlist.psp_instance("xcol." + path)
@@ -61,12 +73,12 @@ rwl{CELL} wl_source wl{CELL} {WORDLINE_OHM}
 rbl vdd bl {BITLINE_OHM}
 rblb vdd blb {BITLINE_OHM}
 
-* sensor controls idle: header on, discharge and reset off
-rhdr vss hdr_n {CONTROL_OHM}
+* sensor controls idle: discharge and reset off
+{supply(vdd_s)}
 rdis vss dis {CONTROL_OHM}
 rrst vss rst {CONTROL_OHM}
 
-xcol bl blb {wordlines} rst hdr_n dis vdd_s vdd vss sensor_column
+xcol bl blb {wordlines} rst hdr_n hold_n dis vdd_s vdd vss sensor_column
 
 * The other cells hold their fresh state. Without the guess the operating point
 * leaves them metastable, and their crowbar current pulls VDD_S down by 250 mV.

@@ -42,9 +42,9 @@ xcollapse collapse collapse_source vdd vss sg13g2_buf_2
 xreset reset reset_source vdd vss sg13g2_buf_2
 
 * blocks; no access during a poll's restore, so the wordlines stay low
-xtiming clk vss vss vss vss collapse reset wlen sae pre_n wden wden_s hdr_n dis rst vdd vss timing
+xtiming clk vss vss vss vss collapse reset wlen sae pre_n wden wden_s hdr_n hold_n dis rst vdd vss timing
 xprecharge bl blb pre_n vdd precharge
-xsen bl blb {wordlines} rst hdr_n dis vdd_s vdd vss sensor_slice
+xsen bl blb {wordlines} rst hdr_n hold_n dis vdd_s vdd vss sensor_slice
 
 .options method=gear
 .save v(vdd_s) v(hdr_n) v(rst) v(dis) {saves}
@@ -70,7 +70,7 @@ def bisection_control(cells, vdd, low_mv=LOW_MV, high_mv=HIGH_MV, steps=STEPS):
 
     # restore start: the header gate falls through VDD/2
     lines.append(f"  meas tran restore when v(hdr_n)={vdd / 2} fall=1 from={COLLAPSE_OFF}n")
-    lines.append(f"  meas tran rst_low when v(rst)={0.1 * vdd} fall=1 from={COLLAPSE_OFF}n")
+    lines.append(f"  meas tran rst_low when v(rst)={0.1 * vdd} fall=1 from={COLLAPSE_ON}n")
     lines.append(f"  meas tran vdds_start when v(vdd_s)={0.1 * vdd} rise=1 from={COLLAPSE_OFF}n")
     lines.append(f"  meas tran vdds_half when v(vdd_s)={0.5 * vdd} rise=1 from={COLLAPSE_OFF}n")
     lines.append("  echo EDGES $&restore $&rst_low $&vdds_start $&vdds_half")

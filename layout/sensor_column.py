@@ -19,7 +19,7 @@ OUT = BUILD / "sensor_column.gds"
 ROWS = 16
 
 CELL_DEVICES = ("xp1", "xp2", "xn1", "xn2", "xa1", "xa2", "xr1", "xr2")
-COLUMN_DEVICES = ("xhdr", "xres", "xcap0", "xcap1", "xdis")
+COLUMN_DEVICES = ("xhdr", "xres", "xcap0", "xcap1", "xdis", "xhold")
 
 # Layers (GDS layer, datatype)
 ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
@@ -49,6 +49,7 @@ GATE_OVERHANG, POLY_SPACE = 0.18, 0.18
 CAP_GAP = 0.24        # each VDD_S capacitor from the centre line
 RESISTOR_GAP = 0.6    # restore resistor's VDD_S end from the centre line
 HEADER_GATE = 1.0     # header gate contact beyond the header
+HOLD_X = 1.9          # hold header's left end, its gate bar clear of the discharge gates
 
 
 def snap(value):
@@ -331,7 +332,7 @@ def sensor_row(library, devices, plan):
 
 def foot(top, devices, plan, bottom):
     """Header, restore resistor, VDD_S capacitance and discharge device below row 0."""
-    header, resistor, cap0, cap1, discharge = (devices[k] for k in COLUMN_DEVICES)
+    header, resistor, cap0, cap1, discharge, hold = (devices[k] for k in COLUMN_DEVICES)
 
     # place the VDD_S capacitors, gates to VDD_S, diffusions to a VDD bar
     cap_top = bottom - 2.0
@@ -374,9 +375,25 @@ def foot(top, devices, plan, bottom):
     poly_contact(top, low[0] - 0.45, gate_bar)
     via1(top, low[0] - 0.45, gate_bar)
     well_bottom = low[1] - NWELL_ENCLOSURE
+    hdr_n = (low[0] - 0.45, gate_bar)
+
+    # place the hold header in the same row, right of the centre line
+    hold_at = place(top, hold, (HOLD_X - hold.x0, header_top - hold.y1))
+    hold_low, hold_high = hold_at(hold.x0, hold.y0), hold_at(hold.x1, hold.y1)
+    if hold_high[0] + 0.45 + PAD / 2 + M2_SPACE + M2_WIDTH > plan.edge - 0.15:
+        raise SystemExit("sensor_column: the hold header does not fit the column width")
+    # Start the source risers at the diffusion edge, clear of the VDD_S bar below.
+    for index, column_x in enumerate(hold.columns):
+        if index % 2 == 0:
+            wire(top, METAL1, [(hold_low[0] + column_x, hold_low[1] + M1_WIDTH / 2),
+                               (hold_low[0] + column_x, bar)], M1_WIDTH)
+    rect(top, GATPOLY, hold_low[0] + hold.gates[0][0], gate_bar - POLY_PAD / 2, hold_high[0] + 0.6,
+         gate_bar + POLY_PAD / 2)
+    poly_contact(top, hold_high[0] + 0.45, gate_bar)
+    via1(top, hold_high[0] + 0.45, gate_bar)
+    hold_n = (hold_high[0] + 0.45, gate_bar)
     rect(top, NWELL, -plan.edge, well_bottom, plan.edge, cap_top + NWELL_ENCLOSURE)
     rect(top, NWELL, -plan.nwell, cap_top, plan.nwell, bottom)
-    hdr_n = (low[0] - 0.45, gate_bar)
 
     # place the restore resistor below the well
     resistor_y = well_bottom - 1.2
@@ -401,6 +418,12 @@ def foot(top, devices, plan, bottom):
              M1_WIDTH)
     wire(top, METAL1, [(0, drain_bar), (low[0] + discharge.columns[1], drain_bar)], PAD)
     via1(top, 0, drain_bar)
+
+    # bring the hold header's drains down to the discharge drain bar, which is VDD_S
+    hold_drains = [hold_low[0] + x for index, x in enumerate(hold.columns) if index % 2 == 1]
+    for column_x in hold_drains:
+        wire(top, METAL1, [(column_x, hold_low[1]), (column_x, drain_bar)], M1_WIDTH)
+    wire(top, METAL1, [(low[0] + discharge.columns[1], drain_bar), (hold_drains[-1], drain_bar)], PAD)
     wire(top, METAL1, [(low[0] + discharge.columns[0], source_bar), (-plan.vss, source_bar)], PAD)
     via1(top, -plan.vss, source_bar)
     gate_bar = low[1] - 0.18 - POLY_PAD / 2
@@ -415,7 +438,7 @@ def foot(top, devices, plan, bottom):
     for side in (-1, 1):
         tap(top, -side * plan.vss, tap_y, "p")
         via1(top, -side * plan.vss, tap_y)
-    return {"hdr_n": hdr_n, "dis": dis, "vdd_s": (0, right[1]), "vss": (-plan.vss, tap_y)}
+    return {"hdr_n": hdr_n, "hold_n": hold_n, "dis": dis, "vdd_s": (0, right[1]), "vss": (-plan.vss, tap_y)}
 
 
 def column(library, devices, plan):
@@ -463,7 +486,7 @@ def column(library, devices, plan):
     label(top, METAL2, "vdd_s", 0, bottom - 0.85, M2_WIDTH, 0.3)
     label(top, METAL2, "vss", plan.vss, bottom - 0.85, M2_WIDTH, 0.3)
     label(top, METAL2, "vdd", plan.edge - 0.15, bottom - 0.85, M2_WIDTH, 0.3)
-    for name in ("hdr_n", "dis"):
+    for name in ("hdr_n", "hold_n", "dis"):
         x, y = ends[name]
         rect(top, METAL2, x - M2_WIDTH / 2, lowest, x + M2_WIDTH / 2, y)
         label(top, METAL2, name, x, lowest + 0.2, M2_WIDTH, 0.3)

@@ -27,7 +27,7 @@ xr2 qb rst vss vss sg13_lv_nmos w=0.15u l=0.13u
 .ends
 
 .subckt sensor_column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13
-+ wl14 wl15 rst hdr_n dis vdd_s vdd vss
++ wl14 wl15 rst hdr_n hold_n dis vdd_s vdd vss
 
 * sensor cells, one per row
 x0 bl blb wl0 rst vdd_s vdd vss sensor_cell
@@ -58,6 +58,12 @@ xhdr hdr_x hdr_n vdd vdd sg13_lv_pmos w=2.0u l=0.13u ng=2
 * resistor moves by 10% over the corners and 170 ppm/K, so the restore edge, which
 * sets the trip shift, is held steadier than a MOS current limit would hold it.
 xres hdr_x vdd_s vss rppd w=0.5u l=4.0u
+
+* hold header, on from the first rising edge after the restore race is decided
+* mos_tt pmos L=0.13 VGS=1.20: 173 uA/um, about 100 Ohm on. It holds VDD_S within
+* 25 mV of VDD at fs_hot while the 16 cells finish resolving, so the first poll read
+* sees a full cell supply (read SNM 93 mV at fs_hot with VDD_S at VDD, 57 mV at 0.95 V).
+xhold vdd_s hold_n vdd vdd sg13_lv_pmos w=8.0u l=0.13u ng=8
 
 * VDD_S capacitance, PMOS gate to VDD, inverted while VDD_S is low
 * 2 x 15 um2 at about 8 fF/um2: 250 fF, larger than the 16 cells' load before they decide

@@ -1,9 +1,9 @@
 * Clock phases and sensor controls
 
 * Gates of this block. Widths are set at each instance, with the reason there.
-.subckt timing_inv a y vdd vss wn=0.3u wp=0.6u ng=1
-xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
-xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}
+.subckt timing_inv a y vdd vss wn=0.3u wp=0.6u ng=1 l=0.13u
+xn y a vss vss sg13_lv_nmos w={wn} l={l} ng={ng}
+xp y a vdd vdd sg13_lv_pmos w={wp} l={l} ng={ng}
 .ends
 
 .subckt timing_nand2 a b y vdd vss wn=0.6u wp=0.6u ng=1
@@ -20,7 +20,7 @@ xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u
 .ends
 
-.subckt timing clk acc rd wr swr collapse reset wlen sae pre_n wden wden_s hdr_n dis rst
+.subckt timing clk acc rd wr swr collapse reset wlen sae pre_n wden wden_s hdr_n hold_n dis rst
 + vdd vss
 
 * clock buffer
@@ -87,11 +87,24 @@ xpc6 pre_d5 pre_n vdd vss timing_inv wn=2.4u wp=4.8u ng=8
 * off before the header turns on, whatever the corner.
 xcol1 collapse collapse_n vdd vss timing_inv
 
+* reset window, CLK high from about 2 ns after its rising edge
+* RST follows RESET only inside this window, so it falls at the falling edge after the
+* poll edge and has settled long before COLLAPSE falls at the next rising edge. The
+* 2 ns wait keeps RST low at that edge, while RESET is still high for the logic's
+* 1.0 ns settling time.
+* L=1 inverters, about 0.5 ns a stage into the next stage's 7 fF gate at tt
+xrw1 clk_b late1_n vdd vss timing_inv l=1.0u
+xrw2 late1_n late2 vdd vss timing_inv l=1.0u
+xrw3 late2 late3_n vdd vss timing_inv l=1.0u
+xrw4 late3_n clk_late vdd vss timing_inv l=1.0u
+xrw5 clk_b clk_late window_n vdd vss timing_nand2
+xrw6 window_n window vdd vss timing_inv
+
 * reset line driver
 * The pull-down is a long, narrow NMOS, so RST falls in about 2 ns. A slow release lets
 * the reset devices carry away most of the charge their gate overlap couples onto
 * the storage nodes, which keeps both nodes near ground for the restore.
-xrs1 reset reset_n vdd vss timing_inv
+xrs1 reset window reset_n vdd vss timing_nand2
 * mos_ss_cold pmos L=0.13 VGS=1.08: strong pull-up, RST rises within 0.3 ns into 25 fF
 xrs2 rst reset_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=2
 * mos_tt nmos L=2.0 VGS=1.20: about 12 uA into 25 fF, a 2 ns fall
@@ -102,10 +115,12 @@ xrs3 rst reset_n vss vss sg13_lv_nmos w=0.3u l=2.0u
 xrl1 rst_low rst vss vss sg13_lv_nmos w=1.0u l=0.13u
 xrl2 rst_low rst vdd vdd sg13_lv_pmos w=0.15u l=1.0u
 
-* HDR_N sense, high threshold: hdr_low goes low only once HDR_N is above about 0.9 V
-* Strong PMOS against a weak long NMOS puts the switching point high.
-xhs1 hdr_low hdr_n vss vss sg13_lv_nmos w=0.15u l=1.0u
-xhs2 hdr_low hdr_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* header sense, high threshold: hdr_low goes low only once HDR_N and HOLD_N are both
+* above about 0.9 V. Strong PMOS against weak long NMOS in series put the switching point high.
+xhs1 hdr_low hdr_n hs_mid vss sg13_lv_nmos w=0.15u l=1.0u
+xhs2 hs_mid hold_n vss vss sg13_lv_nmos w=0.15u l=1.0u
+xhs3 hdr_low hdr_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xhs4 hdr_low hold_n vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * DIS sense, low threshold: dis_low goes high once DIS is under about 0.3 V
 xds1 dis_low dis vss vss sg13_lv_nmos w=1.0u l=0.13u
@@ -126,4 +141,16 @@ xhg1 collapse_n dis_low hdr_on_n vdd vss timing_nand2
 xhg2 hdr_on_n hdr_on vdd vss timing_inv
 * inverter_tt x4 FO4: 66 ps; the header gate and its sense inverter, about 6 fF
 xhg3 hdr_on hdr_n vdd vss timing_inv wn=1.2u wp=2.4u ng=4
+
+* hold header gate, on from the first rising edge after the restore
+* The race on VDD_S is decided within about 5 ns of the restore start at every corner,
+* and the rising edge that starts the first poll read comes about 8 ns after it. From
+* then on the hold header keeps VDD_S at VDD, so the first read sees a full cell supply.
+* COLLAPSE clears the flop at once, and HOLD_N follows the restore header off.
+xhf hold_q clk_b vdd collapse_n vdd vss sg13g2_dfrbpq_1
+xhh1 hold_q hdr_on hold_on_n vdd vss timing_nand2
+xhh2 hold_on_n hold_on vdd vss timing_inv wn=0.6u wp=1.2u ng=2
+* inverter_tt x4 FO4: 66 ps; the hold header gate and its sense inverter, about 12 fF
+xhh3 hold_on hold_n vdd vss timing_inv wn=1.2u wp=2.4u ng=4
 .ends
+

@@ -21,13 +21,14 @@ class SchematicSizes(unittest.TestCase):
             return sensor_column.schematic_sizes(path)
 
     def test_project_schematic(self):
-        print("the project's schematic, expect the sizes of P1, the VDD_S capacitor and the resistor")
+        print("the project's schematic, expect the sizes of P1, the VDD_S capacitor, the resistor and the hold header")
         sizes = sensor_column.schematic_sizes()
         self.assertEqual(sizes["xp1"], ("sg13_lv_pmos", 0.53, 0.5, 1))
         self.assertEqual(sizes["xp2"], ("sg13_lv_pmos", 0.3, 0.5, 1))
         self.assertEqual(sizes["xcap0"], ("sg13_lv_pmos", 5.0, 3.0, 2))
         self.assertEqual(sizes["xres"][0], "rppd")
-        self.assertEqual(len(sizes), 13)
+        self.assertEqual(sizes["xhold"], ("sg13_lv_pmos", 8.0, 0.13, 8))
+        self.assertEqual(len(sizes), 14)
 
     def test_changed_size_is_read(self):
         print("another pull-down size in the schematic, expect its width and length")

@@ -35,7 +35,7 @@ def core():
         "+ sout sout_sa vdd_s vdd vss",
         "",
         "* clock phases and sensor controls",
-        "xtiming clk acc rd wr swr collapse reset wlen sae pre_n wden wden_s hdr_n dis rst vdd vss timing",
+        "xtiming clk acc rd wr swr collapse reset wlen sae pre_n wden wden_s hdr_n hold_n dis rst vdd vss timing",
         "",
         "* row decoder",
         f"xdecoder row0 row1 row2 row3 wlen {wordlines} vdd vss row_decoder",
@@ -52,7 +52,7 @@ def core():
     lines += [
         "",
         "* sensor column, written only with SWE",
-        f"xsensor bl{k} blb{k} {wordlines} rst hdr_n dis vdd_s vdd vss sensor_slice",
+        f"xsensor bl{k} blb{k} {wordlines} rst hdr_n hold_n dis vdd_s vdd vss sensor_slice",
         f"xperiphery{k} bl{k} blb{k} pre_n sae wden_s wd{k} sout_sa vdd vss periphery",
         "xsout sout sout_sa vdd vss sg13g2_buf_2",
         "",
