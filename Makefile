@@ -3,7 +3,8 @@ CONFIG := signoff/midlife_sram.toml
 PYTHON := python3
 
 .PHONY: all deps generated check-generated macro-tt test signoff pending clean layout layout-plot \
-	extract node-balance kit-lvs plots crossings crossing-runs restore-sweep restore-sweep-runs flow
+	extract node-balance kit-lvs plots crossings crossing-runs restore-sweep restore-sweep-runs flow \
+	trip-budget trip-budget-runs
 
 all: check-generated test
 
@@ -117,6 +118,26 @@ build/restore_sweep/%.log:
 	mkdir -p $(@D)
 	{ signoff sim studies/restore_sweep.toml restore_sweep --corner $(patsubst %/,%,$(dir $*)) \
 	    --at restore_factor=$(patsubst x%,%,$(notdir $*)) --samples 0 -j 1 --out build/restore_sweep/$*; \
+	  echo "exit status $$?"; } > $@.part 2>&1
+	mv $@.part $@
+	@echo "done $@"
+
+# Trip against process and passives alone at 1.20 V and 27 C: make -j3 trip-budget
+BUDGET_CORNERS := tt ss_typical ff_typical sf_typical fs_typical slow_passives fast_passives
+BUDGET_LOGS := $(foreach corner,$(BUDGET_CORNERS),build/trip_budget/$(corner).log)
+
+trip-budget: layout
+	rm -rf build/trip_budget
+	mkdir -p build/trip_budget
+	echo "$$(git rev-parse --short HEAD) $$(git diff --quiet HEAD && echo clean || echo modified)" > build/trip_budget/commit
+	$(MAKE) --no-print-directory trip-budget-runs
+	$(PYTHON) -m midlife.budget build/trip_budget
+
+trip-budget-runs: $(BUDGET_LOGS)
+
+build/trip_budget/%.log:
+	mkdir -p $(@D)
+	{ signoff sim studies/trip_budget.toml sensor_trip --corner $* --samples 0 -j 1 --out build/trip_budget/$*; \
 	  echo "exit status $$?"; } > $@.part 2>&1
 	mv $@.part $@
 	@echo "done $@"
