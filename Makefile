@@ -29,14 +29,17 @@ layout: deps
 layout-plot: layout
 	klayout -zz -r layout/plot.py
 
-# Datasheet plots from a macro run folder (macro.txt) and a model run folder (model.json):
-# make plots MACRO_RUN=build/signoff/midlife_sram/spec/macro/tt MODEL_RUN=...
+# Datasheet plots from a macro run folder (macro.txt), a model run folder (model.json) and
+# a headroom run (a folder for each corner with headroom.json):
+# make plots MACRO_RUN=build/signoff/midlife_sram/spec/macro/tt MODEL_RUN=... HEADROOM_RUN=...
 MACRO_RUN :=
 MODEL_RUN :=
+HEADROOM_RUN :=
 REPORT := build/signoff/midlife_sram/report.json
 plots: deps
 	$(PYTHON) doc/plots/make_plots.py --out doc/plots $(if $(MACRO_RUN),--macro $(MACRO_RUN)) \
-		$(if $(MODEL_RUN),--model $(MODEL_RUN)/model.json --report $(REPORT))
+		$(if $(MODEL_RUN),--model $(MODEL_RUN)/model.json --report $(REPORT)) \
+		$(if $(HEADROOM_RUN),--headroom $(HEADROOM_RUN))
 
 # Extracted column and the wiring capacitance of its storage nodes
 extract: layout

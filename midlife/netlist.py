@@ -234,6 +234,23 @@ def find_by_gate(text, model, gate, top="sensor_column"):
     return [path for path, _ in found]
 
 
+def find_load(text, top="bitcell", node="q", gate="qb", supply="vdd"):
+    """Path of the load PMOS of a data cell that pulls `node` up from `supply`, gate on `gate`.
+
+    The load is found by its nets, so a renumbered netlist works too. Raises NetlistError
+    unless exactly one device of top fits.
+    """
+    found = []
+    for path, model, nodes, _ in _walk(parse_subcircuits(text), top.lower()):
+        drain, device_gate, source, _ = nodes
+        if model == PMOS and device_gate == gate and {drain, source} == {node, supply}:
+            found.append(path)
+    if len(found) != 1:
+        raise NetlistError(f"found {len(found)} loads from {supply} to {node} gated by {gate} "
+                           f"in {top}, expected exactly 1")
+    return found[0]
+
+
 def psp_instance(path, model=PMOS):
     """ngspice name of the PSP instance inside a kit MOS at this path."""
     return f"n.{path}.n{model}"

@@ -225,5 +225,72 @@ class Model(Scratch):
                         "--out", str(self.folder / "absent")])
 
 
+class Headroom(Scratch):
+
+    def setUp(self):
+        super().setUp()
+        self.run = self.folder / "data_headroom"
+        shutil.copytree(CASES / "headroom", self.run)
+
+    def damage(self, corner, change):
+        path = self.run / corner / "headroom.json"
+        table = json.loads(path.read_text())
+        change(table)
+        path.write_text(json.dumps(table))
+
+    def test_case_is_read_as_written(self):
+        print("the case run: fs_hot falls from 150 mV by 0.26 mV/mV, expect 134.79 mV at its 58.5 mV trip")
+        curves, limit = plots.read_headroom(self.run)
+        self.assertEqual(list(curves), list(plots.HEADROOM_CORNERS))
+        self.assertEqual(limit, 60.0)
+        shift, read, trip = curves["fs_hot"]
+        self.assertEqual(trip, 58.5)
+        self.assertAlmostEqual(float(np.interp(trip, shift, read)), 150.0 - 0.26 * 58.5, places=6)
+        self.assertEqual(curves["tt"][2], 52.5)
+
+    def test_picture_is_small(self):
+        print("the headroom picture from the case run, expect a PNG under 100 kB")
+        self.assertEqual(plots.main(["--headroom", str(self.run), "--out", str(self.folder)]), 0)
+        picture = self.folder / "headroom.png"
+        self.assertEqual(picture.read_bytes()[:8], b"\x89PNG\r\n\x1a\n")
+        self.assertLess(picture.stat().st_size, 100 * 1024)
+
+    def test_missing_corner_fails(self):
+        print("a run without sf_cold, and a missing run, must fail")
+        shutil.rmtree(self.run / "sf_cold")
+        with self.assertRaisesRegex(plots.PlotError, "sf_cold"):
+            plots.read_headroom(self.run)
+        with self.assertRaisesRegex(plots.PlotError, "missing"):
+            plots.read_headroom(self.folder / "absent")
+
+    def test_garbled_tables_fail(self):
+        print("bad JSON, a wrong corner, a short curve, falling shifts, a string, a NaN, "
+              "a trip outside the shifts and unequal limits must fail")
+        (self.run / "tt" / "headroom.json").write_text('{"corner": "tt", "shift_mv": [0, 1')
+        with self.assertRaisesRegex(plots.PlotError, "not JSON"):
+            plots.read_headroom(self.run)
+        damages = [
+            lambda table: table.__setitem__("corner", "tt"),
+            lambda table: table["read_snm_mv"].pop(),
+            lambda table: table["shift_mv"].reverse(),
+            lambda table: table["read_snm_mv"].__setitem__(2, "98"),
+            lambda table: table.__setitem__("trip_shift_mv", 700),
+            lambda table: table.pop("limits_mv"),
+            lambda table: table["limits_mv"].__setitem__("read_snm", 50),
+        ]
+        for damage in damages:
+            shutil.rmtree(self.run)
+            shutil.copytree(CASES / "headroom", self.run)
+            self.damage("ff_hot", damage)
+            with self.assertRaises(plots.PlotError):
+                plots.read_headroom(self.run)
+        shutil.rmtree(self.run)
+        shutil.copytree(CASES / "headroom", self.run)
+        path = self.run / "ff_hot" / "headroom.json"
+        path.write_text(path.read_text().replace("163.0", "NaN"))
+        with self.assertRaisesRegex(plots.PlotError, "finite"):
+            plots.read_headroom(self.run)
+
+
 if __name__ == "__main__":
     unittest.main()
