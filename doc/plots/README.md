@@ -5,6 +5,7 @@ The pictures in this folder are generated from the output of runs, and none is d
 ```
 make plots MACRO_RUN=build/signoff/midlife_sram/spec/macro/tt
 make plots MODEL_RUN=build/signoff/midlife_sram/spec/model/tt REPORT=build/signoff/midlife_sram/report.json
+make plots HEADROOM_RUN=build/signoff/midlife_sram/spec/data_headroom
 ```
 
 `MACRO_RUN` is the folder in which the macro testbench wrote `macro.txt`, and `MODEL_RUN` the folder in which the model bench wrote `model.json`. `REPORT` is the `report.json` of a whole sign-off run, from which the 200-sample fractions mc_fraction_30mv, 50mv and 70mv are taken. It defaults to `build/signoff/midlife_sram/report.json`. The script `make_plots.py` stops with an error on a missing or damaged input, and it draws nothing until every input given has been read.
@@ -17,6 +18,7 @@ make plots MODEL_RUN=build/signoff/midlife_sram/spec/model/tt REPORT=build/signo
 | `trip_probability.png` | trip probability against the P1 shift from the model, with the 200-sample fractions | the model testbench and report.json of the same run |
 | `trip_conditions.png` | trip shift against poll temperature and poll supply from the model | the model testbench of the same run |
 | `sensors_needed.png` | sensors needed against the precision wanted, at 98% confidence | the model testbench of the same run |
+| `headroom.png` | read SNM of a data cell against the shift of its stressed load at every corner, with the sensor's trip window and the trip shift of each corner | `signoff sim signoff/midlife_sram.toml data_headroom --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 1` at commit 08250c4, then `make plots HEADROOM_RUN=` with that run's `spec/data_headroom` folder |
 
 ## Model table
 
@@ -31,3 +33,17 @@ The model bench must write `model.json` as one JSON object with these keys. Ever
 | `sensors_needed` | points `{"precision_mv": P, "sensors": N}`, at least 2, both positive |
 
 The points of a list can be given in any order, but no two may share their first value. The sensor counts are plotted as the model gives them, so they follow its own formula. An example is in `tests/cases/plots/model.json`.
+
+## Headroom table
+
+`HEADROOM_RUN` is the folder of the data_headroom bench in a run, which holds a folder for each of the five corners (tt, ss_cold, ff_hot, sf_cold and fs_hot), each with the `headroom.json` that the bench wrote there. A corner that is missing stops the script. The plot reads these keys, and the bench writes more. Every number must be finite.
+
+| Key | Content |
+|---|---|
+| `corner` | the corner's name, equal to the name of its folder |
+| `shift_mv` | shifts of the stressed load in mV, increasing, at least 2 |
+| `read_snm_mv` | read SNM at each shift in mV, the worse of both lobes, none negative, as many as `shift_mv` |
+| `trip_shift_mv` | the sensor's nominal trip shift at the corner, inside the range of `shift_mv` |
+| `limits_mv` | an object whose `read_snm` is the read SNM limit in mV, the same at every corner |
+
+An example run is in `tests/cases/plots/headroom`.
