@@ -13,7 +13,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import sensor_trip  # noqa: E402
 from midlife import bisect, headroom, netlist, snm, spice  # noqa: E402
 
-# The stressed load is xpl_q, on while the cell holds q = 1
+# The stressed load is xpl_q, on while the cell holds q = 1. Every margin is taken in
+# both states and the worse kept. The shift shrinks the hold and read lobes of the stored
+# 1 and eases the write of 0 over it, so the lobes of q = 1 and the write of 1 over a 0
+# are the ones that decide.
 LOAD_NODE, LOAD_GATE = "q", "qb"
 SHIFTS_MV = tuple(range(0, 601, 25))
 FIGURE_SHIFTS_MV = (0, 75)
@@ -199,7 +202,7 @@ def main():
     print(f"data_headroom: load {load} of the data cell, {len(SHIFTS_MV)} shifts from {SHIFTS_MV[0]} to "
           f"{SHIFTS_MV[-1]} mV, corner {run.corner or 'unnamed'}", flush=True)
 
-    # margins against the load shift
+    # sweep the margins against the load shift
     start = child_cpu()
     for shift in SHIFTS_MV:
         for name in (*curve_names("hold", shift), *curve_names("read", shift),
@@ -214,19 +217,19 @@ def main():
     print(f"data_headroom: drawn DELVTO {1000 * drawn:.3f} mV, load current {1e6 * currents[0]:.2f} uA "
           f"falls to {1e6 * currents[-1]:.2f} uA at {SHIFTS_MV[-1]} mV", flush=True)
 
-    # sensor trip at this corner
+    # bisect the sensor's trip at this corner
     start = child_cpu()
     trip = trip_shift(run, cells)
     trip_cpu = child_cpu() - start
     print(f"data_headroom: sensor trip shift {trip:.2f} mV", flush=True)
 
-    # first margin to reach its limit
+    # find the first margin at its limit
     crossings = {name: headroom.limit_shift(SHIFTS_MV, table[name], limit)
                  for name, limit in LIMITS_MV.items()}
     first, first_shift, lower_bound = headroom.first_limit(crossings)
     ratio = headroom.headroom(first_shift, trip)
 
-    # figures
+    # print the figures
     print(f"trip_shift_mv = {trip:.2f}")
     for shift in FIGURE_SHIFTS_MV:
         index = SHIFTS_MV.index(shift)
@@ -239,7 +242,7 @@ def main():
     print(f"first_limit_lower_bound = {1 if lower_bound else 0}")
     print(f"headroom = {ratio:.2f}")
 
-    # plain words
+    # say which margin limits the cell
     for name, (shift, reached) in crossings.items():
         if reached:
             print(f"data_headroom: the {NAMES[name]} reaches {LIMITS_MV[name]} mV at a load shift of {shift:.1f} mV")
@@ -252,7 +255,7 @@ def main():
     else:
         print(f"data_headroom: the {NAMES[first]} reaches its limit first, at {ratio:.2f} times the trip shift")
 
-    # table for the datasheet plot
+    # write the table for the datasheet plot
     result = {
         "corner": run.corner,
         "vdd_v": run.vdd,

@@ -35,13 +35,13 @@ def read_sweep(path):
     if not lines:
         raise HeadroomError(f"{path}: empty")
 
-    # header of names
+    # read the header of names
     number, header = lines[0]
     names = header.split()
     if len(names) != 3 or any(_is_number(name) for name in names):
         raise HeadroomError(f"{path}:{number}: expected a header of three vector names")
 
-    # data rows
+    # read the data rows
     rows = []
     for number, line in lines[1:]:
         fields = line.split()
@@ -92,7 +92,7 @@ def write_trip(bitline, q, qb, state, read_lobe):
         raise HeadroomError(f"state must be 0 or 1, not {state!r}")
     lobe = _finite(read_lobe, "read lobe")
 
-    # where the stored state is lost
+    # find where the stored state is lost
     held = (q > qb) if state == 1 else (qb > q)
     lost = np.flatnonzero(~held)
     if lost.size == 0:
@@ -120,7 +120,7 @@ def limit_shift(shifts, margins, limit):
     if any(high <= low for low, high in zip(shifts, shifts[1:])):
         raise HeadroomError("the shifts must rise strictly")
 
-    # first grid point below the limit
+    # find the first grid point below the limit
     below = [index for index, margin in enumerate(margins) if margin < limit]
     if not below:
         return shifts[-1], False

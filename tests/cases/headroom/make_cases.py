@@ -30,7 +30,7 @@ def write_sweep(path, state, trip):
     held_high = np.where(flipped, 0.05, SUPPLY - 0.05)
     high, low = (held_high, SUPPLY - held_high) if state == 1 else (SUPPLY - held_high, held_high)
     with open(path, "w") as handle:
-        handle.write(f" v-sweep           v(xdut.q)         v(xdut.qb)\n")
+        handle.write(" v-sweep           v(xdut.q)         v(xdut.qb)\n")
         for values in zip(bitline, high, low):
             handle.write(" " + "  ".join(f"{value:.10e}" for value in values) + "\n")
 

@@ -162,6 +162,21 @@ CPU times are of one thread, from the CI run of commit 89f8c15 on 8 cores. The s
 
 The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro and spare-cell testbenches take about 68% of the job's CPU time.
 
+## Aging headroom of the data cells
+
+The data_headroom testbench (`benches/data_headroom.py`) shifts the threshold of the stressed load of a data cell from 0 to 600 mV and finds where its hold SNM, read SNM and write trip voltage reach their limits. It divides the first of these shifts by the sensor's nominal trip shift, which it bisects itself at the same corner with the functions of `benches/sensor_trip.py`. The datasheet's section on the aging headroom of the data cells gives the definitions, the limits and the curve.
+
+Its rows are not yet part of a CI run. The figures below are from `signoff sim signoff/midlife_sram.toml data_headroom --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 1` at commit 08250c4, with the data cell as schematic and the sensor column extracted.
+
+| Row | Limit | Figure | Worst corner | Status |
+|---|---|---|---|---|
+| bitcell_aged_read_snm (project's own) | at least 60 mV | 134.14 mV | fs_hot | met |
+| headroom_first_limit (project's own, stretch) | none | 346.2 mV (read SNM), at least 600 mV at sf_cold | fs_hot | printed |
+| headroom (project's own, stretch) | none | 5.92, at least 14.46 at sf_cold | fs_hot | printed |
+| headroom_lower_bound (project's own, stretch) | none | 1 at sf_cold, 0 elsewhere | sf_cold | printed |
+
+The testbench took 17.5 to 21.4 s of CPU per corner (ff_hot the longest), of which 6.9 to 9.0 s were the DC sweeps of the data cell and 10.6 to 12.7 s the bisection of the trip.
+
 ## Studies outside CI
 
 Two make targets run studies that CI does not. Each uses a configuration in `studies/` that includes the project's own, so it simulates whatever netlist sign-off would, which is the extracted sensor column. Give make -j with the number of cores you can spare. Each signoff run uses one thread.

@@ -168,6 +168,40 @@ The standby current misses the stretch limit. At ff_hot the data array draws 0.6
 
 Every array-facing output of the routed logic settles within 0.686 ns of the CLK pin at the slow Liberty corner with the 5% derate (collapse and reset), inside the 0.733 ns that the macro testbenches give the logic. The access strobe acc is CLK through the kit's clock gate and settles at 0.649 ns. The edges of the outputs at their ports, up to 0.096 ns (20 to 80%), are slower than the 0.060 ns ramp of the macro testbenches, which the flow testbench reports as a missed stretch row.
 
+## Aging headroom of the data cells
+
+A data cell that holds a 1 keeps its q-side load (xpl_q in `spice/bitcell.spice`) on with its gate at ground, which is the same NBTI stress that ages a sensor's P1. The sensor column is there to report this drift while the data cells still have margin. The data_headroom testbench shows how much margin is left. It shifts the threshold of the stressed load of one data cell, finds the shift at which the first of the cell's margins reaches its limit, and divides that shift by the sensor's trip shift at the same corner. You can read the quotient, the headroom, as the number of trip shifts that the data cells' loads can drift before a margin runs out.
+
+The shift is added to the load's drawn DELVTO in 25 mV steps from 0 to 600 mV. A positive DELVTO raises the threshold magnitude of a PMOS and lowers its current (see the note on shifting a PMOS threshold with DELVTO), and the testbench checks at every step that the load's current at |VGS| = VDD and |VDS| = VDD/2 falls. The margins come from DC sweeps of one data cell (schematic) with ideal bitlines, and the trip shift from the nominal bisection of the sensor_trip testbench on the extracted sensor column.
+
+| Margin | Definition | Limit |
+|---|---|---|
+| hold SNM | largest square in the hold butterfly, worse of both lobes | at least 180 mV (specification) |
+| read SNM | the same with the wordline and both bitlines at VDD | at least 60 mV (the project's own) |
+| write trip voltage | highest voltage of the low-going bitline at which a write flips the cell, with the wordline and the other bitline at VDD, worse of the write of 0 over the stored 1 and the write of 1 over a stored 0 | at least 110 mV (the project's own) |
+
+The shift shrinks only the lobe of the stored 1 in both butterflies, so that lobe is the worse one at every shift above zero. It makes the write of 0 easier, because the load that this write fights grows weaker, and it moves the write of 1 by at most 2 mV. The write of 1 is therefore the worse write at every shift above zero.
+
+The write limit comes from the write driver. When a write starts, the cell's q is still at VDD and its access device sinks the most current into the bitline, and the driver's pull-down then holds the bitline at up to 104.7 mV (ff_hot, `benches/char/write_level.sp`, see the note on the write trip limit). A cell whose trip voltage lay below that level would not flip in a static write, so the limit is that level rounded up. It holds no allowance for mismatch.
+
+| Corner | Trip shift (mV) | Read SNM, fresh (mV) | Read SNM at 75 mV (mV) | Hold SNM at 75 mV (mV) | Write trip at 75 mV (mV) | First margin at its limit | Shift there (mV) | Headroom |
+|---|---|---|---|---|---|---|---|---|
+| tt | 52.5 | 213.23 | 198.97 | 471.54 | 421 | read SNM | 560.6 | 10.68 |
+| ss_cold | 46.5 | 229.94 | 210.68 | 459.59 | 312 | read SNM | 534.3 | 11.49 |
+| ff_hot | 63.5 | 162.94 | 150.49 | 450.60 | 550 | read SNM | 485.2 | 7.64 |
+| sf_cold | 41.5 | 246.16 | 231.24 | 453.56 | 274 | none up to 600 mV | at least 600 | at least 14.46 |
+| fs_hot | 58.5 | 150.24 | 134.14 | 390.31 | 442 | read SNM | 346.2 | 5.92 |
+
+The hold SNM reaches 180 mV only at fs_hot, at a shift of 574.8 mV, and the write trip voltage stays above its limit up to 600 mV at every corner. The figures are from `signoff sim signoff/midlife_sram.toml data_headroom --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 1` at commit 08250c4, and no CI run has included the testbench yet. At 0 mV the margins equal those of the bitcell_snm and bitcell_read_snm testbenches, and the trip shifts equal those of sensor_trip, in the CI run of commit 89f8c15.
+
+![Read SNM of a data cell against the shift of its stressed load](plots/headroom.png)
+
+The curves are the worse read lobe at each shift, from the same run. The grey band is the trip window of the specification (30 to 75 mV), and each dot is the nominal trip shift of its corner.
+
+At the top of the trip window the read SNM is still 134.14 mV at fs_hot, more than twice its limit, and the project's own row bitcell_aged_read_snm (at least 60 mV at 75 mV, every corner) is met. Wherever a margin reaches its limit within the range, the read SNM is the first, at 5.92 trip shifts at fs_hot and more at the other corners. At sf_cold no margin reaches its limit up to 600 mV, so its headroom is known only to be at least 14.46. Shifts of several hundred mV lie far beyond the NBTI drift of a PMOS over a product's life. The figures therefore tell you that the static margins of the data cells do not end the macro's life before the sensors trip, and not that a cell would still work at such a shift.
+
+The headroom compares equal shifts of the two devices. The data cell's load (0.15/0.13 um) is narrower and shorter than P1 (0.53/0.5 um) and may drift further under the same stress, which the kit's models do not describe. If your aging data show the short device drifting k times as far as P1, divide the headroom by k. The margins are nominal and include no device mismatch.
+
 ## Application notes
 
 ### Reading a population of sensors
