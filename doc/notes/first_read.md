@@ -15,7 +15,7 @@ Two changes in the timing block and one device in the sensor column:
 
 ## Results
 
-Each row is one `signoff sim signoff/midlife_sram.toml first_read --corner CORNER --samples 0 -j 1` on the extracted sensor column. Before is the same testbench on a copy of commit be3a5d1 with its hold header lines removed, outside the project. After is commit ba360e8.
+Each row is one `signoff sim signoff/midlife_sram.toml first_read --corner CORNER --samples 0 -j 1` on the extracted sensor column. Before is the same testbench on a copy of commit be3a5d1 with its hold header lines removed, outside the project. After is commit ff37034, whose circuit is that of commit ba360e8.
 
 | Corner | Design | VDD_S at the read (mV) | Tripped row 0: q, qb (mV) | Read SNM at that VDD_S (mV) | Trip with read / without (mV) |
 |---|---|---|---|---|---|
