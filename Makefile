@@ -77,7 +77,7 @@ signoff: layout
 
 # Crossings of the ranges, outside CI: make -j3 crossings
 CROSSINGS := ss_cold_high ff_hot_low ss_cold_fast_passives ff_hot_slow_passives
-CROSSING_BENCHES := powerup sensor_trip sensor_snm column bitcell_snm bitcell_read_snm row_decoder
+CROSSING_BENCHES := powerup first_read sensor_trip sensor_snm column bitcell_snm bitcell_read_snm row_decoder
 CROSSING_LOGS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(corner)/$(bench).log))
 
 crossings: layout

@@ -18,6 +18,7 @@ BLOCKS = [
     ("precharge, write_driver, sense_amp", "column"),
     ("row_decoder", "row_decoder"),
     ("timing", "powerup"),
+    ("timing", "first_read"),
 ]
 # run through benches/char/run_char.py, which reads the schematics alone
 CHAR_BENCHES = {"row_decoder"}

@@ -184,7 +184,8 @@ class Folder(unittest.TestCase):
                 values = {"sensor_trip": "trip_shift_mv=53.5, reset_residual_mv=7.6",
                           "column": "probe_dout=0..1.2, bit_errors=0"}.get(bench, "x_mv=1")
                 figures = {"bitcell_snm": "hold_snm_mv=480", "bitcell_read_snm": "read_snm_mv=200",
-                           "sensor_snm": "read_snm_mv=150", "powerup": "powerup_errors=0"}
+                           "sensor_snm": "read_snm_mv=150", "powerup": "powerup_errors=0",
+                           "first_read": "read_snm_mv=85, trip_move_mv=0, read_errors=0"}
                 values = figures.get(bench, values)
                 (self.folder / corner / f"{bench}.log").write_text(
                     f"{bench} {corner}: {values}\nexit status 0\n")
@@ -200,11 +201,11 @@ class Folder(unittest.TestCase):
             return crossings.main([str(self.folder)])
 
     def test_all_met(self):
-        print("every crossing met, expect exit 0 and 28 runs in the table")
+        print("every crossing met, expect exit 0 and 40 rows met in the table")
         self.assertEqual(self.table(), 0)
         table = (self.folder / "table.md").read_text()
         self.assertIn("Commit abc1234.", table)
-        self.assertEqual(table.count("| met |"), 4 * 7)
+        self.assertEqual(table.count("| met |"), 4 * 10)
         self.assertEqual(table.count("| no row |"), 4)
 
     def test_miss_and_failure_are_counted(self):
