@@ -3,7 +3,8 @@ CONFIG := signoff/midlife_sram.toml
 PYTHON := python3
 
 .PHONY: all deps generated check-generated macro-tt test signoff pending clean layout layout-plot \
-	extract node-balance kit-lvs plots crossings crossing-runs restore-sweep restore-sweep-runs flow
+	extract node-balance kit-lvs plots crossings crossing-runs restore-sweep restore-sweep-runs \
+	macro-start macro-start-runs flow
 
 all: check-generated test
 
@@ -117,6 +118,28 @@ build/restore_sweep/%.log:
 	mkdir -p $(@D)
 	{ signoff sim studies/restore_sweep.toml restore_sweep --corner $(patsubst %/,%,$(dir $*)) \
 	    --at restore_factor=$(patsubst x%,%,$(notdir $*)) --samples 0 -j 1 --out build/restore_sweep/$*; \
+	  echo "exit status $$?"; } > $@.part 2>&1
+	mv $@.part $@
+	@echo "done $@"
+
+# Macro bench at the cold corners, no sensor shifted and every sensor shifted: make -j4 macro-start
+START_CORNERS := ss_cold sf_cold
+START_PATTERNS := none all
+START_LOGS := $(foreach corner,$(START_CORNERS),$(foreach pattern,$(START_PATTERNS),build/macro_start/$(corner)/$(pattern).log))
+
+macro-start: layout
+	rm -rf build/macro_start
+	mkdir -p build/macro_start
+	echo "$$(git rev-parse --short HEAD) $$(git diff --quiet HEAD && echo clean || echo modified)" > build/macro_start/commit
+	$(MAKE) --no-print-directory macro-start-runs
+	$(PYTHON) -m midlife.macro_start build/macro_start
+
+macro-start-runs: $(START_LOGS)
+
+build/macro_start/%.log:
+	mkdir -p $(@D)
+	{ signoff sim studies/macro_start.toml macro --corner $(patsubst %/,%,$(dir $*)) \
+	    --at shifted=$(notdir $*) --samples 0 -j 1 --out build/macro_start/$*; \
 	  echo "exit status $$?"; } > $@.part 2>&1
 	mv $@.part $@
 	@echo "done $@"

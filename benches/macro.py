@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Macro testbench: checkerboard, inverse, sensor poll, read power."""
+"""Macro testbench: checkerboard, inverse, spare sensor bits, sensor poll, read power."""
 
+import os
 import pathlib
 import sys
 
@@ -10,47 +11,83 @@ sys.path.insert(0, str(ROOT))
 from midlife import cosim, logic_wave, macro_deck, measure, netlist, spice  # noqa: E402
 
 SHIFT_MV = 100.0
-SHIFTED_ROWS = [row for row in range(16) if row % 2 == 0]
+SHIFT_PATTERNS = {
+    "even": [row for row in range(16) if row % 2 == 0],
+    "none": [],
+    "all": list(range(16)),
+}
+DEFAULT_PATTERN = "even"
 POWER_READS = 8        # back-to-back read cycles in the power window
 SAMPLE_BEFORE_EDGE = 0.2   # ns
-PLOTTED_ROWS = (0, 1)  # one shifted sensor that trips and one that does not
+PLOTTED_ROWS = (0, 1)  # with the even rows shifted, one sensor that trips and one that does not
+
+
+def shifted_rows(environ=None):
+    """Name and rows of the shift pattern, from --at shifted=NAME (SIGNOFF_SHIFTED)."""
+    environ = os.environ if environ is None else environ
+    name = environ.get("SIGNOFF_SHIFTED", DEFAULT_PATTERN)
+    if name not in SHIFT_PATTERNS:
+        raise measure.MeasureError(f"unknown shift pattern {name!r}, expected "
+                                   + ", ".join(SHIFT_PATTERNS))
+    return name, SHIFT_PATTERNS[name]
 
 
 def checkerboard(row, inverse):
-    word = 0xAAAA if row % 2 == 0 else 0x5555
+    # Even rows take 0x5555 first, so the inverse pass, the last before the final poll,
+    # leaves 0 in the sensors of even rows and 1 in those of odd rows. That is the
+    # opposite of TRIP with the even rows shifted, so the poll must change every sensor.
+    # With 0xAAAA first the sensors would already hold TRIP and show no clearing.
+    word = 0x5555 if row % 2 == 0 else 0xAAAA
     return word ^ 0xFFFF if inverse else word
 
 
+def sensor_bit(word):
+    """SDIN written with a word: opposite bit 15, so a short to the next column shows."""
+    return 1 - ((word >> 15) & 1)
+
+
 def schedule():
-    """Inputs for each cycle; entry k is sampled at rising edge k."""
+    """Inputs for each cycle; entry k is sampled at rising edge k.
+
+    Returns the cycles, the reads as (edge, word, sensor bit), the edge of the final
+    poll and the sensor bits written last before it, row by row.
+    """
     idle = macro_deck.IDLE
     cycles = macro_deck.start()
     reads = []
     for inverse in (False, True):
         for row in range(16):
-            cycles.append(dict(idle, ce=1, we=1, addr=row, din=checkerboard(row, inverse)))
+            word = checkerboard(row, inverse)
+            cycles.append(dict(idle, ce=1, we=1, swe=1, sdin=sensor_bit(word), addr=row, din=word))
         for row in range(16):
-            reads.append((len(cycles), checkerboard(row, inverse)))
+            word = checkerboard(row, inverse)
+            reads.append((len(cycles), word, sensor_bit(word)))
             cycles.append(dict(idle, ce=1, we=0, addr=row))
+    held = [sensor_bit(checkerboard(row, True)) for row in range(16)]
     poll_edge = len(cycles)
     cycles.append(dict(idle, poll=1))
     # one edge past the poll budget, so a late BUSY still shows as a count
     cycles += [dict(idle) for _ in range(macro_deck.POLL_EDGES + 1)]
-    return cycles, reads, poll_edge
+    return cycles, reads, poll_edge, held
 
 
 def main():
     run = spice.Run()
     text = run.netlist_text()
-    cycles, reads, poll_edge = schedule()
+    pattern, shifted = shifted_rows()
+    cycles, reads, poll_edge, held = schedule()
+    expected = expected_trip(shifted)
     print(f"macro: {len(cycles)} cycles at {run.corner or 'unnamed corner'}, "
-          f"{len(SHIFTED_ROWS)} sensors shifted by {SHIFT_MV:.0f} mV", flush=True)
+          f"{len(shifted)} sensors shifted by {SHIFT_MV:.0f} mV ({pattern}), "
+          f"the final poll must change the sensors of {changed_rows(held, expected)} rows",
+          flush=True)
 
     header, discharge = macro_deck.probes(text)
     outputs = ([f"dout{b}" for b in range(16)] + [f"trip{b}" for b in range(16)]
-               + ["busy", "clk", "vdd_s", "xcore.rst", "xcore.hdr_n", "xcore.dis", "i(vcore)"]
+               + ["sout", "busy", "clk", "vdd_s", "xcore.rst", "xcore.hdr_n", "xcore.dis",
+                  "i(vcore)", "i(vlogic)"]
                + header + discharge + macro_deck.sensor_nodes(text, PLOTTED_ROWS))
-    alters = macro_deck.shifts(text, SHIFTED_ROWS, SHIFT_MV)
+    alters = macro_deck.shifts(text, shifted, SHIFT_MV)
     deck = macro_deck.deck(run, cycles, outputs, alters, "macro")
     seconds = macro_deck.simulate(run, deck, "macro")
     print(f"macro: ngspice took {seconds:.0f} s of CPU", flush=True)
@@ -61,7 +98,8 @@ def main():
         raise measure.MeasureError(f"{len(rises)} rising clock edges, expected {len(cycles)}")
 
     # print the function figures before the timing, which fails on a read that never settles
-    figures = judge(time, signals, rises, run.vdd, reads, poll_edge, len(cycles), header, discharge)
+    figures = judge(time, signals, rises, run.vdd, reads, poll_edge, len(cycles), header,
+                    discharge, held, expected)
     for name, value in figures.items():
         print(f"{name} = {value}", flush=True)
     for name, value in access_timing(time, signals, rises, run.vdd, reads).items():
@@ -72,17 +110,17 @@ def main():
 def access_timing(time, signals, rises, vdd, reads):
     """Clock to DOUT and DOUT hold over the reads, as measure.clock_to_output defines them."""
     delay, index, bit = measure.clock_to_output(
-        time, signals, "dout", 16, [(rises[edge], rises[edge + 1], word) for edge, word in reads], vdd)
+        time, signals, "dout", 16, [(rises[edge], rises[edge + 1], word) for edge, word, _ in reads], vdd)
     print(f"macro: slowest read at edge {reads[index][0]}, dout{bit} settled {delay * 1e9:.3f} ns after CLK")
     hold, index, hold_bit = measure.output_hold(
-        time, signals, "dout", 16, [(rises[edge + 1], rises[edge + 2], word) for edge, word in reads], vdd)
+        time, signals, "dout", 16, [(rises[edge + 1], rises[edge + 2], word) for edge, word, _ in reads], vdd)
     print(f"macro: earliest change after the sample edge of the read at edge {reads[index][0]}, "
           f"dout{hold_bit} {hold * 1e9:.3f} ns after CLK")
     return {"clk_to_dout_ns": f"{delay * 1e9:.3f}", "dout_hold_ns": f"{hold * 1e9:.3f}"}
 
 
-def judge(time, signals, rises, vdd, reads, poll_edge, edges, header, discharge):
-    """Bit errors, poll cycles, read power and the poll's ordering figures.
+def judge(time, signals, rises, vdd, reads, poll_edge, edges, header, discharge, held, expected):
+    """Bit errors, spare errors, poll cycles, read power and the poll's ordering figures.
 
     header and discharge name the drain-current vectors of each device's fingers.
     """
@@ -90,7 +128,7 @@ def judge(time, signals, rises, vdd, reads, poll_edge, edges, header, discharge)
 
     # data: a read at edge k is valid before edge k + 1
     data_errors = 0
-    for edge, want in reads:
+    for edge, want, _ in reads:
         got = measure.sample_bits(time, signals, "dout", 16, before[edge + 1], vdd)
         wrong = measure.word_errors(got, want)
         if wrong:
@@ -102,17 +140,20 @@ def judge(time, signals, rises, vdd, reads, poll_edge, edges, header, discharge)
             for t in before[:edges]]
     cycles = measure.poll_cycles(busy, poll_edge)
     poll_errors = 0
-    for edge in (len(macro_deck.start()), poll_edge + cycles):
+    final = poll_edge + cycles
+    for edge in (len(macro_deck.start()), final):
         trip = measure.sample_bits(time, signals, "trip", 16, before[edge], vdd)
-        wrong = measure.word_errors(trip, expected_trip())
+        wrong = measure.word_errors(trip, expected)
         if wrong:
             print(f"macro: TRIP before edge {edge} has {wrong} wrong bits")
         poll_errors += wrong
 
+    # spare bits: SOUT of every read, and TRIP where the final poll must change a sensor
+    sout_errors, uncleared = spare_errors(time, signals, before, vdd, reads, final, held, expected)
+
     # read power over back-to-back reads of the inverse pattern
     first = reads[-16][0] + 4
-    power = measure.mean_power_mw(time, signals["i(vcore)"], vdd, rises[first],
-                                  rises[first + POWER_READS])
+    power, buffers = read_power(time, signals, vdd, rises[first], rises[first + POWER_READS])
 
     # poll ordering
     start, stop = rises[poll_edge], rises[poll_edge + 3]
@@ -126,15 +167,61 @@ def judge(time, signals, rises, vdd, reads, poll_edge, edges, header, discharge)
         "data_errors": data_errors,
         "poll_errors": poll_errors,
         "poll_cycles": cycles,
+        "spare_errors": sout_errors + uncleared,
+        "sout_errors": sout_errors,
+        "uncleared_bits": uncleared,
         "read_power_mw": f"{power:.4f}",
+        "buffer_power_mw": f"{buffers:.4f}",
         "overlap_current_ua": f"{overlap:.3f}",
         "rst_before_restore": int(rst_low < restore),
         "rst_to_restore_ns": f"{(restore - rst_low) * 1e9:.3f}",
     }
 
 
-def expected_trip():
-    return sum(1 << row for row in SHIFTED_ROWS)
+def spare_errors(time, signals, before, vdd, reads, final, held, expected):
+    """Sensor bits read wrongly on SOUT, and TRIP bits that the final poll left uncleared.
+
+    before[k] is the sample time ahead of edge k, final the edge after the final poll,
+    held the sensor bits written last before it and expected the TRIP word. A bit is
+    uncleared where the sensor held the opposite of its TRIP bit and TRIP does not
+    read right after the poll. An undecided level counts as wrong.
+    """
+    if len(held) != 16 or any(bit not in (0, 1) for bit in held):
+        raise measure.MeasureError(f"held sensor bits {held!r} are not 16 bits")
+    if "sout" not in signals:
+        raise measure.MeasureError("no wave for sout")
+    sout_errors = 0
+    for edge, _, bit in reads:
+        got = logic_wave.level(logic_wave.value_at(time, signals["sout"], before[edge + 1]), vdd)
+        if got != bit:
+            print(f"macro: read at edge {edge}: SOUT {got}, sensor written with {bit}")
+            sout_errors += 1
+    trip = measure.sample_bits(time, signals, "trip", 16, before[final], vdd)
+    uncleared = 0
+    for row in range(16):
+        want = (expected >> row) & 1
+        if held[row] != want and trip[row] != want:
+            print(f"macro: TRIP{row} reads {trip[row]} after the final poll, written {held[row]}")
+            uncleared += 1
+    return sout_errors, uncleared
+
+
+def read_power(time, signals, vdd, start, stop):
+    """Mean power of the core (vcore) and of the logic's kit buffers (vlogic) in mW."""
+    missing = [name for name in ("i(vcore)", "i(vlogic)") if name not in signals]
+    if missing:
+        raise measure.MeasureError(f"no wave for {', '.join(missing)}")
+    return (measure.mean_power_mw(time, signals["i(vcore)"], vdd, start, stop),
+            measure.mean_power_mw(time, signals["i(vlogic)"], vdd, start, stop))
+
+
+def changed_rows(held, expected):
+    """Rows whose sensor holds the opposite of its TRIP bit before the final poll."""
+    return sum(1 for row, bit in enumerate(held) if bit != (expected >> row) & 1)
+
+
+def expected_trip(rows):
+    return sum(1 << row for row in rows)
 
 
 if __name__ == "__main__":

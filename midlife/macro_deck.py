@@ -67,13 +67,33 @@ def shifts(text, rows, shift_mv):
     return lines
 
 
-def nodesets(vdd, columns=16, rows=16):
-    """Initial guesses that start every data cell at q = 0."""
+def initial_state(text, vdd, columns=16, rows=16):
+    """.ic lines that start every bistable node of the core in a defined state.
+
+    text is the netlist of the cells, where the sensors' storage nodes are found.
+    """
     lines = []
+
+    # data cells at q = 0
     for column in range(columns):
-        cells = (f"v(xcore.xarray{column}.xcell{row}.q)=0 v(xcore.xarray{column}.xcell{row}.qb)={vdd}"
-                 for row in range(rows))
-        lines += [f".nodeset {cell}" for cell in cells]
+        for row in range(rows):
+            cell = f"xcore.xarray{column}.xcell{row}"
+            lines.append(f".ic v({cell}.q)=0 v({cell}.qb)={vdd}")
+
+    # sensors fresh, q high
+    # Until the first clock edge the logic's outputs are 0, so the header holds VDD_S at
+    # VDD with RST low, and each sensor keeps whichever state it starts in.
+    nodes = sensor_nodes(text, range(rows))
+    for q, qb in zip(nodes[0::2], nodes[1::2]):
+        lines.append(f".ic v({q})={vdd} v({qb})=0")
+
+    # sense amplifiers of the data and sensor columns
+    # With SAE low the latch nodes follow the precharged bitlines, so they start at VDD.
+    # The output latch starts with DOUT low.
+    for column in range(columns + 1):
+        amplifier = f"xcore.xperiphery{column}.xsa"
+        lines.append(f".ic v({amplifier}.sense_t)={vdd} v({amplifier}.sense_c)={vdd} "
+                     f"v({amplifier}.hold)=0 v({amplifier}.hold_b)={vdd}")
     return "\n".join(lines)
 
 
@@ -120,9 +140,11 @@ xcore {core_ports} core
 {loads}
 csout sout 0 5f
 
-* At the cold corners the operating point otherwise leaves the data cells near their
-* metastable point, and the transient crawls while they resolve (doc/notes/cold_start.md).
-{nodesets(run.vdd)}
+* Every bistable node is held by .ic through the operating point and released at the
+* start of the transient. At the cold corners the operating point needs gmin stepping,
+* which loses nodesets, and cells left at their metastable points stall the transient
+* while they resolve (doc/notes/macro_start.md).
+{initial_state(run.netlist_text(), run.vdd)}
 
 * Trapezoidal at a relative tolerance of 2e-3 and a 200 ps step cap runs the macro in
 * about a third of the time of gear at 1e-4 (doc/notes/macro_runtime.md).
