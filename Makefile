@@ -125,6 +125,8 @@ build/restore_sweep/%.log:
 # Macro bench at the cold corners, no sensor shifted and every sensor shifted: make -j4 macro-start
 START_CORNERS := ss_cold sf_cold
 START_PATTERNS := none all
+START_MASK_none := 0
+START_MASK_all := 65535
 START_LOGS := $(foreach corner,$(START_CORNERS),$(foreach pattern,$(START_PATTERNS),build/macro_start/$(corner)/$(pattern).log))
 
 macro-start: layout
@@ -139,7 +141,7 @@ macro-start-runs: $(START_LOGS)
 build/macro_start/%.log:
 	mkdir -p $(@D)
 	{ signoff sim studies/macro_start.toml macro --corner $(patsubst %/,%,$(dir $*)) \
-	    --at shifted=$(notdir $*) --samples 0 -j 1 --out build/macro_start/$*; \
+	    --at shift_mask=$(START_MASK_$(notdir $*)) --samples 0 -j 1 --out build/macro_start/$*; \
 	  echo "exit status $$?"; } > $@.part 2>&1
 	mv $@.part $@
 	@echo "done $@"

@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -11,33 +12,24 @@ sys.path.insert(0, str(ROOT))
 from midlife import cosim, logic_wave, macro_deck, measure, netlist, spice  # noqa: E402
 
 SHIFT_MV = 100.0
-SHIFT_PATTERNS = {
-    "even": [row for row in range(16) if row % 2 == 0],
-    "none": [],
-    "all": list(range(16)),
-}
-DEFAULT_PATTERN = "even"
+# rows whose P1 is shifted, bit k for row k, unless --at shift_mask=N gives others
+EVEN_ROWS = 0x5555
 POWER_READS = 8        # back-to-back read cycles in the power window
 SAMPLE_BEFORE_EDGE = 0.2   # ns
 PLOTTED_ROWS = (0, 1)  # with the even rows shifted, one sensor that trips and one that does not
 
 
 def shifted_rows(environ=None):
-    """Name and rows of the shift pattern, from --at shifted=NAME (SIGNOFF_SHIFTED)."""
+    """Rows whose P1 is shifted, from --at shift_mask=N (SIGNOFF_SHIFT_MASK), a decimal mask."""
     environ = os.environ if environ is None else environ
-    name = environ.get("SIGNOFF_SHIFTED", DEFAULT_PATTERN)
-    if name not in SHIFT_PATTERNS:
-        raise measure.MeasureError(f"unknown shift pattern {name!r}, expected "
-                                   + ", ".join(SHIFT_PATTERNS))
-    return name, SHIFT_PATTERNS[name]
+    text = environ.get("SIGNOFF_SHIFT_MASK", str(EVEN_ROWS))
+    if not re.fullmatch(r"[0-9]+", text) or int(text) >= 1 << 16:
+        raise measure.MeasureError(f"shift mask {text!r} is not a decimal number from 0 to 65535")
+    return [row for row in range(16) if int(text) >> row & 1]
 
 
-def checkerboard(row, inverse):
-    # Even rows take 0x5555 first, so the inverse pass, the last before the final poll,
-    # leaves 0 in the sensors of even rows and 1 in those of odd rows. That is the
-    # opposite of TRIP with the even rows shifted, so the poll must change every sensor.
-    # With 0xAAAA first the sensors would already hold TRIP and show no clearing.
-    word = 0x5555 if row % 2 == 0 else 0xAAAA
+def checkerboard(row, inverse, even_first):
+    word = even_first if row % 2 == 0 else even_first ^ 0xFFFF
     return word ^ 0xFFFF if inverse else word
 
 
@@ -46,24 +38,43 @@ def sensor_bit(word):
     return 1 - ((word >> 15) & 1)
 
 
-def schedule():
+def held_bits(even_first):
+    """Sensor bits that the inverse pass leaves for the final poll, row by row."""
+    return [sensor_bit(checkerboard(row, True, even_first)) for row in range(16)]
+
+
+def phase(expected):
+    """First word of the even rows, 0x5555 or 0xAAAA.
+
+    The final poll shows that it clears a sensor only where the inverse pass has left
+    the opposite of the sensor's TRIP bit, so the phase that leaves the most such rows
+    is taken. With the even rows shifted, 0x5555 first leaves all 16 rows opposite
+    TRIP, where 0xAAAA first would leave TRIP itself in the sensors.
+    """
+    return max((0x5555, 0xAAAA), key=lambda word: (changed_rows(held_bits(word), expected),
+                                                   word == 0x5555))
+
+
+def schedule(expected):
     """Inputs for each cycle; entry k is sampled at rising edge k.
 
-    Returns the cycles, the reads as (edge, word, sensor bit), the edge of the final
-    poll and the sensor bits written last before it, row by row.
+    expected is the TRIP word of the shift pattern. Returns the cycles, the reads as
+    (edge, word, sensor bit), the edge of the final poll and the sensor bits written
+    last before it, row by row.
     """
+    even_first = phase(expected)
     idle = macro_deck.IDLE
     cycles = macro_deck.start()
     reads = []
     for inverse in (False, True):
         for row in range(16):
-            word = checkerboard(row, inverse)
+            word = checkerboard(row, inverse, even_first)
             cycles.append(dict(idle, ce=1, we=1, swe=1, sdin=sensor_bit(word), addr=row, din=word))
         for row in range(16):
-            word = checkerboard(row, inverse)
+            word = checkerboard(row, inverse, even_first)
             reads.append((len(cycles), word, sensor_bit(word)))
             cycles.append(dict(idle, ce=1, we=0, addr=row))
-    held = [sensor_bit(checkerboard(row, True)) for row in range(16)]
+    held = held_bits(even_first)
     poll_edge = len(cycles)
     cycles.append(dict(idle, poll=1))
     # one edge past the poll budget, so a late BUSY still shows as a count
@@ -74,11 +85,11 @@ def schedule():
 def main():
     run = spice.Run()
     text = run.netlist_text()
-    pattern, shifted = shifted_rows()
-    cycles, reads, poll_edge, held = schedule()
+    shifted = shifted_rows()
     expected = expected_trip(shifted)
+    cycles, reads, poll_edge, held = schedule(expected)
     print(f"macro: {len(cycles)} cycles at {run.corner or 'unnamed corner'}, "
-          f"{len(shifted)} sensors shifted by {SHIFT_MV:.0f} mV ({pattern}), "
+          f"{len(shifted)} sensors shifted by {SHIFT_MV:.0f} mV (TRIP {expected:#06x}), "
           f"the final poll must change the sensors of {changed_rows(held, expected)} rows",
           flush=True)
 
