@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Macro testbench: checkerboard, inverse, spare sensor bits, sensor poll, read power."""
 
+import math
 import os
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -20,12 +20,20 @@ PLOTTED_ROWS = (0, 1)  # with the even rows shifted, one sensor that trips and o
 
 
 def shifted_rows(environ=None):
-    """Rows whose P1 is shifted, from --at shift_mask=N (SIGNOFF_SHIFT_MASK), a decimal mask."""
+    """Rows whose P1 is shifted, from --at shift_mask=N (SIGNOFF_SHIFT_MASK).
+
+    signoff hands the mask on as a number, 65535 as 65535.0, so any whole number from
+    0 to 65535 is taken.
+    """
     environ = os.environ if environ is None else environ
     text = environ.get("SIGNOFF_SHIFT_MASK", str(EVEN_ROWS))
-    if not re.fullmatch(r"[0-9]+", text) or int(text) >= 1 << 16:
-        raise measure.MeasureError(f"shift mask {text!r} is not a decimal number from 0 to 65535")
-    return [row for row in range(16) if int(text) >> row & 1]
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value == int(value) and 0 <= value < 1 << 16):
+        raise measure.MeasureError(f"shift mask {text!r} is not a whole number from 0 to 65535")
+    return [row for row in range(16) if int(value) >> row & 1]
 
 
 def checkerboard(row, inverse, even_first):
