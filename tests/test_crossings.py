@@ -119,7 +119,7 @@ class Rows(unittest.TestCase):
         self.assertEqual(chosen("column"), ["read_mismatch"])
         self.assertEqual(chosen("powerup"), ["powerup_state"])
         self.assertEqual(chosen("bitcell_snm"), ["hold_snm"])
-        self.assertEqual(chosen("macro"), ["function", "poll_cycles"])
+        self.assertEqual(chosen("macro"), ["function", "poll_cycles", "spare_write"])
         self.assertEqual(chosen("row_decoder"), [])
 
     def test_bad_configurations_fail(self):

@@ -1,4 +1,4 @@
-"""Tests of the macro deck's initial guesses"""
+"""Tests of the macro deck's initial state"""
 
 import pathlib
 import re
@@ -8,9 +8,11 @@ import unittest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from midlife import macro_deck  # noqa: E402
+from midlife import macro_deck, netlist  # noqa: E402
 
 LEVELS = ROOT / "spice" / "levels"
+SCHEMATIC = (ROOT / "spice" / "sensor_column.spice").read_text()
+EXTRACTED = (ROOT / "tests" / "cases" / "netlist" / "extracted16.spice").read_text()
 
 
 def instances(path, subckt):
@@ -23,29 +25,69 @@ def instances(path, subckt):
     return names
 
 
-class Nodesets(unittest.TestCase):
+def conditions(text):
+    """{node: value} of every .ic line; a node given twice fails."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith(".ic "):
+            raise AssertionError(f"not an .ic line: {line}")
+        for node, value in re.findall(r"v\(([^)]+)\)=(\S+)", line):
+            if node in found:
+                raise AssertionError(f"{node} given twice")
+            found[node] = float(value)
+    return found
 
-    def test_every_data_cell_once(self):
-        print("nodesets at 1.08 V, expect 256 cells with q at 0 and qb at 1.08 V")
-        text = macro_deck.nodesets(1.08)
-        pairs = re.findall(r"v\((xcore\.xarray\d+\.xcell\d+)\.q\)=0 v\(\1\.qb\)=1\.08", text)
-        self.assertEqual(len(pairs), 256)
-        self.assertEqual(len(set(pairs)), 256)
-        self.assertEqual(len(text.splitlines()), 256)
 
-    def test_names_exist_in_core(self):
-        print("cell paths of the nodesets, expect each to be an instance in the core netlist")
+class InitialState(unittest.TestCase):
+
+    def test_data_cells(self):
+        print("data cells at 1.08 V, expect 256 cells with q at 0 and qb at 1.08 V")
+        found = conditions(macro_deck.initial_state(SCHEMATIC, 1.08))
+        cells = {node[:-2] for node in found if node.startswith("xcore.xarray") and node.endswith(".q")}
+        self.assertEqual(len(cells), 256)
+        for cell in cells:
+            self.assertEqual((found[cell + ".q"], found[cell + ".qb"]), (0.0, 1.08))
+
+    def test_data_cells_exist_in_core(self):
+        print("cell paths, expect each to be an instance in the core netlist")
         columns = instances(LEVELS / "core.spice", "array_column")
         cells = instances(LEVELS / "array_column.spice", "bitcell")
         existing = {f"xcore.{column}.{cell}" for column in columns for cell in cells}
-        named = set(re.findall(r"v\((xcore\.xarray\d+\.xcell\d+)\.q\)", macro_deck.nodesets(1.2)))
+        found = conditions(macro_deck.initial_state(SCHEMATIC, 1.2))
+        named = {node[:-2] for node in found if node.startswith("xcore.xarray") and node.endswith(".q")}
         self.assertEqual(named, existing)
-
-    def test_bitcell_nodes(self):
-        print("the bitcell netlist, expect nodes q and qb")
         text = (ROOT / "spice" / "bitcell.spice").read_text().split()
         self.assertIn("q", text)
         self.assertIn("qb", text)
+
+    def test_sensors_fresh_in_both_namings(self):
+        print("sensors at 1.32 V, expect q at 1.32 V and qb at 0 under schematic and extracted names")
+        for text, q, qb in ((SCHEMATIC, "x7.q", "x7.qb"), (EXTRACTED, "x7_q", "x7_qb")):
+            found = conditions(macro_deck.initial_state(text, 1.32))
+            sensors = [node for node in found if node.startswith(macro_deck.SENSOR)]
+            self.assertEqual(len(sensors), 32)
+            self.assertEqual(found[macro_deck.SENSOR + q], 1.32)
+            self.assertEqual(found[macro_deck.SENSOR + qb], 0.0)
+
+    def test_sense_amplifiers(self):
+        print("17 sense amplifiers, expect the latch nodes at VDD and DOUT's latch with hold low")
+        found = conditions(macro_deck.initial_state(SCHEMATIC, 1.2))
+        peripheries = instances(LEVELS / "core.spice", "periphery")
+        self.assertEqual(len(peripheries), 17)
+        self.assertEqual(instances(LEVELS / "periphery.spice", "sense_amp"), ["xsa"])
+        for periphery in peripheries:
+            amplifier = f"xcore.{periphery}.xsa"
+            self.assertEqual([found[f"{amplifier}.{node}"] for node in ("sense_t", "sense_c", "hold", "hold_b")],
+                             [1.2, 1.2, 0.0, 1.2])
+        nodes = (ROOT / "spice" / "sense_amp.spice").read_text().split()
+        for node in ("sense_t", "sense_c", "hold", "hold_b"):
+            self.assertIn(node, nodes)
+        self.assertEqual(len(found), 2 * 256 + 2 * 16 + 4 * 17)
+
+    def test_missing_sensor_fails(self):
+        print("a column of 15 sensors, expect a netlist error")
+        with self.assertRaises(netlist.NetlistError):
+            macro_deck.initial_state((ROOT / "tests" / "cases" / "netlist" / "column15.spice").read_text(), 1.2)
 
 
 if __name__ == "__main__":
