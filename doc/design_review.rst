@@ -91,8 +91,10 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - breaks the spare function
      - The access devices are 0.50/0.50 um against P1 at 0.53/0.5 um. A poll clears the
        sensor column, which the datasheet states.
-     - spare_write (sensor_spare bench through the macro's pins) at every corner, 0 bit
-       errors on the extracted column (CI run of commit 86dc3ca).
+     - spare_write at every corner, 0 bit errors on the extracted column (CI run of commit
+       86dc3ca, from the spare-cell bench of that commit). The macro bench now carries the
+       check: every write puts SDIN into the sensor of its row, every read checks SOUT,
+       and the final poll must clear the bits that the last pass left.
    * - S1
      - After power-on with a slow VDD ramp and no poll, an aged sensor below its trip can
        settle tripped and stop ageing.
@@ -118,8 +120,9 @@ shows it, or the part that will. Figures come from the runs named in the README.
        independent bit.
      - breaks the spare function
      - The SDIN pin is registered with DIN and drives the 17th write driver.
-     - sensor_spare writes both values through the macro's pins with SDIN opposite the
-       data bits.
+     - The macro bench writes both values into every sensor through the macro's pins,
+       with SDIN opposite bit 15 of the word, and reads them back on SOUT (row
+       spare_write).
    * - S4
      - An access presented at the same edge as POLL is lost while BUSY is still low.
      - silent loss of a write

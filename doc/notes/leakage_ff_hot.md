@@ -69,7 +69,7 @@ The worst read SNM lobe is the q0 state at 0 mV shift at every corner. With 200 
 
 The leakage bench gives 2.64 uA at ff_hot: 1.48 uA in the sensor column, 0.66 uA in the data array and 0.50 uA through the bitlines. At tt it gives 0.049 uA. The sensor column is back at the 1.48 uA of the first cut. The bitline share rose by 0.09 uA because the kit's lv NMOS leaks more at L=0.5 than at L=0.26 (mos_ff_hot nmos VGS=0: 18.0 nA/um against 11.3 nA/um), so the 16 off access devices of the sensor column pass more current from the precharged bitlines into the low nodes.
 
-The write of a 0 against a fresh P1 at sf_cold is shown by sensor_spare, which writes a 1 through the macro's pins into the two fresh sensors of rows 1 and 3. The 3 sigma weak access device of the design review was checked once in a one-off deck that is not kept in the project: one sensor column with its periphery at sf_cold, row 0 written with WDEN for 3 ns, and the DELVTO of xa1 raised by 3 sigma, with the sensor cells of commits aa37337 and b163264. q fell through VDD/2 484 ps after the wordline with the cell tried (3 sigma is 23 mV at 0.50/0.50 um) and 464 ps after it with the 6.0/0.5 cell (32 mV at 0.50/0.26 um). In both, BLB was at 11 mV or less 1.5 ns into the write. The longer pull-down lets qb rise more easily, which makes up for the weaker access device.
+The write of a 0 against a fresh P1 at sf_cold was shown by the spare-cell bench of these runs, which wrote a 1 through the macro's pins into the two fresh sensors of rows 1 and 3. The macro bench now makes that check in every fresh sensor (row spare_write). The 3 sigma weak access device of the design review was checked once in a one-off deck that is not kept in the project: one sensor column with its periphery at sf_cold, row 0 written with WDEN for 3 ns, and the DELVTO of xa1 raised by 3 sigma, with the sensor cells of commits aa37337 and b163264. q fell through VDD/2 484 ps after the wordline with the cell tried (3 sigma is 23 mV at 0.50/0.50 um) and 464 ps after it with the 6.0/0.5 cell (32 mV at 0.50/0.26 um). In both, BLB was at 11 mV or less 1.5 ns into the write. The longer pull-down lets qb rise more easily, which makes up for the weaker access device.
 
 The macro bench, which is not one of the sensor rows, was also run at commit b163264 at every corner. It gave 0 bit errors and a poll of 19 cycles at each corner, and read power of 0.209 mW at tt (0.164, 0.277, 0.168 and 0.171 mW at ss_cold, ff_hot, sf_cold and fs_hot).
 

@@ -12,6 +12,6 @@ Copies of the deck cut to the first 30 to 120 ns were timed to find the cost per
 | gear | 1e-3 | 200 ps | 373 | 37 s |
 | trapezoidal | 1e-3 | 100 ps | 456 | 45 s |
 
-Without a step cap the step control rejects steps after each long quiet stretch and ends up with more points than with one. Over cycles with accesses, trapezoidal integration at reltol 2e-3 with a 200 ps cap took about 165 time points and 14 s of CPU a cycle (a run of 120 ns against one of 60 ns), and at reltol 1e-3 about 16 s. The macro and spare-cell benches use trapezoidal integration at 2e-3 with the 200 ps cap. The digital function and the supply charge over a read window need no tighter tolerance.
+Without a step cap the step control rejects steps after each long quiet stretch and ends up with more points than with one. Over cycles with accesses, trapezoidal integration at reltol 2e-3 with a 200 ps cap took about 165 time points and 14 s of CPU a cycle (a run of 120 ns against one of 60 ns), and at reltol 1e-3 about 16 s. The macro bench uses trapezoidal integration at 2e-3 with the 200 ps cap. The digital function and the supply charge over a read window need no tighter tolerance.
 
 The whole bench writes and reads 64 words, waits out the power-up poll and polls once more, 105 cycles in all. In the CI run of commit 00c5aef, with 8 simulations sharing 8 cores, it took 1611 to 1892 s of CPU per corner, over the 15 minutes that the architecture's CPU budget allows, so the budget stays in the pending list. The cold corners had first needed far longer, for the reason in the note on the cold start.

@@ -6,7 +6,7 @@ At power-on VDD_S follows VDD through the header, with no node reset and no defi
 
 While RST_N is low the sequencer is held at edge 0 of a poll, with COLLAPSE, RESET and BUSY high, so the header is off, the column is discharged and both nodes of every sensor are reset. After RST_N rises, the first rising edge acts as the edge that samples POLL, and the sequence continues exactly as for a requested poll. TRIP holds the result of that poll, and BUSY is first sampled low at edge 19, counted from the first edge after the release. Accesses presented in those 19 edges are ignored. The logic takes this state from RST_N alone and has no initial block.
 
-Every testbench that releases the reset must wait 19 edges before its first access. The macro and spare-cell testbenches hold RST_N low for one cycle and then wait these edges before their first write.
+Every testbench that releases the reset must wait 19 edges before its first access. The macro testbench holds RST_N low for one cycle and then wait these edges before their first write.
 
 ## Testbench
 

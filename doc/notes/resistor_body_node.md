@@ -21,4 +21,4 @@ The ss_cold macro deck of that run, cut to 40 ns, was timed with the extracted n
 
 ## Fix
 
-The macro deck, which the macro and spare-cell benches share, sets `rshunt=1e12`, a 1 TOhm shunt from every node to ground. It draws 1 pA at 1 V, about 1 nA over the whole macro, against the microamperes that decide the sensor race and the 0.2 mW of read power. The extracted netlist itself is not changed. The body's capacitance stays on its own node instead of being spread along the resistor, which leaves about 0.6 fF off the restore path against its 250 fF.
+The macro deck sets `rshunt=1e12`, a 1 TOhm shunt from every node to ground. It draws 1 pA at 1 V, about 1 nA over the whole macro, against the microamperes that decide the sensor race and the 0.2 mW of read power. The extracted netlist itself is not changed. The body's capacitance stays on its own node instead of being spread along the resistor, which leaves about 0.6 fF off the restore path against its 250 fF.
