@@ -90,6 +90,8 @@ The drawn column passes signoff's DRC (the kit's KLayout deck, 0 errors) and LVS
 
 Two rows are missed and listed in `signoff/pending` with their best figures. The model's trip sigma is 26% above the 200-sample sigma after three recorded attempts, because in hold the margins weigh the pull-downs' mismatch more than the race does (the note on the model's trip sigma). The standby current misses its stretch limit. The stretch row flow_output_slew is missed too, because the flops' outputs reach the ports with edges of up to 0.096 ns, slower than the 0.060 ns ramp of the co-simulation. The access strobe acc is CLK through the kit's clock gate and settles 0.649 ns after the CLK pin. It missed flow_output_margin by 0.131 ns while it came from two toggle flops and an XOR (the note on the routed output delay).
 
+Two rows changed after that run. The row spare_write then took its figure from the spare-cell testbench, which wrote and read 8 sensor bits in a run of its own. It now takes spare_errors from the macro testbench, whose writes carry SDIN into the sensor of their row, whose reads check SOUT, and whose final poll must clear the bits that the writes left. The stretch row buffer_power prints the power of the logic's kit output buffers over the read_power window and has no limit. Neither has a CI figure yet.
+
 The figures of the transistor rows at each corner, from the same run:
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot | Source |
@@ -110,7 +112,7 @@ The figures of the transistor rows at each corner, from the same run:
 | q node capacitance (fF) | 11.97 | 12.18 | 12.80 | 11.87 | 12.50 | extracted |
 | qb node capacitance (fF) | 12.11 | 12.32 | 12.94 | 12.03 | 12.64 | extracted |
 | q and qb coupled voltage during the edge (mV) | -0.94, 0.11 | -3.77, -2.82 | 4.88, 5.84 | -2.67, -1.69 | 2.43, 3.25 | extracted |
-| spare-cell bit errors | 0 | 0 | 0 | 0 | 0 | extracted |
+| spare-cell bit errors, spare-cell testbench | 0 | 0 | 0 | 0 | 0 | extracted |
 | power-up errors | 0 | 0 | 0 | 0 | 0 | extracted |
 
 The q and qb capacitances are those of the sensor_trip testbench, which adds each node's devices to the extracted wiring. The wiring alone differs by 0.016 fF between q and qb (`make node-balance`). In every corner's macro run RST fell before VDD_S started to rise. Read power is judged at tt only. At ff_hot the standby current is 0.661 uA in the data array, 0.503 uA through the bitlines and 1.478 uA in the sensor column, so the array and bitlines alone are over the stretch limit (see the note on standby leakage at ff_hot).
@@ -151,7 +153,6 @@ CPU times are of one thread, from the CI run of commit 89f8c15 on 8 cores. The s
 | Run | Time |
 |---|---|
 | macro testbench, 105 cycles, one corner | 1614 to 2158 s of CPU (ff_hot the longest) |
-| spare-cell testbench, 56 cycles, one corner | 905 to 1125 s of CPU (ff_hot the longest) |
 | power-up testbench, one corner | 209 to 283 s of CPU |
 | sensor_trip, 200 mismatch samples | 14 to 28 s a sample, 3454 s in all |
 | column, 30 mismatch samples | 17 to 29 s a sample |
@@ -160,18 +161,19 @@ CPU times are of one thread, from the CI run of commit 89f8c15 on 8 cores. The s
 | unit tests (`make test`) | 104 s |
 | whole CI job | 52 minutes on 8 cores (20,236 s of CPU) |
 
-The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro and spare-cell testbenches take about 68% of the job's CPU time.
+The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. In that run the macro testbench and the spare-cell testbench (56 cycles, 905 to 1125 s of CPU per corner) took about 68% of the job's CPU time. The spare-cell testbench has since been folded into the macro testbench, and the four macro runs at the cold corners in the note on the defined start of the macro deck took 1562 to 1642 s of CPU each.
 
 ## Studies outside CI
 
-Two make targets run studies that CI does not. Each uses a configuration in `studies/` that includes the project's own, so it simulates whatever netlist sign-off would, which is the extracted sensor column. Give make -j with the number of cores you can spare. Each signoff run uses one thread.
+Three make targets run studies that CI does not. Each uses a configuration in `studies/` that includes the project's own, so it simulates whatever netlist sign-off would, which is the extracted sensor column. Give make -j with the number of cores you can spare. Each signoff run uses one thread.
 
-| Target | What it runs | Time on 3 cores | Record |
+| Target | What it runs | Time | Record |
 |---|---|---|---|
-| `make -j3 crossings` | the shortest bench of each block at the four crossings of the ranges, judged against the rows, table in `build/crossings/table.md` | 12 minutes | the note on the crossings of the ranges |
-| `make -j3 restore-sweep` | sensor_trip with the VDD_S restore time halved and doubled at ss_cold and ff_hot, table in `build/restore_sweep/table.md` | 1.5 minutes | the note on the restore-slew sweep |
+| `make -j3 crossings` | the shortest bench of each block at the four crossings of the ranges, judged against the rows, table in `build/crossings/table.md` | 12 minutes on 3 cores | the note on the crossings of the ranges |
+| `make -j3 restore-sweep` | sensor_trip with the VDD_S restore time halved and doubled at ss_cold and ff_hot, table in `build/restore_sweep/table.md` | 1.5 minutes on 3 cores | the note on the restore-slew sweep |
+| `make -j4 macro-start` | the macro testbench at ss_cold and sf_cold with no sensor and with every sensor shifted by 100 mV, table in `build/macro_start/table.md` | 29 minutes on 4 cores | the note on the defined start of the macro deck |
 
-Both targets fail when a run fails, and `make crossings` also fails when a row is missed. On the extracted column at commit a949411 every crossing row was met, and again with the same figures at commit 13d9979 (the lowest sensor read SNM was 84.61 mV at ff_hot_low, the highest reset residue 8.856 mV at ss_cold_high), and the trip moved by 10 mV at ss_cold and 14 to 20 mV at ff_hot for each halving or doubling of the restore time. The notes on the crossings and on the restore-slew sweep hold the tables.
+Every target fails when a run fails. `make crossings` also fails when a row is missed, and `make macro-start` when a run reports a bit or spare error. On the extracted column at commit a949411 every crossing row was met, and again with the same figures at commit 13d9979 (the lowest sensor read SNM was 84.61 mV at ff_hot_low, the highest reset residue 8.856 mV at ss_cold_high), and the trip moved by 10 mV at ss_cold and 14 to 20 mV at ff_hot for each halving or doubling of the restore time. At commit e250530 the four macro runs at the cold corners gave 0 bit errors, 0 spare errors and an exact TRIP. The notes on the crossings, on the restore-slew sweep and on the defined start of the macro deck hold the tables.
 
 Three more targets work on the drawn column: `make extract` writes the extracted netlist to `build/extracted/`, `make node-balance` prints the wiring capacitance of each sensor's q and qb from it, and `make kit-lvs` runs the kit's own KLayout LVS.
 

@@ -7,3 +7,5 @@ The cause is the operating point. The deck gave the 256 data cells no initial st
 The macro deck now sets a `.nodeset` of q = 0 and qb = VDD on every data cell. A nodeset is only the initial guess of the operating point and is released in the transient, and every word is written before it is read, so the bench's function is unchanged. With the nodesets the same 10 ns deck at ss_cold took 52 s, of which 29 s was the operating point and 18 s the transient (111 accepted and 16 rejected time points). The same cut deck at tt, without nodesets, took 22 s.
 
 After the change, `signoff sim signoff/midlife_sram.toml macro --corner ss_cold --samples 0` gave bit_errors 0 and poll_cycles 19 in 1680 s of CPU, and the CI run of commit 00c5aef passed the macro and spare-cell benches at all five corners.
+
+The nodesets turned out not to hold. Gmin stepping leaves them behind, and the data cells still started at their metastable point at both cold corners. The deck now starts every bistable node with `.ic`, as the note on the defined start of the macro deck describes.
