@@ -15,14 +15,14 @@ Until the first clock edge the co-simulated logic holds every output at 0 (see t
 
 With no sensor shifted (the CI deck with its `alter` lines removed), the macro deck at sf_cold stopped with "Timestep too small" at 1.775 ns ("trouble with node clk"). With the even rows shifted by 100 mV, as in CI, the same deck ran.
 
-The deck then had `.nodeset` lines on the 256 data cells only (the note on the cold start). At the cold corners the direct Newton iteration of the operating point does not converge, and ngspice falls back to dynamic gmin stepping. A nodeset acts only in the first iterations, so gmin stepping leaves it behind. The saved waves at time 0 show that no cell started where it was set:
+The deck then had `.nodeset` lines on the 256 data cells only (the note on the cold start). At the cold corners the direct Newton iteration of the operating point does not converge, and ngspice falls back to dynamic gmin stepping. ngspice applies a nodeset only in the first iterations of the operating point, and gmin stepping left the nodesets behind. The waves at time 0 of one data cell (column 0, row 0), of the sensors of rows 0 and 1 and of the output latches of columns 0 and 16 show it:
 
 | Corner | Data cell q, qb | Sensor q, qb | Output latch hold, hold_b | VDD_S |
 |---|---|---|---|---|
 | ss_cold | 0.518, 0.518 V | 0.333, 0.348 V | 1.080, 0 V | 0.952 V |
 | sf_cold | 0.569, 0.569 V | 0.326, 0.341 V | 0.608, 0.608 V | 0.911 V |
 
-Every data cell started at its metastable point, and so did every sensor, which also pulled VDD_S down by its crowbar current through the header and the restore resistor. The data cells and output latches resolved together within the first 3 ns, and at sf_cold with no sensor shifted that resolution stalled the time step. The sensors stayed at their metastable point to the first edge, since nothing disturbs them before the collapse.
+The data cell started at its metastable point, and so did both sensors, whose crowbar current through the header and the restore resistor also pulled VDD_S down. The data cell and the output latches resolved within the first 3 ns, and at sf_cold with no sensor shifted that resolution stalled the time step. The sensors stayed at their metastable point up to the 4 ns of the cut deck, since nothing disturbs them before the first edge.
 
 Nodesets added on the sensors and on both latches of every sense amplifier let the sf_cold deck without a shift run, but the waves at time 0 were the same as in the table, so that was luck rather than a fix. `.ic` holds the nodes through gmin stepping.
 
@@ -59,4 +59,4 @@ One run of `make -j4 macro-start` at commit e250530, with a clean tree, on the e
 | sf_cold | no sensor | 0 | 0 | 0 | 0 | 19 | 0.1691 | 0.0070 | 1625 |
 | sf_cold | every sensor | 0 | 0 | 0 | 0 | 19 | 0.1691 | 0.0070 | 1642 |
 
-Every run finished, and TRIP read exactly 0x0000 (no sensor shifted) or 0xFFFF (every sensor shifted) after the poll that follows reset and after the final poll. Every sensor was written with both values and read back on SOUT, and the final poll cleared the 8 rows whose sensors held the opposite of TRIP, the most that a checkerboard can leave when every row has the same TRIP bit. Read power and clock to DOUT (6.227 ns at ss_cold, 5.902 ns at sf_cold) equal those of the CI run of commit 89f8c15 at the same corners, and RST fell 1.987 and 1.298 ns before VDD_S rose, against 1.988 and 1.298 ns in that run. The CPU times lie at the low end of the 1614 to 2158 s that the macro bench took over the corners in that run, which still had the nodesets and no spare checks.
+Every run finished, and TRIP read exactly 0x0000 (no sensor shifted) or 0xFFFF (every sensor shifted) after the poll that follows reset and after the final poll. Every sensor was written with both values and read back on SOUT, and the final poll cleared the 8 rows whose sensors held the opposite of TRIP, the most that a checkerboard can leave when every row has the same TRIP bit. Read power and clock to DOUT (6.227 ns at ss_cold, 5.902 ns at sf_cold) equal those of the CI run of commit 89f8c15 at the same corners, and RST fell 1.987 and 1.298 ns before VDD_S rose, against 1.988 and 1.298 ns in that run. The CPU times lie below or at the low end of the 1614 to 2158 s that the macro bench took over the corners in that run, which still had the nodesets and no spare checks.
