@@ -90,7 +90,7 @@ The drawn column passes signoff's DRC (the kit's KLayout deck, 0 errors) and LVS
 
 Two rows are missed and listed in `signoff/pending` with their best figures. The model's trip sigma is 26% above the 200-sample sigma after three recorded attempts, because in hold the margins weigh the pull-downs' mismatch more than the race does (the note on the model's trip sigma). The standby current misses its stretch limit. The stretch row flow_output_slew is missed too, because the flops' outputs reach the ports with edges of up to 0.096 ns, slower than the 0.060 ns ramp of the co-simulation. The access strobe acc is CLK through the kit's clock gate and settles 0.649 ns after the CLK pin. It missed flow_output_margin by 0.131 ns while it came from two toggle flops and an XOR (the note on the routed output delay).
 
-Two rows changed after that run. The row spare_write then took its figure from the spare-cell testbench, which wrote and read 8 sensor bits in a run of its own. It now takes spare_errors from the macro testbench, whose writes carry SDIN into the sensor of their row, whose reads check SOUT, and whose final poll must clear the bits that the writes left. The stretch row buffer_power prints the power of the logic's kit output buffers over the read_power window and has no limit. Neither has a CI figure yet.
+Two rows changed after that run. The row spare_write then took its figure from the spare-cell testbench, which wrote and read 8 sensor bits in a run of its own. It now takes spare_errors from the macro testbench, whose writes carry SDIN into the sensor of their row, whose reads check SOUT, and whose final poll must clear the bits that the writes left. The stretch row buffer_power prints the power of the logic's kit output buffers over the read_power window and has no limit. Neither has a CI figure yet. In one macro run at each corner at commit 7d1db9d (`signoff sim signoff/midlife_sram.toml macro --corner CORNER --samples 0 -j 1`), spare_write was met with 0 bits at every corner and buffer_power was 0.0087 mW at tt (the note on the defined start of the macro deck).
 
 The figures of the transistor rows at each corner, from the same run:
 

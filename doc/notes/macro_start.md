@@ -60,3 +60,17 @@ One run of `make -j4 macro-start` at commit e250530, with a clean tree, on the e
 | sf_cold | every sensor | 0 | 0 | 0 | 0 | 19 | 0.1691 | 0.0070 | 1642 |
 
 Every run finished, and TRIP read exactly 0x0000 (no sensor shifted) or 0xFFFF (every sensor shifted) after the poll that follows reset and after the final poll. Every sensor was written with both values and read back on SOUT, and the final poll cleared the 8 rows whose sensors held the opposite of TRIP, the most that a checkerboard can leave when every row has the same TRIP bit. Read power and clock to DOUT (6.227 ns at ss_cold, 5.902 ns at sf_cold) equal those of the CI run of commit 89f8c15 at the same corners, and RST fell 1.987 and 1.298 ns before VDD_S rose, against 1.988 and 1.298 ns in that run. The CPU times lie below or at the low end of the 1614 to 2158 s that the macro bench took over the corners in that run, which still had the nodesets and no spare checks.
+
+## The CI pattern at every corner
+
+The macro bench with its default pattern (the even rows shifted, TRIP 0x5555), as CI runs it, was run once at each corner with `signoff sim signoff/midlife_sram.toml macro --corner CORNER --samples 0 -j 1` at commit 7d1db9d. The runs at tt, ss_cold, sf_cold and ff_hot shared the machine as above, and fs_hot ran after them. The final poll had to change the sensors of all 16 rows.
+
+| Corner | bit_errors | spare_errors | poll_cycles | read_power_mw | buffer_power_mw | clk_to_dout_ns | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 19 | 0.2109 | 0.0087 | 5.734 | 1582 |
+| ss_cold | 0 | 0 | 19 | 0.1651 | 0.0067 | 6.228 | 1536 |
+| ff_hot | 0 | 0 | 19 | 0.2771 | 0.0141 | 5.520 | 1587 |
+| sf_cold | 0 | 0 | 19 | 0.1691 | 0.0070 | 5.902 | 1541 |
+| fs_hot | 0 | 0 | 19 | 0.1722 | 0.0073 | 5.928 | 1294 |
+
+Every run met function, poll_cycles and spare_write. The read power at tt is 0.2109 mW, against 0.2112 mW in the CI run of commit 89f8c15. The logic's buffers draw 0.0087 mW over the same reads at tt, about 4% of the core's read power.
