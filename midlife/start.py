@@ -5,11 +5,14 @@
 HOLD_FLOP_HIGH = (("net5", 1), ("net2", 0), ("net1", 0), ("net6", 0), ("net4", 1))
 
 
-def hold_flop(timing, vdd):
-    """Nodeset of the hold header's flop in the timing block at timing, with the header on."""
+def hold_flop(timing, vdd, card=".nodeset"):
+    """Start of the hold header's flop in the timing block at timing, with the header on.
+
+    card is .nodeset for a guess, or .ic to hold the nodes through the operating point.
+    """
     nodes = [f"v({timing}.xhf.{net})={level * vdd}" for net, level in HOLD_FLOP_HIGH]
     nodes.append(f"v({timing}.hold_q)={vdd}")
-    return ".nodeset " + " ".join(nodes)
+    return f"{card} " + " ".join(nodes)
 
 
 def sense_amp(amplifier, vdd):

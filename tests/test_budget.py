@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from midlife import budget  # noqa: E402
 
 # logs written by tests/cases/budget/make_cases.py
-CASES = ROOT / "tests" / "cases" / "budget" / "runs"
+CASES = ROOT / "tests" / "cases" / "budget" / "logs"
 
 
 class Spreads(unittest.TestCase):

@@ -2,7 +2,7 @@
 
 import pathlib
 
-HERE = pathlib.Path(__file__).resolve().parent / "runs"
+HERE = pathlib.Path(__file__).resolve().parent / "logs"
 TRIPS = {"tt": 52.5, "ss_typical": 55.5, "ff_typical": 47.5, "sf_typical": 50.5, "fs_typical": 53.5,
          "slow_passives": 51.5, "fast_passives": 54.0}
 
