@@ -13,6 +13,8 @@ Two changes in the timing block and one device in the sensor column:
 - RST follows RESET only while CLK is high from about 2 ns after its rising edge. RST therefore rises 2 ns after the poll edge, falls at the falling edge that follows it, and has reached ground before edge 1, where the header now turns on as soon as COLLAPSE falls. The 2 ns wait keeps RST low at edge 1, where RESET is still high for the logic's 1.0 ns settling budget. The restore starts 1.6 to 2.4 ns after edge 1 instead of 4.3 to 6 ns.
 - A hold header (8/0.13 um PMOS from VDD to VDD_S) turns on at the first rising edge after the restore, through a kit flop that COLLAPSE clears. In the first bench with the early release, a strong header switched on 3 ns after the restore start moved the trip by up to 5 mV (fs_hot), 4 ns after it by at most 1 mV, and 5 ns after it by nothing at any corner. Edge 2 comes about 8 ns after the restore start. The header sense that lets the discharge device on now waits for both header gates.
 
+The first version of the delay chain named its second stage clk_d2, a node that the sense-enable chain already drives. The two inverters fought, the chain's output followed the inverted clock, and RST pulsed high for 1 ns at edge 1 instead of edge 0. The stages now have names of their own (late1_n to clk_late).
+
 ## Results
 
 Each row is one `signoff sim signoff/midlife_sram.toml first_read --corner CORNER --samples 0 -j 1` on the extracted sensor column. Before is the same testbench on a copy of commit be3a5d1 with its hold header lines removed, outside the project. After is commit ff37034, whose circuit is that of commit ba360e8.
