@@ -195,3 +195,19 @@ The locked corners' figures of the extracted column are those of the CI run of c
 ## Rerun after the clock gate of acc
 
 After acc was formed by the kit's clock gate (commit cf440d6), `make -j3 crossings` was run again at commit 13d9979 with a clean tree. The 28 runs took 8 minutes 38 seconds on 3 cores. Every row was met, and every figure in the Rows table above came out the same, powerup_state included (0 errors and 19 busy cycles at every crossing). The macro bench was again not run at the crossings.
+
+## Rerun after the early reset release and the hold header
+
+After the timing block was changed to release RST at the falling edge after the poll edge and to turn on the hold header at the first rising edge after the restore (the note on the first poll read), `make -j3 crossings` was run again at commit 58705cf with a clean tree, with the first_read bench added to the timing block's benches. Every row was met, the new rows included. The trip shifts, the bitcell margins, the column's read_mismatch, the row decoder and powerup_state came out as in the Rows table above. These figures changed:
+
+| Figure | ss_cold_high | ff_hot_low | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---|---|---|---|
+| sensor read SNM, sensor_snm (mV) | 259.83 | 89.57 | 238.06 | 100.92 |
+| sensor reset residue, sensor_trip (mV) | 8.798 | 1.99 | 8.372 | 2.333 |
+| RST low to VDD_S rising, sensor_trip (ns) | 4.872 | 3.518 | 4.916 | 3.796 |
+| first_read: VDD_S at the first read (mV) | 1310.8 | 1067.8 | 1066.0 | 1308.1 |
+| first_read: read SNM at that VDD_S (mV) | 257.38 | 86.49 | 233.37 | 98.95 |
+| first_read: trip with the read, without it (mV) | 51.5, 51.5 | 54.5, 54.5 | 47.5, 47.5 | 60.5, 60.5 |
+| first_read: reads differing from the settled state | 0 | 0 | 0 | 0 |
+
+The sensor read SNM rose at every crossing because the hold header now keeps VDD_S at VDD during the read (it was 84.61 mV at ff_hot_low). RST now reaches ground several ns before the restore, and the residue at ss_cold_high fell from 8.856 to 8.798 mV. The macro bench was again not run at the crossings.
