@@ -74,3 +74,16 @@ The macro bench with its default pattern (the even rows shifted, TRIP 0x5555), a
 | fs_hot | 0 | 0 | 19 | 0.1722 | 0.0073 | 5.928 | 1294 |
 
 Every run met function, poll_cycles and spare_write. The read power at tt is 0.2109 mW, against 0.2112 mW in the CI run of commit 89f8c15. The logic's buffers draw 0.0087 mW over the same reads at tt, about 4% of the core's read power.
+
+## Rerun after the early reset release and the hold header
+
+The timing block now releases RST at the falling edge after the poll edge and turns on a hold header at the first rising edge after the restore, through a kit flop that the deck also starts with `.ic` (Q high, as in normal operation). `make -j4 macro-start` was run again at commit 58705cf with a clean tree, on the extracted sensor column, with four other simulations sharing the 8 cores.
+
+| Corner | Shifted | bit_errors | data_errors | poll_errors | spare_errors | poll_cycles | read_power_mw | buffer_power_mw | clk_to_dout_ns | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | no sensor | 0 | 0 | 0 | 0 | 19 | 0.1735 | 0.0068 | 6.225 | 1817 |
+| ss_cold | every sensor | 0 | 0 | 0 | 0 | 19 | 0.1735 | 0.0068 | 6.226 | 1882 |
+| sf_cold | no sensor | 0 | 0 | 0 | 0 | 19 | 0.1778 | 0.0070 | 5.905 | 1598 |
+| sf_cold | every sensor | 0 | 0 | 0 | 0 | 19 | 0.1778 | 0.0070 | 5.905 | 1636 |
+
+Every run finished with an exact TRIP and no bit or spare error. The read power rose by about 8 uW at both corners, from the reset window's delay chain and the hold flop, which the clock now toggles every cycle.
