@@ -85,7 +85,8 @@ shows it, or the part that will. Figures come from the runs named in the README.
        0a84ba5 and 89f8c15: agreement_30mv, _50mv and _70mv 0.006, 0.030 and 0.023, population
        confidence 100%. The project's goal on the model's sigma is missed (9.231 against
        7.307 mV, 0.263 against 0.2) after three recorded attempts, and stays in the
-       pending list. The planted fault p1_width is caught by model_trip_shift (0.82 mV).
+       pending list. In the CI run of commit cb1a115, after the timing change of S6, it
+       is 9.261 against 7.037 mV (0.316), with agreement_50mv at 0.002. The planted fault p1_width is caught by model_trip_shift (0.82 mV).
    * - R9
      - A spare sensor loses its bit at each poll and may not take a 0 against a fresh P1.
      - breaks the spare function
@@ -129,3 +130,45 @@ shows it, or the part that will. Figures come from the runs named in the README.
      - POLL has priority, and an access sampled at the same edge is ignored and must be
        repeated. The port table of the datasheet says so.
      - The logic bench presents a write and a read at the poll edge.
+   * - S5
+     - The macro bench starts from an undefined sensor state. Its operating point needs
+       gmin stepping, which drops nodesets, and only the data cells had them. At sf_cold
+       with no sensor shifted the deck stopped with "Timestep too small" at 1.775 ns,
+       while the CI pattern ran.
+     - function at sf_cold passed for one shift pattern by chance
+     - Every bistable node (data cells, sensors, both latches of every sense amplifier,
+       the hold header's flop) is held by ``.ic`` through the operating point.
+     - ``make -j4 macro-start``: ss_cold and sf_cold, no sensor and every sensor shifted
+       by 100 mV, 0 bit and spare errors and an exact TRIP (commit 58705cf, the note on
+       the defined start of the macro deck), and the macro bench at every corner in CI
+       (CI run of commit cb1a115).
+   * - S6
+     - The first poll read came before the column had settled. RST, released at edge 1,
+       falls slowly, so the restore began 4.3 to 6 ns after edge 1, and at fs_hot row 0
+       was read with VDD_S at 791 mV and a read SNM at that supply of 38.94 mV.
+     - first read under the sensor read-SNM limit at fs_hot
+     - RST follows RESET only while CLK is high from about 2 ns after its edge, so it is
+       released at the falling edge after the poll edge and the restore starts 1.6 to
+       2.4 ns after edge 1. A hold header, turned on by a flop at edge 2, about 8 ns
+       after the restore start, holds VDD_S at VDD for the reads.
+     - first_read bench at every corner (rows first_read_snm, first_read_trip_move,
+       first_read_errors): 85.24 mV at fs_hot, no trip moved (CI run of commit cb1a115), and at the
+       crossings (commit 58705cf). The note on the first poll read has the figures
+       before and after.
+   * - S7
+     - read_power sees only the core supply. The logic's kit buffers sit on a supply of
+       their own, and the routed logic's power was added by hand in the README.
+     - a growth of the logic fails nothing
+     - The macro bench prints the buffers' power (stretch row buffer_power), the flow
+       bench the routed logic's (stretch row logic_read_power), and a goal of the
+       project's own bounds the sum with read_power at 1 mW.
+     - Goal total_read_power: 0.7207 mW at tt (CI run of commit cb1a115).
+   * - S8
+     - The datasheet gave the population figure, a precision from mismatch alone, as if it
+       were the accuracy of the read-back shift.
+     - a user over-trusts the shift
+     - The datasheet's error budget lists mismatch for N sensors (precision), and process,
+       passives, poll temperature, poll supply and the model's sigma (accuracy), each with
+       its source run, and says that DOUT changes during a poll.
+     - ``make -j3 trip-budget`` (commit ff37034) and the model and sensor_trip figures of
+       CI run of commit cb1a115.

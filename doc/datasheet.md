@@ -8,7 +8,7 @@ The macro runs from 1.08 to 1.32 V and from -40 to 105 C, on sg13_lv devices onl
 
 The data array holds 256 symmetric 6T cells. A 2+2 bit predecoder and 16 wordline drivers select a row, and each of the 17 columns has a precharge and equaliser, a write driver and a latch-type sense amplifier with an output latch. A timing block makes the wordline enable, sense enable, precharge and write enables from CLK, and waits for a replica of the decode path before it opens a wordline. The control logic (access registers and the poll sequencer) is synthesised from SystemVerilog with the kit's standard cells.
 
-The sensor column shares the row decoder, precharge and sense amplifiers with the array. Its cells sit on a rail of their own, VDD_S, which a PMOS header with a p-poly resistor restores with a defined edge and an NMOS device discharges. Two minimum reset devices per cell pull both storage nodes to ground from the column reset line RST. P1 is 0.53/0.5 um against 0.30/0.5 um for the other load (P2), so a fresh sensor powers up with Q high, which keeps P1 under stress. As P1 ages its drive falls, until at the trip shift the cell powers up with Q low. The race is decided near threshold while VDD_S rises, so the trip shift depends on the width ratio, on the restore edge and on the balance of the two node loads. The drawn cell is mirrored about its centre line, so q and qb carry the same wiring.
+The sensor column shares the row decoder, precharge and sense amplifiers with the array. Its cells sit on a rail of their own, VDD_S, which a PMOS header with a p-poly resistor restores with a defined edge and an NMOS device discharges. Once the restore race is decided, a second, strong PMOS (the hold header) holds VDD_S at VDD, so the reads of a poll and every access in normal operation see a stiff cell supply. Two minimum reset devices per cell pull both storage nodes to ground from the column reset line RST. P1 is 0.53/0.5 um against 0.30/0.5 um for the other load (P2), so a fresh sensor powers up with Q high, which keeps P1 under stress. As P1 ages its drive falls, until at the trip shift the cell powers up with Q low. The race is decided near threshold while VDD_S rises, so the trip shift depends on the width ratio, on the restore edge and on the balance of the two node loads. The drawn cell is mirrored about its centre line, so q and qb carry the same wiring.
 
 ![Sensor column layout](plots/sensor_column_layout.png)
 
@@ -47,13 +47,13 @@ The clock-to-DOUT time runs from the CLK pin crossing VDD/2 at the edge that sam
 
 | Corner | Clock to DOUT (ns) | DOUT hold (ns) |
 |---|---|---|
-| tt | 5.733 | 5.627 |
-| ss_cold | 6.227 | 6.094 |
-| ff_hot | 5.520 | 5.449 |
-| sf_cold | 5.902 | 5.803 |
-| fs_hot | 5.928 | 5.810 |
+| tt | 5.729 | 5.626 |
+| ss_cold | 6.225 | 6.093 |
+| ff_hot | 5.519 | 5.449 |
+| sf_cold | 5.905 | 5.803 |
+| fs_hot | 5.926 | 5.809 |
 
-The figures are from the macro testbench in the CI run of commit 89f8c15 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.227 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.8 ns of margin at 100 MHz.
+The figures are from the macro testbench in the CI run of commit cb1a115 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.225 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.8 ns of margin at 100 MHz.
 
 The input setup and hold times are those that the routed control logic needs at its pins, from the flow testbench's timing of the routed layout with a 5% derate, at the kit's three Liberty corners. The worst pin is named. A negative hold time means that the input may change before the edge.
 
@@ -71,17 +71,37 @@ The macro testbenches drive every input half a cycle before the edge that sample
 
 A poll collapses the sensor rail VDD_S, resets both nodes of every sensor to ground, releases the reset, restores VDD_S with a defined edge and reads the 16 sensors through the normal precharge and sense amplifiers. The sequence is made in the control logic and ordered by transistors in the timing block, so the header and the discharge device never conduct together and the reset is released before VDD_S rises.
 
-| Rising edge after POLL | Action |
+| Clock edge after POLL | Action |
 |---|---|
-| 0 | POLL sampled, BUSY high, wordlines blocked, VDD_S discharged, sensor nodes reset |
-| 1 | reset released, then VDD_S restored |
-| 2 to 17 | rows 0 to 15 read |
-| 3 to 18 | the bit of row k enters TRIP at edge 3 + k |
-| 19 | TRIP complete and BUSY low, so a register can sample TRIP here |
+| rising edge 0 | POLL sampled, BUSY high, wordlines blocked, both headers off, VDD_S discharged; about 2 ns later the reset line rises and pulls both nodes of every sensor to ground |
+| falling edge after 0 | reset released; the reset line falls slowly and is at ground before edge 1 |
+| rising edge 1 | discharge off, restore header on, VDD_S rises with its defined edge and the race is decided |
+| rising edge 2 | hold header on, row 0 read |
+| rising edges 2 to 17 | rows 0 to 15 read |
+| rising edges 3 to 18 | the bit of row k enters TRIP at edge 3 + k |
+| rising edge 19 | TRIP complete and BUSY low, so a register can sample TRIP here |
+
+The race is decided within about 5 ns of the restore start at every corner, and the hold header turns on about 8 ns after it. A strong header switched on earlier would move the trip (by up to 5 mV 3 ns after the restore start), so the restore header alone, with its defined edge, shapes the race.
 
 ![A poll at tt](plots/poll.png)
 
-The picture shows a requested poll from the macro testbench at tt, with the sensor column extracted, in the CI run of commit 89f8c15. Sensor 0 has P1 shifted by 100 mV and powers up with q low (tripped), and sensor 1 is fresh and powers up with q high. RST falls about 1 ns before VDD_S starts to rise.
+The picture shows a requested poll from the macro testbench at tt, with the sensor column extracted, in the CI run of commit cb1a115. Sensor 0 has P1 shifted by 100 mV and powers up with q low (tripped), and sensor 1 is fresh and powers up with q high. Before the poll both held a spare bit written through SWE, the opposite of the state they power up in. RST rises after the poll edge, falls from the falling edge that follows it, and is at ground about 4 ns before VDD_S starts to rise. At edge 2 the hold header lifts VDD_S to VDD.
+
+The poll reads every row, and each of these reads also reaches the data columns, so DOUT shows the words of rows 0 to 15 in turn while BUSY is high. Sample DOUT only for the reads you issued.
+
+### First poll read
+
+Row 0 is read at edge 2, about 9 ns after the restore started. The first_read testbench runs the poll path of the core (timing block, row decoder, sensor column with its periphery, and row 0 of the data array) with the logic's outputs as the co-simulation gives them, and measures the read of row 0 as the macro makes it: VDD_S and both nodes of row 0 when WL0 rises, for a fresh sensor and for one with P1 shifted by 100 mV, the read SNM of a sensor with VDD_S held at the level that the read finds, and the trip of row 0 by bisection with its read and without it.
+
+| Corner | Restore start after edge 1 (ns) | Hold header on after edge 2 (ns) | WL0 up after edge 2 (ns) | VDD_S at the read (mV) | Fresh row 0: q, qb (mV) | Tripped row 0: q, qb (mV) | Read SNM at that VDD_S (mV) | Trip with read, without (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.84 | 0.39 | 1.31 | 1188.3 | 1165.7, 26.6 | 28.2, 1115.9 | 166.61 | 52.5, 52.5 |
+| ss_cold | 2.37 | 0.63 | 1.67 | 1062.8 | 1026.1, 13.4 | 15.6, 942.4 | 232.28 | 46.5, 46.5 |
+| ff_hot | 1.61 | 0.28 | 1.16 | 1311.2 | 1295.9, 38.9 | 40.7, 1251.8 | 99.53 | 63.5, 63.5 |
+| sf_cold | 2.01 | 0.51 | 1.49 | 1072.1 | 1058.6, 17.4 | 18.3, 1026.8 | 226.37 | 41.5, 41.5 |
+| fs_hot | 2.27 | 0.49 | 1.47 | 1054.9 | 977.3, 31.2 | 36.9, 823.0 | 85.24 | 58.5, 58.5 |
+
+The figures are from the first_read testbench in the CI run of commit cb1a115, on the extracted sensor column. The read moves no trip by a bisection step (1 mV) at any corner, and every read returns the state the sensor settles in. Before the hold header was added and the reset was released early, the same testbench found VDD_S at 791 mV at fs_hot and a read SNM of 38.94 mV at that supply (the note on the first poll read).
 
 POLL has priority over an access. An access presented at the same rising edge as POLL is ignored and must be repeated after BUSY has fallen, and so is every access presented while BUSY is high.
 
@@ -101,14 +121,14 @@ The trip shift, where P is one half, is -(mu0 - mu1) / (v0 - v1), and its sigma 
 
 | Model figure | Value |
 |---|---|
-| decision supply V_dec | 0.8639 V |
-| mu0, mu1 | 239.48 mV, 257.08 mV |
-| v0, v1 (mV of SNM per mV of shift) | 0.02523, -0.30978 |
-| sigma_d | 3.092 mV |
-| trip shift | 52.54 mV (40 to 60 mV, the project's own row) |
-| trip sigma | 9.231 mV |
+| decision supply V_dec | 0.8623 V |
+| mu0, mu1 | 239.06 mV, 256.54 mV |
+| v0, v1 (mV of SNM per mV of shift) | 0.02459, -0.30966 |
+| sigma_d | 3.095 mV |
+| trip shift | 52.29 mV (40 to 60 mV, the project's own row) |
+| trip sigma | 9.261 mV |
 
-The figures are from the model testbench on the extracted sensor column at tt in the CI run of commit 89f8c15.
+The figures are from the model testbench on the extracted sensor column at tt in the CI run of commit cb1a115.
 
 ![Trip probability against shift](plots/trip_probability.png)
 
@@ -116,15 +136,15 @@ The curve is the model's. The points are the tripped fractions of the 200 mismat
 
 | Shift | Model | 200 samples | Difference (goal at most 0.1) |
 |---|---|---|---|
-| 30 mV | 0.0073 | 0.00125 | 0.006 |
-| 50 mV | 0.3917 | 0.36125 | 0.030 |
-| 70 mV | 0.9707 | 0.99375 | 0.023 |
+| 30 mV | 0.0080 | 0.00188 | 0.006 |
+| 50 mV | 0.4022 | 0.40031 | 0.002 |
+| 70 mV | 0.9721 | 0.99250 | 0.020 |
 
-The model's trip sigma is 9.231 mV, 26% above the sigma of the 200 samples (7.307 mV), against the project's goal of 20%. In hold the margins weigh the mismatch of each pull-down about 8 times more than the transient race does, so the model overstates the spread and the population figures below are conservative. The goal is listed as open. The model also leaves out mobility, width and length mismatch, which the mismatch samples include. By the PDK's coefficients (0.33% um of mobility for the PMOS, 4 nm of width and 2 nm of length) they move the drive of P2 by about 1.6% (one sigma), which is worth under 1 mV of threshold at the gm/ID of about 19.5 /V at which the race runs. That is an estimate from the coefficients and was not simulated alone.
+The model's trip sigma is 9.261 mV, 32% above the sigma of the 200 samples (7.037 mV), against the project's goal of 20%. Before the reset was released early and the hold header added, the samples gave 7.307 mV and the gap was 26%; the model itself moved by 0.03 mV. In hold the margins weigh the mismatch of each pull-down about 8 times more than the transient race does, so the model overstates the spread and the population figures below are conservative. The goal is listed as open. The model also leaves out mobility, width and length mismatch, which the mismatch samples include. By the PDK's coefficients (0.33% um of mobility for the PMOS, 4 nm of width and 2 nm of length) they move the drive of P2 by about 1.6% (one sigma), which is worth under 1 mV of threshold at the gm/ID of about 19.5 /V at which the race runs. That is an estimate from the coefficients and was not simulated alone.
 
 ### Population
 
-A population of N sensors reads the shift back from its tripped fraction with a sigma of 1.25 sigma_trip / sqrt(N). For 1,024 sensors that is 0.361 mV, so the population locates the trip shift within +-5 mV with a confidence of 100.0% (the specification asks for 98%). 98% needs only 29 sensors.
+A population of N sensors reads the shift back from its tripped fraction with a sigma of 1.25 sigma_trip / sqrt(N). For 1,024 sensors that is 0.362 mV by the model's sigma, so the population locates the trip shift within +-5 mV with a confidence of 100.0% (the specification asks for 98%). 98% needs only 30 sensors. These are precisions: see Precision and accuracy below for what else moves the shift that you read back.
 
 ![Sensors needed against precision](plots/sensors_needed.png)
 
@@ -134,19 +154,37 @@ The trip shift moves with the temperature and supply of the poll. The model test
 
 | Poll condition | Trip shift (mV) |
 |---|---|
-| -40 C, 1.20 V | 46.69 |
-| 27 C, 1.20 V | 52.56 |
-| 105 C, 1.20 V | 61.19 |
-| 27 C, 1.08 V | 49.44 |
-| 27 C, 1.32 V | 55.44 |
+| -40 C, 1.20 V | 46.56 |
+| 27 C, 1.20 V | 52.31 |
+| 105 C, 1.20 V | 60.94 |
+| 27 C, 1.08 V | 49.19 |
+| 27 C, 1.32 V | 55.31 |
 
 ![Trip shift against poll temperature and supply](plots/trip_conditions.png)
 
-The slopes are 0.100 mV/K and 25.0 mV/V. For the +-5 mV population figure to hold, the poll temperature must be known within 37.6 K, on the steeper of the two temperature segments. Over the 145 K of the temperature range the trip moves by about 14.5 mV, so a poll at an unknown temperature does not hold +-5 mV.
+The slopes are 0.099 mV/K and 25.5 mV/V. For the +-5 mV population figure to hold, the poll temperature must be known within 37.6 K, on the steeper of the two temperature segments. Over the 145 K of the temperature range the trip moves by about 14.4 mV, so a poll at an unknown temperature does not hold +-5 mV.
+
+### Precision and accuracy
+
+The population figure above is a precision. It counts device mismatch alone, which is random from sensor to sensor and averages down as 1/sqrt(N). At a fixed poll temperature and supply the trip of every sensor on a chip still moves together with the process and passive corners, and it moves with the temperature and supply of the poll. These terms do not average down, and they set the accuracy of the shift that you read back.
+
+| Term | Kind | Size | Source |
+|---|---|---|---|
+| device mismatch, N sensors | precision | 1.25 x 7.04 mV / sqrt(N): 0.275 mV for 1,024 sensors, 1.56 mV for 32 | trip_sigma, 200 samples at tt, the CI run of commit cb1a115 |
+| MOS process corner, 1.20 V, 27 C | accuracy | -5.0 to +3.0 mV (ff to ss) | `make -j3 trip-budget` at commit ff37034 |
+| resistor and capacitor corner, 1.20 V, 27 C | accuracy | -1.0 to +1.0 mV | the same run |
+| poll temperature | accuracy | 0.099 mV/K, +-1.0 mV for a poll known to +-10 K | model testbench, the CI run of commit cb1a115 |
+| poll supply | accuracy | 25.5 mV/V, +-1.5 mV for a supply known to +-5% | the same |
+| the model's trip sigma | accuracy of a read-back away from a fraction of 0.5 | (9.26 - 7.04) mV x z, where z is the normal quantile of the fraction: 0 at 0.5, +-3.7 mV at 0.05 and 0.95 | model testbench and trip_sigma, the CI run of commit cb1a115 |
+| the model against the samples at 50 mV | accuracy | about 0.05 mV (a fraction difference of 0.0019 over the slope of the trip probability there) | agreement_50mv, the CI run of commit cb1a115 |
+
+The process and passive terms come from the sensor_trip testbench on the extracted column at 1.20 V and 27 C with one kind of corner moved at a time (the study configuration `studies/trip_budget.toml`). The kit gives no distribution across its corners, so treat the spread as a bound and not as a sigma.
+
+Summed worst case, a population of 1,024 sensors polled at 27 C +-10 K and 1.20 V +-5% reads a fraction near 0.5 back to within about 9 mV of the true shift, of which only 0.275 mV is the precision that the population figure describes. A chip can remove the process term only by a reference of its own, for example sensors that are kept unstressed (the macro has none), and the temperature and supply terms by polling under controlled conditions.
 
 ## Characteristics
 
-Unless a row says otherwise, the figures come from the CI run of commit 89f8c15 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`), and each is the worst over the five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Unless a row says otherwise, the figures come from the CI run of commit cb1a115 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`), and each is the worst over the five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Figure | Limit | Measured | Worst corner | Source |
 |---|---|---|---|---|
@@ -154,17 +192,19 @@ Unless a row says otherwise, the figures come from the CI run of commit 89f8c15 
 | poll length | at most 20 cycles | 19 cycles at every corner | all equal | extracted |
 | hold SNM of a data cell | at least 180 mV | 410.63 mV | fs_hot | schematic |
 | read SNM of a data cell | at least 60 mV (the project's own) | 150.24 mV | fs_hot | schematic |
-| read SNM of a sensor, both states, 0 mV and 75 mV shift | at least 60 mV | 88.26 mV | fs_hot | extracted |
+| read SNM of a sensor, both states, 0 mV and 75 mV shift | at least 60 mV | 92.81 mV | fs_hot | extracted |
+| read SNM of a sensor at the VDD_S of the first poll read | at least 60 mV (the project's own) | 85.24 mV | fs_hot | extracted |
+| move of row 0's trip by the first poll read | at most 1 mV (the project's own) | 0 mV at every corner | all equal | extracted |
 | trip shift at tt | 40 to 60 mV | 52.5 mV | tt | extracted |
 | trip shift, every corner | 30 to 75 mV | 41.5 to 63.5 mV | sf_cold, ff_hot | extracted |
-| sensor node voltage when VDD_S starts to restore | at most 10 mV | 8.628 mV | ss_cold | extracted |
-| trip-shift sigma, mismatch only, tt, before any trim | at most 25 mV | 7.31 mV, 200 samples | tt | extracted |
-| read power, back-to-back reads at 100 MHz | at most 1 mW | 0.2112 mW for the macro, 0.702 mW with the routed logic | tt | extracted, and routed logic |
+| sensor node voltage when VDD_S starts to restore | at most 10 mV | 8.372 mV | ss_cold | extracted |
+| trip-shift sigma, mismatch only, tt, before any trim | at most 25 mV | 7.04 mV, 200 samples | tt | extracted |
+| read power, back-to-back reads at 100 MHz | at most 1 mW | 0.2216 mW for the macro, 0.7207 mW with the logic's buffers and the routed logic (the project's goal) | tt | extracted, and routed logic |
 | standby current of the array and sensor column | at most 1 uA (stretch) | 2.64 uA, not met | ff_hot | extracted |
 
-The read power of the macro testbench is that of the array, periphery and timing on VDD, with the logic as a co-simulated model on a supply of its own. The flow testbench gives the routed logic's own power during back-to-back reads at typical, 0.491 mW, so the macro with its logic draws about 0.70 mW, inside the 1 mW of the specification.
+The read power of the macro testbench is that of the array, periphery and timing on VDD (0.2216 mW). The logic runs as a co-simulated model, and its kit buffers, which drive the array-facing outputs and carry SOUT in, draw 0.0086 mW from a supply of their own in the same window. The flow testbench gives the routed logic's own power during back-to-back reads at typical, 0.4905 mW. The three add up to 0.7207 mW, inside the 1 mW of the specification, and a goal of the project's own fails CI if the sum exceeds 1 mW.
 
-The standby current misses the stretch limit. At ff_hot the data array draws 0.661 uA, the bitlines 0.503 uA through the precharge, and the sensor column 1.478 uA, so the array and bitlines alone are over 1 uA.
+The standby current misses the stretch limit. At ff_hot the data array draws 0.661 uA, the bitlines 0.503 uA through the precharge, and the sensor column 1.484 uA, so the array and bitlines alone are over 1 uA.
 
 Every array-facing output of the routed logic settles within 0.686 ns of the CLK pin at the slow Liberty corner with the 5% derate (collapse and reset), inside the 0.733 ns that the macro testbenches give the logic. The access strobe acc is CLK through the kit's clock gate and settles at 0.649 ns. The edges of the outputs at their ports, up to 0.096 ns (20 to 80%), are slower than the 0.060 ns ramp of the macro testbenches, which the flow testbench reports as a missed stretch row.
 
@@ -192,7 +232,7 @@ The write limit comes from the write driver. When a write starts, the cell's q i
 | sf_cold | 41.5 | 246.16 | 231.24 | 453.56 | 274 | none up to 600 mV | at least 600 | at least 14.46 |
 | fs_hot | 58.5 | 150.24 | 134.14 | 390.31 | 442 | read SNM | 346.2 | 5.92 |
 
-The hold SNM reaches 180 mV only at fs_hot, at a shift of 574.8 mV, and the write trip voltage stays above its limit up to 600 mV at every corner. The figures are from `signoff sim signoff/midlife_sram.toml data_headroom --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 1` at commit 08250c4, and no CI run has included the testbench yet. At 0 mV the margins equal those of the bitcell_snm and bitcell_read_snm testbenches, and the trip shifts equal those of sensor_trip, in the CI run of commit 89f8c15.
+The hold SNM reaches 180 mV only at fs_hot, at a shift of 574.8 mV, and the write trip voltage stays above its limit up to 600 mV at every corner. The figures are from the data_headroom testbench in the CI run of commit cb1a115, and equal those of a first run at commit 08250c4, before the timing block's change. At 0 mV the margins equal those of the bitcell_snm and bitcell_read_snm testbenches, and the trip shifts equal those of sensor_trip, in the same CI run.
 
 ![Read SNM of a data cell against the shift of its stressed load](plots/headroom.png)
 
@@ -206,7 +246,7 @@ The headroom compares equal shifts of the two devices. The data cell's load (0.1
 
 ### Reading a population of sensors
 
-One sensor tells you little, because its own trip shift scatters with device mismatch by about 7.3 mV (one sigma) around 52.5 mV. The shift of a chip is read from the fraction of its sensors that have tripped. A macro holds 16 sensors. The specification states the population figure for 1,024 sensors (64 macros), and by the model 29 sensors (two macros) already locate the trip shift within +-5 mV with 98% confidence.
+One sensor tells you little, because its own trip shift scatters with device mismatch by about 7.0 mV (one sigma) around 52.5 mV. The shift of a chip is read from the fraction of its sensors that have tripped. A macro holds 16 sensors. The specification states the population figure for 1,024 sensors (64 macros), and by the model 30 sensors (two macros) already locate the trip shift within +-5 mV with 98% confidence. That is the precision of the read-back, and the error budget under Precision and accuracy gives what else it carries.
 
 Poll every macro of the population under the same conditions, count the TRIP bits that are set, and divide by the number of sensors. The median sensor trips when the fraction reaches 0.5, and at that point the average P1 shift of the chip equals the model's trip shift. As the chip ages, the fraction follows the trip probability curve, so a fraction f reads back as the shift at which the model's probability equals f. Read the shift only where f lies well inside 0 and 1 (about 0.05 to 0.95), since the curve is flat outside. The read-back shift has a sigma of 1.25 sigma/sqrt(N) for N sensors, so you can trade sensor count against precision with the curve of sensors needed.
 

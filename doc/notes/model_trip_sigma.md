@@ -76,3 +76,7 @@ The sensitivities were checked for linearity and for an artefact of the steps at
 The access and reset devices stay below 0.0001 in every case. For the four large sensitivities (dSNM1 of P1 and N1, dSNM0 of P2 and N2) the one-sided differences lie within 1.1% of the central ones at +-10 mV, or 0.8% with the 0.5 mV sweep, so the margins are linear in each threshold over the steps. At +-2 mV with the 1 mV sweep they scatter by up to 2.8%, and by 0.34% with the 0.5 mV sweep, because a 2 mV step moves a margin by only 0.5 to 1.4 mV, about one point of the 1 mV sweep. The scatter cancels in the central difference. At 0.5 mV the fit gives mu0 = 239.505 mV, mu1 = 257.068 mV and a crossing of 52.534 mV, against 239.479 mV, 257.080 mV and 52.538 mV at 1 mV.
 
 The four cases agree to 0.03% in sigma_d and 0.24% in trip sigma, so the step of the sensitivities and the sweep step are not the cause of the excess. The bench keeps its steps of 10 mV and 1 mV, and its figures are those of attempt 1. The finer cases give fractions of 0.0074, 0.3921 and 0.9705 at 30, 50 and 70 mV, a confidence of 100.0000% for 1024 sensors and 29 sensors for 98%.
+
+## After the early reset release and the hold header
+
+The timing block now releases RST at the falling edge after the poll edge and holds VDD_S at VDD with a second header from edge 2 (the note on the first poll read). In the CI run of commit cb1a115 the 200 samples on the extracted column gave a trip sigma of 7.037 mV, against 7.307 mV before, and the model 9.261 mV, against 9.231 mV, so the goal's figure rose from 0.263 to 0.316. The model's inputs barely moved, because the hold SNMs at the decision supply do not see the timing block. Why the samples' sigma fell by 4% was not isolated by a run of its own; the sensor_trip bench now decides each cell 4 ns after the hold header has lifted VDD_S to VDD. The model was not changed and no fourth attempt was made.

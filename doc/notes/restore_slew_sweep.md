@@ -16,18 +16,18 @@ The target runs `signoff sim studies/restore_sweep.toml restore_sweep --corner C
 
 ## Results
 
-One run of `make -j6 restore-sweep` at commit a949411, with a clean tree, on the extracted sensor column (the present cell, with 3.0/1.0 um pull-downs and 0.50/0.50 um access devices). The timing block and precharge of the bench are schematics.
+One run of `make -j3 restore-sweep` at commit 765ff7a, with a clean tree, on the extracted sensor column (3.0/1.0 um pull-downs, 0.50/0.50 um access devices, hold header), with the timing block that releases RST at the falling edge after the poll edge and turns on the hold header at edge 2. The timing block and precharge of the bench are schematics. The first run, at commit a949411 before that change, gave the same trip shifts, restore times within 2% and reset residues within 0.7 mV.
 
 | Corner | Edge | Path resistance | restore_half_ns | Restore time against x1 | trip_shift_mv | Trip against x1 (mV) | reset_residual_mv | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | x0.5 | x0.352 | 0.599 | 0.503 | 56.5 | +10.0 | 8.645 | extracted: sensor_column; schematic: precharge, timing |
-| ss_cold | x1 | x1.000 | 1.191 | 1.000 | 46.5 | +0.0 | 8.628 | extracted: sensor_column; schematic: precharge, timing |
-| ss_cold | x2 | x2.902 | 2.379 | 1.997 | 36.5 | -10.0 | 8.622 | extracted: sensor_column; schematic: precharge, timing |
-| ff_hot | x0.5 | x0.396 | 0.425 | 0.495 | 83.5 | +20.0 | 1.590 | extracted: sensor_column; schematic: precharge, timing |
-| ff_hot | x1 | x1.000 | 0.858 | 1.000 | 63.5 | +0.0 | 1.672 | extracted: sensor_column; schematic: precharge, timing |
-| ff_hot | x2 | x2.312 | 1.693 | 1.973 | 49.5 | -14.0 | 1.708 | extracted: sensor_column; schematic: precharge, timing |
+| ss_cold | x0.5 | x0.351 | 0.608 | 0.503 | 56.5 | +10.0 | 8.392 | extracted: sensor_column; schematic: precharge, timing |
+| ss_cold | x1 | x1.000 | 1.208 | 1.000 | 46.5 | +0.0 | 8.372 | extracted: sensor_column; schematic: precharge, timing |
+| ss_cold | x2 | x2.906 | 2.413 | 1.998 | 36.5 | -10.0 | 8.364 | extracted: sensor_column; schematic: precharge, timing |
+| ff_hot | x0.5 | x0.393 | 0.428 | 0.494 | 83.5 | +20.0 | 2.393 | extracted: sensor_column; schematic: precharge, timing |
+| ff_hot | x1 | x1.000 | 0.867 | 1.000 | 63.5 | +0.0 | 2.337 | extracted: sensor_column; schematic: precharge, timing |
+| ff_hot | x2 | x2.317 | 1.711 | 1.973 | 49.5 | -14.0 | 2.307 | extracted: sensor_column; schematic: precharge, timing |
 
-The scaled paths were a resistor of 1.41 um with header fingers of 2.84 um (ss_cold, x0.5), 11.61 um and 0.34 um (ss_cold, x2), 1.58 um and 2.53 um (ff_hot, x0.5), and 9.25 um and 0.43 um (ff_hot, x2). The drawn header extracts as two fingers of 1 um, and each finger is scaled.
+In the first run the scaled paths were a resistor of 1.41 um with header fingers of 2.84 um (ss_cold, x0.5), 11.61 um and 0.34 um (ss_cold, x2), 1.58 um and 2.53 um (ff_hot, x0.5), and 9.25 um and 0.43 um (ff_hot, x2). The drawn header extracts as two fingers of 1 um, and each finger is scaled.
 
 The trip moves by 10 mV for each halving or doubling of the restore time at ss_cold, and by 14 to 20 mV at ff_hot. A faster edge raises the trip. At ff_hot an edge twice as fast puts the trip at 83.5 mV, above the 75 mV of the specification's trip_shift row. An edge twice as slow leaves it at 36.5 mV (ss_cold) and 49.5 mV (ff_hot), inside the row. The reset residue does not move with the edge, because it is taken when the restore starts.
 
@@ -35,7 +35,7 @@ An earlier run at commit f04038a, on the schematic of the first sensor cell (6.0
 
 ## Against the budget
 
-The architecture budgets the trip change over the corner spread of the restore slew at under 10 mV. No run varies the edge by that spread alone. On the extracted column the 50% restore time ranges from 0.858 ns (ff_hot) to 1.191 ns (ss_cold) over the locked corners (the x1 runs above), a ratio of 1.39, or 0.47 of a doubling. At the sweep's 10 to 20 mV per doubling that is 5 to 9 mV of trip change, under the budget but with little room. This is an estimate from two corners, assuming that the trip moves with the logarithm of the restore time, as the three points at each corner do.
+The architecture budgets the trip change over the corner spread of the restore slew at under 10 mV. No run varies the edge by that spread alone. On the extracted column the 50% restore time ranges from 0.867 ns (ff_hot) to 1.208 ns (ss_cold) over the locked corners (the x1 runs above), a ratio of 1.39, or 0.47 of a doubling. At the sweep's 10 to 20 mV per doubling that is 5 to 9 mV of trip change, under the budget but with little room. This is an estimate from two corners, assuming that the trip moves with the logarithm of the restore time, as the three points at each corner do.
 
 ## The header sets most of the restore time at ss_cold
 

@@ -12,13 +12,13 @@ make plots HEADROOM_RUN=build/signoff/midlife_sram/spec/data_headroom
 
 | Picture | Content | Made by |
 |---|---|---|
-| `sensor_column_layout.png` | the drawn sensor column | `make layout-plot` at commit 0a84ba5 |
-| `poll.png` | a requested poll: CLK, BUSY, RST with VDD_S, and q with qb of sensor 0 (P1 shifted by 100 mV, trips) and sensor 1 (unshifted) | the macro testbench at tt in the CI run of commit 89f8c15, then `make plots` |
+| `sensor_column_layout.png` | the drawn sensor column, hold header included | `make layout-plot` at commit cb1a115 |
+| `poll.png` | a requested poll: CLK, BUSY, RST with VDD_S, and q with qb of sensor 0 (P1 shifted by 100 mV, trips) and sensor 1 (unshifted) | the macro testbench at tt in the CI run of commit cb1a115, then `make plots` |
 | `poll_restore.png` | the same poll from the reset release to the end of the race | the same run |
 | `trip_probability.png` | trip probability against the P1 shift from the model, with the 200-sample fractions | the model testbench and report.json of the same run |
 | `trip_conditions.png` | trip shift against poll temperature and poll supply from the model | the model testbench of the same run |
 | `sensors_needed.png` | sensors needed against the precision wanted, at 98% confidence | the model testbench of the same run |
-| `headroom.png` | read SNM of a data cell against the shift of its stressed load at every corner, with the sensor's trip window and the trip shift of each corner | `signoff sim signoff/midlife_sram.toml data_headroom --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 0 -j 1` at commit 08250c4, then `make plots HEADROOM_RUN=` with that run's `spec/data_headroom` folder |
+| `headroom.png` | read SNM of a data cell against the shift of its stressed load at every corner, with the sensor's trip window and the trip shift of each corner | the data_headroom testbench in the same CI run, then `make plots HEADROOM_RUN=` with that run's `spec/data_headroom` folder |
 
 ## Model table
 
