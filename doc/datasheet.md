@@ -140,7 +140,7 @@ The curve is the model's. The points are the tripped fractions of the 200 mismat
 | 50 mV | 0.4022 | 0.40031 | 0.002 |
 | 70 mV | 0.9721 | 0.99250 | 0.020 |
 
-The model's trip sigma is 9.261 mV, 32% above the sigma of the 200 samples (7.037 mV), against the project's goal of 20%. Before the reset was released early and the hold header added, the samples gave 7.307 mV and the gap was 26%; the model itself moved by 0.03 mV. In hold the margins weigh the mismatch of each pull-down about 8 times more than the transient race does, so the model overstates the spread and the population figures below are conservative. The goal is listed as open. The model also leaves out mobility, width and length mismatch, which the mismatch samples include. By the PDK's coefficients (0.33% um of mobility for the PMOS, 4 nm of width and 2 nm of length) they move the drive of P2 by about 1.6% (one sigma), which is worth under 1 mV of threshold at the gm/ID of about 19.5 /V at which the race runs. That is an estimate from the coefficients and was not simulated alone.
+The model's trip sigma is 9.261 mV, 32% above the sigma of the 200 samples (7.037 mV), against the project's goal of 20%. Before the reset was released early and the hold header added, the samples gave 7.307 mV and the gap was 26%, while the model itself moved by 0.03 mV. In hold the margins weigh the mismatch of each pull-down about 8 times more than the transient race does, so the model overstates the spread and the population figures below are conservative. The goal is listed as open. The model also leaves out mobility, width and length mismatch, which the mismatch samples include. By the PDK's coefficients (0.33% um of mobility for the PMOS, 4 nm of width and 2 nm of length) they move the drive of P2 by about 1.6% (one sigma), which is worth under 1 mV of threshold at the gm/ID of about 19.5 /V at which the race runs. That is an estimate from the coefficients and was not simulated alone.
 
 ### Population
 
