@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import sensor_snm  # noqa: E402
-from midlife import bisect, first_read, netlist, snm, spice, start  # noqa: E402
+from midlife import bisect, first_read, netlist, poll_path, snm, spice, start  # noqa: E402
 
 CELL = 0
 LOW_MV, HIGH_MV, STEPS = 0.0, 128.0, 7
@@ -60,7 +60,6 @@ def logic_outputs(vdd, read):
 
 def circuit(run, cells, read):
     """The poll path of the macro with row 0 of the data array, driven as in a poll."""
-    wordlines = " ".join(f"wl{row}" for row in range(16))
     sources = []
     for name, (wave, buffer) in logic_outputs(run.vdd, read).items():
         sources.append(f"v{name} a{name} 0 {wave}")
@@ -73,8 +72,6 @@ def circuit(run, cells, read):
                  f"xprecharge{column} bl{column} blb{column} pre_n vdd precharge",
                  f"cbl{column} bl{column} vss 9f",
                  f"cblb{column} blb{column} vss 9f"]
-    access = [f"xaccess{row} vdd wl{row} vdd vss sg13_lv_nmos w=9.6u l=0.13u ng=32" for row in range(1, 16)]
-    data_start = " ".join(f"v(xcell{column}.q)=0 v(xcell{column}.qb)={run.vdd}" for column in range(16))
     saves = " ".join(f"v({SENSOR}{node})" for _, _, q, qb in cells for node in (q, qb))
     return f"""* first poll read testbench
 .include {run.header}
@@ -84,7 +81,7 @@ def circuit(run, cells, read):
 
 * Reduced deck: the poll path of the macro as in the core, with the logic's outputs
 * as sources through the harness's buffers. Row 0 of the data array is real cells
-* on precharged bitlines of 9 fF, without the other 15 cells' junctions; the other
+* on precharged bitlines of 9 fF, without the other 15 cells' junctions. The other
 * wordlines, SAE and WDEN carry kit devices of the data columns' gate width.
 
 vdd vdd 0 {run.vdd}
@@ -98,34 +95,20 @@ rclk clk_source clk 100
 {chr(10).join(sources)}
 
 * poll path, connected as in the core
-xtiming clk acc rd wr swr collapse reset wlen sae pre_n wden wden_s hdr_n hold_n dis rst vdd vss timing
-xdecoder row0 row1 row2 row3 wlen {wordlines} vdd vss row_decoder
-xsensor bl16 blb16 {wordlines} rst hdr_n hold_n dis vdd_s vdd vss sensor_slice
-xperiphery16 bl16 blb16 pre_n sae wden_s wd16 sout_sa vdd vss periphery
-xsout sout sout_sa vdd vss sg13g2_buf_2
-csout sout 0 5f
+{poll_path.blocks()}
 
 * wire loads as in the core
-{chr(10).join(f'cwl{row} wl{row} vss 8f' for row in range(16))}
-cwlen wlen vss 12f
-cpre pre_n vss 12f
-csae sae vss 12f
-cwden wden vss 12f
-cwdens wden_s vss 2f
+{poll_path.wire_loads()}
 
 * row 0 of the data array
 {chr(10).join(data)}
 
-* gate loads of the data columns
-{chr(10).join(access)}
-xsae_load_p vdd sae vdd vdd sg13_lv_pmos w=28.8u l=0.13u ng=16
-xsae_load_n vss sae vss vss sg13_lv_nmos w=20.8u l=0.13u ng=16
-xwden_load_p vdd wden vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
-xwden_load_n vss wden vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16
+* gate loads of the data columns on the other wordlines, SAE and WDEN
+{poll_path.gate_loads(range(1, 16), precharge=False)}
 
 * start from normal operation: sensors fresh, hold header on, DOUT latched low
 {start.fresh_sensors(SENSOR[:-1], cells, run.vdd)}
-.nodeset {data_start}
+{chr(10).join(start.data_cell(f'xcell{column}', run.vdd) for column in range(16))}
 {start.hold_flop('xtiming', run.vdd)}
 {start.sense_amp('xperiphery16.xsa', run.vdd)}
 

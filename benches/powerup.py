@@ -7,7 +7,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from midlife import cosim, logic_wave, macro_deck, netlist, powerup, spice  # noqa: E402
+from midlife import cosim, logic_wave, macro_deck, netlist, poll_path, powerup, spice  # noqa: E402
 
 RAMP = 10000.0          # ns, VDD from 0 to the corner's value
 RELEASE_DELAY = 1000.0  # ns, from the end of the ramp to RST_N rising
@@ -42,7 +42,6 @@ def clock(vdd):
 def deck(run, cells):
     words = " ".join
     held = ["ce", "we", "swe", "poll", "a0", "a1", "a2", "a3", "sdin"] + [f"d{b}" for b in range(16)]
-    wordlines = words(f"wl{row}" for row in range(16))
     logic_ports = words(["clk", "rst_n", "ce", "we", "swe", "poll", "a0", "a1", "a2", "a3"]
                         + [f"d{b}" for b in range(16)] + ["sdin", "sout_sa"]
                         + [f"row{b}" for b in range(4)] + ["acc", "rd", "wr", "swr"]
@@ -59,8 +58,6 @@ def deck(run, cells):
     for bit in range(16):
         data_loads.append(f"xdata_p{bit} vdd wd{bit} vdd vdd sg13_lv_pmos w=0.6u l=0.13u")
         data_loads.append(f"xdata_n{bit} vss wd{bit} vss vss sg13_lv_nmos w=0.3u l=0.13u")
-    wordline_loads = [f"xaccess{row} vdd wl{row} vdd vss sg13_lv_nmos w=9.6u l=0.13u ng=32"
-                      for row in range(16)]
     return f"""* midlife_sram power-up testbench
 .include {run.header}
 .include {run.netlist}
@@ -99,32 +96,13 @@ rclk clk_source clk 100
 xlogic {logic_ports} logic_cosim
 
 * poll path, connected as in the core
-xtiming clk acc rd wr swr collapse reset wlen sae pre_n wden wden_s hdr_n hold_n dis rst vdd vss timing
-xdecoder row0 row1 row2 row3 wlen {wordlines} vdd vss row_decoder
-xsensor bl16 blb16 {wordlines} rst hdr_n hold_n dis vdd_s vdd vss sensor_slice
-xperiphery16 bl16 blb16 pre_n sae wden_s wd16 sout_sa vdd vss periphery
-xsout sout sout_sa vdd vss sg13g2_buf_2
-csout sout 0 5f
+{poll_path.blocks()}
 
 * wire loads as in the core
-{chr(10).join(f'cwl{row} wl{row} vss 8f' for row in range(16))}
-cwlen wlen vss 12f
-cpre pre_n vss 12f
-csae sae vss 12f
-cwden wden vss 12f
-cwdens wden_s vss 2f
+{poll_path.wire_loads()}
 
 * gate loads of the 16 data columns
-* wordline: 32 access devices of 0.30 um, source and drain on precharged bitlines
-{chr(10).join(wordline_loads)}
-* PRE_N: 16 precharge units of 0.6, 0.6 and 0.4 um
-xpre_load vdd pre_n vdd vdd sg13_lv_pmos w=25.6u l=0.13u ng=16
-* SAE: 16 sense amplifiers, isolation and inverter PMOS 1.8 um, tail and inverter NMOS 1.3 um
-xsae_load_p vdd sae vdd vdd sg13_lv_pmos w=28.8u l=0.13u ng=16
-xsae_load_n vss sae vss vss sg13_lv_nmos w=20.8u l=0.13u ng=16
-* WDEN: 16 write drivers, inverter of 0.6 and 0.3 um
-xwden_load_p vdd wden vdd vdd sg13_lv_pmos w=9.6u l=0.13u ng=16
-xwden_load_n vss wden vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16
+{poll_path.gate_loads(range(16))}
 * write data: one write driver's data inverter on each bit
 {chr(10).join(data_loads)}
 

@@ -22,15 +22,7 @@ def read_runs(folder):
     """{corner: (trip shift in mV, netlists)} from the logs of make trip-budget."""
     runs = {}
     for corner in CORNERS:
-        log = pathlib.Path(folder) / f"{corner}.log"
-        if not log.is_file():
-            raise BudgetError(f"{log} is missing")
-        text = log.read_text()
-        figures, message = crossings.sim_figures(text, BENCH)
-        if message is not None:
-            raise BudgetError(f"{corner} failed: {message}")
-        if crossings.exit_status(text) != 0:
-            raise BudgetError(f"{corner}: signoff sim exited with an error")
+        figures = crossings.run_figures(pathlib.Path(folder) / f"{corner}.log", BENCH)
         kinds = crossings.netlist_kinds(pathlib.Path(folder) / corner)
         runs[corner] = (crossings.single(figures, "trip_shift_mv"), crossings.describe_kinds(kinds))
     return runs
@@ -66,19 +58,8 @@ def budget_table(runs):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m midlife.budget RUNS_FOLDER", file=sys.stderr)
-        return 2
-    folder = pathlib.Path(argv[0])
-    try:
-        text = "\n\n".join([crossings.commit_line(folder), budget_table(read_runs(folder))])
-    except (BudgetError, crossings.CrossingError) as error:
-        print(f"trip_budget: {error}", file=sys.stderr)
-        return 1
-    (folder / "table.md").write_text(text + "\n")
-    print(text)
-    return 0
+    return crossings.study_main(argv, "budget", "trip_budget",
+                                lambda folder: (budget_table(read_runs(folder)), 0), [BudgetError])
 
 
 if __name__ == "__main__":

@@ -86,6 +86,48 @@ def sim_figures(text, bench):
     return figures, None
 
 
+def run_figures(log, bench):
+    """Figures of one finished signoff sim run from its log, as sim_figures gives them.
+
+    A missing log, a run that failed or a non-zero exit status raises CrossingError.
+    """
+    log = pathlib.Path(log)
+    if not log.is_file():
+        raise CrossingError(f"{log} is missing")
+    text = log.read_text()
+    figures, message = sim_figures(text, bench)
+    if message is not None:
+        raise CrossingError(f"{log}: the run failed: {message}")
+    if exit_status(text) != 0:
+        raise CrossingError(f"{log}: signoff sim exited with an error")
+    return figures
+
+
+def study_main(argv, module, label, table, errors):
+    """Command line of a study's table: one argument, the runs folder.
+
+    table(folder) returns the markdown text and the count of runs that failed a
+    check of the study. The text, after the commit line, goes to folder/table.md.
+    Exits 2 on a wrong call, 1 on an error or a failed run, else 0.
+    """
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print(f"usage: python3 -m midlife.{module} RUNS_FOLDER", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(argv[0])
+    try:
+        body, failed = table(folder)
+        text = "\n\n".join([commit_line(folder), body])
+    except (CrossingError,) + tuple(errors) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    (folder / "table.md").write_text(text + "\n")
+    print(text)
+    if failed:
+        print(f"\n{label}: {failed} run(s) failed; table written to {folder / 'table.md'}")
+    return 1 if failed else 0
+
+
 def single(figures, name):
     """The one value of a figure that must have been printed once."""
     value = figures.get(name)

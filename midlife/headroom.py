@@ -1,9 +1,10 @@
 """Aging headroom of a data cell"""
 
 import math
-import os
 
 import numpy as np
+
+from midlife import snm
 
 MIN_POINTS = 20
 
@@ -27,44 +28,12 @@ def read_sweep(path):
     The first line must name the three columns. Raises HeadroomError on a missing,
     empty or garbled file.
     """
-    if not os.path.isfile(path):
-        raise HeadroomError(f"{path}: missing")
-    with open(path) as handle:
-        lines = [(number, line) for number, line in enumerate(handle.read().splitlines(), start=1)
-                 if line.strip()]
-    if not lines:
-        raise HeadroomError(f"{path}: empty")
-
-    # read the header of names
-    number, header = lines[0]
-    names = header.split()
-    if len(names) != 3 or any(_is_number(name) for name in names):
-        raise HeadroomError(f"{path}:{number}: expected a header of three vector names")
-
-    # read the data rows
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != 3:
-            raise HeadroomError(f"{path}:{number}: expected three columns, got {len(fields)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise HeadroomError(f"{path}:{number}: not a number: {line.strip()}") from None
-    if len(rows) < MIN_POINTS:
-        raise HeadroomError(f"{path}: {len(rows)} rows, at least {MIN_POINTS} needed")
-    data = np.array(rows)
+    data = snm.read_columns(path, 3, HeadroomError)
+    if len(data) < MIN_POINTS:
+        raise HeadroomError(f"{path}: {len(data)} rows, at least {MIN_POINTS} needed")
     if not np.all(np.isfinite(data)):
         raise HeadroomError(f"{path}: not every value is finite")
     return data[:, 0], data[:, 1], data[:, 2]
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def write_trip(bitline, q, qb, state, read_lobe):

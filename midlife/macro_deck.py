@@ -3,7 +3,7 @@
 import resource
 
 from midlife import cosim, netlist, spice
-from midlife.start import hold_flop
+from midlife import start as start_state
 
 PERIOD = 10.0          # ns, 100 MHz
 FIRST_EDGE = 5.0       # ns
@@ -77,27 +77,16 @@ def initial_state(text, vdd, columns=16, rows=16):
 
     # data cells at q = 0
     for column in range(columns):
-        for row in range(rows):
-            cell = f"xcore.xarray{column}.xcell{row}"
-            lines.append(f".ic v({cell}.q)=0 v({cell}.qb)={vdd}")
+        lines += [start_state.data_cell(f"xcore.xarray{column}.xcell{row}", vdd) for row in range(rows)]
 
     # sensors fresh, q high
     # Until the first clock edge the logic's outputs are 0, so the header holds VDD_S at
     # VDD with RST low, and each sensor keeps whichever state it starts in.
-    nodes = sensor_nodes(text, range(rows))
-    for q, qb in zip(nodes[0::2], nodes[1::2]):
-        lines.append(f".ic v({q})={vdd} v({qb})=0")
+    lines.append(start_state.fresh_sensors(SENSOR[:-1], netlist.find_p1(text), vdd))
 
-    # sense amplifiers of the data and sensor columns
-    # With SAE low the latch nodes follow the precharged bitlines, so they start at VDD.
-    # The output latch starts with DOUT low.
-    for column in range(columns + 1):
-        amplifier = f"xcore.xperiphery{column}.xsa"
-        lines.append(f".ic v({amplifier}.sense_t)={vdd} v({amplifier}.sense_c)={vdd} "
-                     f"v({amplifier}.hold)=0 v({amplifier}.hold_b)={vdd}")
-
-    # hold header's flop set, as in normal operation
-    lines.append(hold_flop("xcore.xtiming", vdd, card=".ic"))
+    # sense amplifiers of the data and sensor columns, and the hold header's flop
+    lines += [start_state.sense_amp(f"xcore.xperiphery{column}.xsa", vdd) for column in range(columns + 1)]
+    lines.append(start_state.hold_flop("xcore.xtiming", vdd))
     return "\n".join(lines)
 
 

@@ -36,15 +36,7 @@ def read_runs(folder):
     runs = {}
     for corner in CORNERS:
         for pattern, _ in PATTERNS:
-            log = pathlib.Path(folder) / corner / f"{pattern}.log"
-            if not log.is_file():
-                raise StartError(f"{log} is missing")
-            text = log.read_text()
-            figures, message = crossings.sim_figures(text, BENCH)
-            if message is not None:
-                raise StartError(f"{corner} {pattern} failed: {message}")
-            if crossings.exit_status(text) != 0:
-                raise StartError(f"{corner} {pattern}: signoff sim exited with an error")
+            figures = crossings.run_figures(pathlib.Path(folder) / corner / f"{pattern}.log", BENCH)
             run = {name: crossings.single(figures, name) for name in FIGURES}
             run_folder = pathlib.Path(folder) / corner / pattern
             run["cpu_s"] = cpu_seconds(run_folder)
@@ -69,21 +61,8 @@ def runs_table(runs):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m midlife.macro_start RUNS_FOLDER", file=sys.stderr)
-        return 2
-    folder = pathlib.Path(argv[0])
-    try:
-        table, failed = runs_table(read_runs(folder))
-        text = "\n\n".join([crossings.commit_line(folder), table])
-    except (StartError, crossings.CrossingError) as error:
-        print(f"macro_start: {error}", file=sys.stderr)
-        return 1
-    (folder / "table.md").write_text(text + "\n")
-    print(text)
-    print(f"\nmacro_start: {failed} run(s) with errors; table written to {folder / 'table.md'}")
-    return 1 if failed else 0
+    return crossings.study_main(argv, "macro_start", "macro_start",
+                                lambda folder: runs_table(read_runs(folder)), [StartError])
 
 
 if __name__ == "__main__":

@@ -133,15 +133,7 @@ def read_sweep(folder):
     runs = {}
     for corner in CORNERS:
         for factor in FACTORS:
-            log = pathlib.Path(folder) / corner / f"x{factor}.log"
-            if not log.is_file():
-                raise RestoreError(f"{log} is missing")
-            text = log.read_text()
-            figures, message = crossings.sim_figures(text, BENCH)
-            if message is not None:
-                raise RestoreError(f"{corner} x{factor} failed: {message}")
-            if crossings.exit_status(text) != 0:
-                raise RestoreError(f"{corner} x{factor}: signoff sim exited with an error")
+            figures = crossings.run_figures(pathlib.Path(folder) / corner / f"x{factor}.log", BENCH)
             runs[corner, factor] = {name: crossings.single(figures, name) for name in
                                     ("trip_shift_mv", "reset_residual_mv", "restore_half_ns",
                                      "path_scale")}
@@ -170,19 +162,8 @@ def sweep_table(runs):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m midlife.restore RUNS_FOLDER", file=sys.stderr)
-        return 2
-    folder = pathlib.Path(argv[0])
-    try:
-        text = "\n\n".join([crossings.commit_line(folder), sweep_table(read_sweep(folder))])
-    except (RestoreError, crossings.CrossingError) as error:
-        print(f"restore_sweep: {error}", file=sys.stderr)
-        return 1
-    (folder / "table.md").write_text(text + "\n")
-    print(text)
-    return 0
+    return crossings.study_main(argv, "restore", "restore_sweep",
+                                lambda folder: (sweep_table(read_sweep(folder)), 0), [RestoreError])
 
 
 if __name__ == "__main__":

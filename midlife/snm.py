@@ -97,39 +97,50 @@ def _run_length(flags):
     return int(stops[0]) if stops.size else int(flags.size)
 
 
-def read_curve(path):
-    """Two columns (forced input, output) as wrdata writes them with wr_vecnames.
+COUNT_WORDS = {2: "two", 3: "three"}
 
-    Lines that begin with # are skipped, and the first other line must be the
-    header of vector names.
+
+def read_columns(path, count, error=None):
+    """Rows of `count` numbers as wrdata writes them with wr_vecnames, as an array.
+
+    Lines that begin with # are skipped, and the first other line must be the header
+    of vector names. A missing, empty or garbled file raises `error` (CurveError
+    unless another exception class is given).
     """
+    error = error or CurveError
+    words = COUNT_WORDS.get(count, str(count))
     if not os.path.isfile(path):
-        raise CurveError(f"{path}: missing")
+        raise error(f"{path}: missing")
     with open(path) as handle:
         lines = [(number, line) for number, line in enumerate(handle.read().splitlines(), start=1)
                  if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
-        raise CurveError(f"{path}: empty")
+        raise error(f"{path}: empty")
 
     # Header of names
     number, header = lines[0]
     names = header.split()
-    if len(names) != 2 or any(_is_number(name) for name in names):
-        raise CurveError(f"{path}:{number}: expected a header of two vector names")
+    if len(names) != count or any(_is_number(name) for name in names):
+        raise error(f"{path}:{number}: expected a header of {words} vector names")
 
     # Data rows
     rows = []
     for number, line in lines[1:]:
         fields = line.split()
-        if len(fields) != 2:
-            raise CurveError(f"{path}:{number}: expected two columns, got {len(fields)}")
+        if len(fields) != count:
+            raise error(f"{path}:{number}: expected {words} columns, got {len(fields)}")
         try:
-            rows.append([float(fields[0]), float(fields[1])])
+            rows.append([float(field) for field in fields])
         except ValueError:
-            raise CurveError(f"{path}:{number}: not a number: {line.strip()}") from None
+            raise error(f"{path}:{number}: not a number: {line.strip()}") from None
     if not rows:
-        raise CurveError(f"{path}: no data rows")
-    data = np.array(rows)
+        raise error(f"{path}: no data rows")
+    return np.array(rows)
+
+
+def read_curve(path):
+    """Two columns (forced input, output) as wrdata writes them with wr_vecnames."""
+    data = read_columns(path, 2)
     return data[:, 0], data[:, 1]
 
 

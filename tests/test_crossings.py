@@ -100,6 +100,26 @@ class OtherLogs(unittest.TestCase):
             crossings.exit_status("")
 
 
+class RunFigures(unittest.TestCase):
+
+    def test_finished_run(self):
+        print("a finished sensor_trip run, expect trip 53.5 mV")
+        figures = crossings.run_figures(CASES / "sensor_trip_good.log", "sensor_trip")
+        self.assertEqual(crossings.single(figures, "trip_shift_mv"), 53.5)
+
+    def test_missing_failed_or_error_exit_fails(self):
+        print("a missing log, a failed run and an error exit, expect each to fail")
+        with self.assertRaisesRegex(crossings.CrossingError, "missing"):
+            crossings.run_figures(CASES / "no_such.log", "sensor_trip")
+        with self.assertRaisesRegex(crossings.CrossingError, "failed"):
+            crossings.run_figures(CASES / "sensor_trip_failed.log", "sensor_trip")
+        with tempfile.TemporaryDirectory() as folder:
+            log = pathlib.Path(folder) / "run.log"
+            log.write_text((CASES / "sensor_trip_good.log").read_text().replace("exit status 0", "exit status 1"))
+            with self.assertRaisesRegex(crossings.CrossingError, "exited with an error"):
+                crossings.run_figures(log, "sensor_trip")
+
+
 class Rows(unittest.TestCase):
 
     def test_rows_of_the_crossings_configuration(self):

@@ -134,14 +134,15 @@ class Deck(unittest.TestCase):
 class Start(unittest.TestCase):
 
     def test_flop_holds_one(self):
-        print("nodeset of the hold flop, expect Q and the slave's input high")
+        print("start of the hold flop, expect .ic with Q and the slave's input high")
         line = start.hold_flop("xtiming", 1.08)
+        self.assertTrue(line.startswith(".ic "))
         self.assertIn("v(xtiming.hold_q)=1.08", line)
         self.assertIn("v(xtiming.xhf.net5)=1.08", line)
         self.assertIn("v(xtiming.xhf.net1)=0", line)
 
     def test_flop_nets_exist_in_the_kit_cell(self):
-        print("nets of the nodeset, expect each in the kit's sg13g2_dfrbpq_1")
+        print("nets of the flop's start, expect each in the kit's sg13g2_dfrbpq_1")
         import os
         kit = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2"
         cells = kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -153,7 +154,7 @@ class Start(unittest.TestCase):
             self.assertRegex(body, rf"\s{net}\s")
 
     def test_fresh_sensors(self):
-        print("nodeset of 16 fresh sensors, expect q at VDD and qb at 0 for each")
+        print("start of 16 fresh sensors, expect one .ic with q at VDD and qb at 0 for each")
         line = start.fresh_sensors("xsensor.xcol", CELLS, VDD)
         self.assertEqual(len(re.findall(r"_q\)=1\.2", line)), 16)
         self.assertEqual(len(re.findall(r"_qb\)=0", line)), 16)

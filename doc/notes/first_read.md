@@ -34,4 +34,6 @@ Each row is one `signoff sim signoff/midlife_sram.toml first_read --corner CORNE
 
 The read did not move the trip by a bisection step at any corner in either design, and every read gave the bit that the cell settled in. The fault was the read margin: at fs_hot the cell was read at 38.94 mV of read SNM, below the 60 mV limit. The nominal trip of the sensor_trip testbench is unchanged by the fix at every corner (52.5, 46.5, 63.5, 41.5 and 58.5 mV), and the largest reset residue fell from 8.628 to 8.372 mV (ss_cold).
 
+The first version of the testbench started its sensors, data cells, hold flop and output latch with `.nodeset`. Its operating point falls back to gmin stepping at every corner (the logs of the CI run of commit cb1a115 show it), which drops nodesets, as the note on the defined start of the macro deck found for the macro deck. The testbench now starts them with `.ic` through the same functions as the macro deck (`midlife/start.py`). Run alone at sf_cold, the read deck gave the same STATE records and trip with both, and took 142 s of CPU with `.ic` against 136 s with nodesets. All five corners gave the figures of the table above to 0.1 mV (`signoff sim` of the working tree after commit 6f60106).
+
 The project's own rows first_read_snm (at least 60 mV), first_read_trip_move (at most one bisection step, 1 mV) and first_read_errors (none) keep the figures at every corner.
