@@ -111,17 +111,23 @@ def plot_poll(time, waves, rows, name, start, stop):
     return save(figure, name)
 
 
-def read_model(path):
-    """The model table, checked field by field."""
-    path = pathlib.Path(path)
+def json_table(path, what):
+    """The JSON object in path; a missing file, bad JSON or another JSON value fails."""
     if not path.is_file():
-        raise PlotError(f"model table {path} is missing")
+        raise PlotError(f"{what} {path} is missing")
     try:
         table = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise PlotError(f"{path}: not JSON ({error})") from None
     if not isinstance(table, dict):
         raise PlotError(f"{path}: the table must be a JSON object")
+    return table
+
+
+def read_model(path):
+    """The model table, checked field by field."""
+    path = pathlib.Path(path)
+    table = json_table(path, "model table")
 
     # check the probability curve
     shift = numbers(table, "shift_mv", path)
@@ -250,14 +256,7 @@ def read_headroom(folder):
     curves, limits = {}, set()
     for corner in HEADROOM_CORNERS:
         path = folder / corner / "headroom.json"
-        if not path.is_file():
-            raise PlotError(f"headroom table {path} is missing")
-        try:
-            table = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise PlotError(f"{path}: not JSON ({error})") from None
-        if not isinstance(table, dict):
-            raise PlotError(f"{path}: the table must be a JSON object")
+        table = json_table(path, "headroom table")
         if table.get("corner") != corner:
             raise PlotError(f"{path}: corner {table.get('corner')!r} in the folder of {corner}")
 
