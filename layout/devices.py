@@ -1,4 +1,4 @@
-"""Kit devices for the sensor column."""
+"""Kit devices for the drawn blocks."""
 
 import json
 import os

@@ -1,9 +1,6 @@
 """Sensor column layout."""
 
-import json
-import os
 import pathlib
-import subprocess
 import sys
 
 import gdstk
@@ -11,33 +8,19 @@ import gdstk
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from midlife import netlist  # noqa: E402
+from layout.draw import (GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, ACTIV_SPACE, M1_SPACE,  # noqa: E402
+                         M1_WIDTH, M2_SPACE, M2_WIDTH, NWELL_ENCLOSURE, NWELL_TO_NACTIV, PAD, POLY_PAD,
+                         PSD_ENCLOSURE, PSD_TO_TAP, TAP_NWELL, TAP_SIZE, label, layer_boxes, make_devices, place,
+                         poly_contact, rect, snap, tap, via1, via2, wire)
+from layout import draw  # noqa: E402
 
 SCHEMATIC = ROOT / "spice" / "sensor_column.spice"
-BUILD = ROOT / "build" / "layout"
+BUILD = draw.BUILD
 OUT = BUILD / "sensor_column.gds"
 ROWS = 16
 
 CELL_DEVICES = ("xp1", "xp2", "xn1", "xn2", "xa1", "xa2", "xr1", "xr2")
 COLUMN_DEVICES = ("xhdr", "xres", "xcap0", "xcap1", "xdis", "xhold")
-
-# Layers (GDS layer, datatype)
-ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
-METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
-DROPPED = {(40, 0)}  # the PCells' bulk pin marker, which Magic reads as a substrate cut
-
-# Rules used below (um)
-GRID = 0.005
-CONT_SIZE = 0.16
-M1_SPACE, M1_WIDTH = 0.18, 0.16
-VIA_SIZE, M2_WIDTH, M2_SPACE = 0.19, 0.30, 0.21
-ACTIV_SPACE, NWELL_ENCLOSURE, NWELL_TO_NACTIV = 0.21, 0.31, 0.31
-TAP_SIZE, TAP_NWELL = 0.35, 0.24
-PSD_ENCLOSURE, PSD_TO_TAP = 0.18, 0.03
-PAD = 0.31        # Metal1 around a contact or via
-POLY_PAD = 0.30   # GatPoly around a contact
 
 # Sensor cell plan, about the cell's centre
 DRAIN_Y = 0.55    # drain rows at -DRAIN_Y (q) and +DRAIN_Y (qb)
@@ -52,153 +35,16 @@ HEADER_GATE = 1.0     # header gate contact beyond the header
 HOLD_X = 1.9          # hold header's left end, its gate bar clear of the discharge gates
 
 
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
 # Schematic sizes
 
 def schematic_sizes(path=SCHEMATIC):
     """W, L (um) and fingers of every device that the layout draws, from the schematic."""
-    circuits = netlist.parse_subcircuits(pathlib.Path(path).read_text())
-    sizes = {}
-    for circuit, names in (("sensor_cell", CELL_DEVICES), ("sensor_column", COLUMN_DEVICES)):
-        if circuit not in circuits:
-            raise SystemExit(f"sensor_column: no .subckt {circuit} in {path}")
-        found = {instance: (model, parameters) for instance, _, model, parameters in circuits[circuit][1]}
-        for name in names:
-            if name not in found:
-                raise SystemExit(f"sensor_column: {circuit} has no device {name} in {path}")
-            model, parameters = found[name]
-            try:
-                width = netlist.spice_number(parameters["w"]) * 1e6
-                length = netlist.spice_number(parameters["l"]) * 1e6
-                fingers = int(netlist.spice_number(parameters.get("ng", "1")))
-            except (KeyError, netlist.NetlistError) as error:
-                raise SystemExit(f"sensor_column: {circuit} {name} has no usable w, l or ng: {error}")
-            sizes[name] = (model, snap(width), snap(length), fingers)
-    return sizes
-
-
-# Kit devices
-
-def pcell_of(model):
-    return {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}[model]
-
-
-def make_devices(sizes):
-    """Let the kit's PCells draw each device into build/layout/devices.gds, and read them back."""
-    BUILD.mkdir(parents=True, exist_ok=True)
-    wanted = {}
-    for name, (model, width, length, fingers) in sizes.items():
-        parameters = {"w": f"{width}u", "l": f"{length}u"}
-        if model != "rppd":
-            parameters["ng"] = str(fingers)
-        wanted[f"dev_{name}"] = [pcell_of(model), parameters]
-    spec = BUILD / "devices.json"
-    spec.write_text(json.dumps(wanted, indent=1))
-    python = os.environ.get("PYTHON_EXE") or sys.executable
-    subprocess.run([python, str(ROOT / "layout" / "devices.py"), str(spec), str(BUILD / "devices.gds")],
-                   check=True)
-    cells = {cell.name: cell for cell in gdstk.read_gds(str(BUILD / "devices.gds")).cells}
-    devices = {}
-    for name in sizes:
-        cell = cells[f"dev_{name}"]
-        cell.filter([layer for layer in DROPPED], remove=True)
-        cell.remove(*cell.labels)
-        devices[name] = Device(cell)
-    return devices
+    return draw.schematic_sizes(path, {"sensor_cell": CELL_DEVICES, "sensor_column": COLUMN_DEVICES})
 
 
 def resistor_pins(resistor):
     """Centres of the resistor's two Metal1 heads along its length."""
     return sorted({round((b[1] + b[3]) / 2, 3) for b in layer_boxes(resistor.cell, METAL1)})
-
-
-def layer_boxes(cell, layer):
-    boxes = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == layer]
-    return sorted({(round(a[0], 3), round(a[1], 3), round(b[0], 3), round(b[1], 3)) for a, b in boxes})
-
-
-class Device:
-    """A kit device cell in its own frame: W along y, gates vertical."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        activ = layer_boxes(cell, ACTIV) or layer_boxes(cell, GATPOLY)
-        self.x0 = min(b[0] for b in activ)
-        self.x1 = max(b[2] for b in activ)
-        self.y0 = min(b[1] for b in activ)
-        self.y1 = max(b[3] for b in activ)
-        self.gates = sorted({(b[0], b[2]) for b in layer_boxes(cell, GATPOLY) if b[1] < self.y0})
-        self.columns = sorted({round((b[0] + b[2]) / 2, 3) for b in layer_boxes(cell, METAL1)})
-
-    @property
-    def length(self):
-        return self.x1 - self.x0
-
-
-def place(target, device, origin, rotation=0):
-    """Place a device; rotation in quarter turns counter-clockwise. Returns the mapping of device points."""
-    target.add(gdstk.Reference(device.cell, origin, rotation * 1.5707963267948966))
-    cosine, sine = [(1, 0), (0, 1), (-1, 0), (0, -1)][rotation % 4]
-
-    def point(x, y):
-        return (snap(origin[0] + cosine * x - sine * y), snap(origin[1] + sine * x + cosine * y))
-    return point
-
-
-# Drawing helpers
-
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
-
-
-def box(cell, layer, x, y, width, height=None):
-    height = width if height is None else height
-    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def wire(cell, layer, points, width):
-    """Manhattan path as rectangles, ends extended by half the width."""
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        rect(cell, layer, min(xa, xb) - width / 2, min(ya, yb) - width / 2,
-             max(xa, xb) + width / 2, max(ya, yb) + width / 2)
-
-
-def poly_contact(cell, x, y):
-    box(cell, GATPOLY, x, y, POLY_PAD)
-    box(cell, CONT, x, y, CONT_SIZE)
-    box(cell, METAL1, x, y, PAD)
-
-
-def via1(cell, x, y, m2=True):
-    box(cell, VIA1, x, y, VIA_SIZE)
-    box(cell, METAL1, x, y, PAD)
-    if m2:
-        box(cell, METAL2, x, y, M2_WIDTH, 0.5)
-
-
-def via2(cell, x, y):
-    box(cell, VIA2, x, y, VIA_SIZE)
-    box(cell, METAL2, x, y, M2_WIDTH, 0.5)
-    box(cell, METAL3, x, y, 0.5, M2_WIDTH)
-
-
-def tap(cell, x, y, kind):
-    """Well tap (n) or substrate tap (p), one contact, Metal1 pad."""
-    box(cell, ACTIV, x, y, TAP_SIZE)
-    box(cell, CONT, x, y, CONT_SIZE)
-    box(cell, METAL1, x, y, PAD)
-    if kind == "p":
-        box(cell, PSD, x, y, TAP_SIZE + 2 * PSD_ENCLOSURE)
-
-
-def label(cell, layer, text, x, y, width, height):
-    box(cell, layer, x, y, width, height)
-    box(cell, PIN[layer], x, y, width, height)
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
 # Sensor cell
@@ -498,7 +344,7 @@ def main():
     print("sensor_column: sizes from " + str(SCHEMATIC.relative_to(ROOT)), flush=True)
     for name, (model, width, length, fingers) in sizes.items():
         print(f"  {name:6s} {model:13s} w={width:g} l={length:g} ng={fingers}")
-    devices = make_devices(sizes)
+    devices = make_devices(sizes, "sensor_column")
     plan = Plan(devices)
     library = gdstk.Library("sensor_column", unit=1e-6, precision=1e-9)
     for device in devices.values():
