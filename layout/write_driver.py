@@ -8,7 +8,7 @@ import gdstk
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from layout.draw import (ACTIV_SPACE, GATPOLY, METAL1, METAL2, METAL3, NWELL, M1_WIDTH, M2_WIDTH, PAD,  # noqa: E402
+from layout.draw import (GATPOLY, METAL1, METAL2, METAL3, NWELL, M1_WIDTH, M2_WIDTH, PAD,  # noqa: E402
                          TAP_NWELL, TAP_SIZE, label, make_devices, place, poly_contact, rect, snap, tap, via1, via2,
                          wire)
 from layout import draw  # noqa: E402
@@ -31,6 +31,7 @@ DEVICES = tuple(name for half in HALVES.values() for pair in half.values() for n
 # Column plan (um), shared with the precharge so that the two blocks stack
 CENTRE = 0.8          # inverter gates from the centre line
 PITCH = 1.02          # gate to gate, diffusions 0.21 apart
+COLUMN = 0.255        # gate centre to either contact column of a one-finger 0.13 um device
 EDGE_MARGIN = 0.335   # outermost diffusion to the block edge
 BOTTOM = -0.5         # block edge below the VSS rail
 RAIL = 0.4
@@ -47,7 +48,7 @@ def gate_x(index):
 
 def bitline_x():
     """Bitline of the bl half: over the outer column of the pull-down."""
-    return snap(gate_x(COLUMNS.index("pull")) - PITCH / 4)
+    return snap(gate_x(COLUMNS.index("pull")) - COLUMN)
 
 
 def half_width(devices=None):
@@ -82,7 +83,7 @@ class Plan:
         self.top = snap(self.vdd + TAP_SIZE / 2 + TAP_NWELL + 0.05)
         self.edge = half_width(devices)
         self.bitline = bitline_x()
-        self.output = snap(gate_x(0) + PITCH / 4)
+        self.output = snap(gate_x(0) + COLUMN)
 
 
 def put(cell, device, x, y):
