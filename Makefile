@@ -22,9 +22,10 @@ generated: deps
 check-generated: generated tables
 	git diff --exit-code -- spice/levels/core.spice sizing/tables
 
-# Sensor column layout, drawn from the schematic's sizes
+# Drawn blocks, each from its schematic's sizes
+DRAWN := sensor_column precharge write_driver
 layout: deps
-	$(PYTHON) layout/sensor_column.py
+	for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
 
 # Picture of the layout for the documents
 layout-plot: layout
