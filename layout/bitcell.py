@@ -9,7 +9,7 @@ import gdstk
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from layout.draw import (ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, CONT_SIZE,  # noqa: E402
+from layout.draw import (CONT, GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, CONT_SIZE,  # noqa: E402
                          M1_SPACE, M1_WIDTH, M2_SPACE, M2_WIDTH, NWELL_ENCLOSURE, NWELL_TO_NACTIV, POLY_PAD,
                          PSD_ENCLOSURE, TAP_NWELL, TAP_SIZE, VIA_SIZE, box, label, make_devices, place, rect,
                          snap, tap, via1, via2, wire)
@@ -29,7 +29,6 @@ HEIGHT = 4.97
 # Rules not in the shared helpers (um)
 POLY_SPACE, POLY_TO_ACTIV, POLY_ENDCAP = 0.18, 0.07, 0.18
 CONT_ON_POLY_TO_ACTIV = 0.14
-PSD_TO_NGATE = 0.30
 VIA_PAD = VIA_SIZE + 2 * 0.01, VIA_SIZE + 2 * 0.05   # Metal1 around a via, side and end
 WORDLINE_PAD = 0.36, 0.26   # Metal1 over the wordline contact, at least 0.09 um2
 TAP_Y = 1.9       # substrate taps, below and above the centre
@@ -50,7 +49,7 @@ class Plan:
     def __init__(self, devices):
         load, pulldown, access = (devices[k] for k in ("xpl_q", "xpd_q", "xpa_q"))
         for name, device in devices.items():
-            if device.gates[0][1] - device.gates[0][0] < 0.13 - 1e-6 or len(device.gates) != 1:
+            if len(device.gates) != 1:
                 raise SystemExit(f"bitcell: {name} must have one finger")
 
         # share one n-well strip, loads centred in it
