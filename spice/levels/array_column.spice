@@ -1,5 +1,7 @@
 * One data column of 16 cells
 
+* The bitlines' wiring is in the drawn cells, which abut along the column.
+
 .subckt array_column bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 xcell0 bl blb wl0 vdd vss bitcell
 xcell1 bl blb wl1 vdd vss bitcell
@@ -17,8 +19,4 @@ xcell12 bl blb wl12 vdd vss bitcell
 xcell13 bl blb wl13 vdd vss bitcell
 xcell14 bl blb wl14 vdd vss bitcell
 xcell15 bl blb wl15 vdd vss bitcell
-
-* Metal2 over 16 cells of 2.5 um at 0.2 fF/um
-cwire_bl  bl  vss 8f
-cwire_blb blb vss 8f
 .ends
