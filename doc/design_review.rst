@@ -172,3 +172,16 @@ shows it, or the part that will. Figures come from the runs named in the README.
        its source run, and says that DOUT changes during a poll.
      - ``make -j3 trip-budget`` (commit ff37034) and the model and sensor_trip figures of
        CI run of commit cb1a115.
+   * - S9
+     - The sensor loads sat at different distances from the n-well edge: P1's outer channel
+       edge at the minimum enclosure of 0.31 um, P2 0.54 um in. The kit's models have no
+       well-proximity or diffusion-stress terms, so a threshold offset between P1 and P2,
+       which the trip follows almost one for one, would show in no simulation.
+     - every sensor's silicon trip moved by an unmodelled offset
+     - Both loads are centred in the well strip, which is as wide as P1 plus 1 um on each
+       side: every channel edge of P1 is 1.000 um and of P2 1.115 um from the nearest well
+       edge, with the same diffusion ends and poly neighbours (the note on the sensor loads
+       and the n-well edge).
+     - Distances measured on the flattened GDS; signoff's drc and lvs, the kit's KLayout LVS
+       and ``make node-balance`` (0.027 fF) on the new drawing, and every sensor row at every
+       corner in the CI run of commit b3aa7e5.
