@@ -2,11 +2,15 @@
 
 midlife_sram is a 16-word by 16-bit synchronous SRAM macro in IHP SG13G2 for the line buffer of an automotive image sensor. A 17th column holds 16 NBTI aging sensors, one per row. Each sensor is an asymmetric 8T cell whose widened load PMOS (P1) ages under stress while the macro is powered. A poll collapses the sensor rail VDD_S, resets both nodes of every sensor, restores VDD_S with a defined edge, holds it at VDD with a second header once the race is decided, and reads the column through the normal precharge and sense amplifiers. A sensor whose P1 has shifted by about 50 mV powers up the other way and reads as tripped. Every block uses sg13_lv devices from 1.08 to 1.32 V and -40 to 105 C.
 
-The macro exists as transistor schematics with its control logic, and the sensor column is drawn, checked and extracted. Every bench that simulates the sensor column simulates its extracted netlist. The control logic goes through the kit's stock OpenROAD flow, and a Python model of the sensor population gives the trip probability and the precision of a population of sensors. The datasheet (`doc/datasheet.md`) describes the pins, the access timing, the poll, the trip model and how to use the sensors.
+The macro exists as transistor netlists with its control logic. The sensor column, the data cell, the precharge and the write driver are drawn, checked and extracted, and every bench that simulates them simulates their extracted netlists. The sense amplifier, the row decoder and the timing block are still schematics. The control logic goes through the kit's stock OpenROAD flow, and a Python model of the sensor population gives the trip probability and the precision of a population of sensors. The datasheet (`doc/datasheet.md`) describes the pins, the access timing, the poll, the trip model and how to use the sensors.
 
 ![Sensor column layout](doc/plots/sensor_column_layout.png)
 
-The picture shows the drawn sensor column (`layout/sensor_column.py`, 1374.1 um²): the 16 sensor rows, and below them the VDD_S capacitor, the restore header (left) and the hold header (right) in one n-well, the p-poly restore resistor and the discharge device. The picture is made by `make layout-plot`.
+The picture shows the drawn sensor column (`layout/sensor_column.py`, 1374.1 um²): the 16 sensor rows, and below them the VDD_S capacitor, the restore header (left) and the hold header (right) in one n-well, the p-poly restore resistor and the discharge device. Both loads of every sensor sit on the centre line of the n-well strip, each channel edge at least 1 um from the well's edge (the note on the sensor loads and the n-well edge).
+
+![Data-path layout](doc/plots/data_path_layout.png)
+
+The second picture shows, at one scale, the drawn data cell (`layout/bitcell.py`), the precharge (`layout/precharge.py`) and the write driver (`layout/write_driver.py`). Both pictures are made by `make layout-plot`.
 
 `signoff` is the tool that signs the macro off, and only a last line of SIGNOFF PASS from it is signed off.
 
@@ -48,7 +52,7 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 Every figure below comes from one run, the CI run of commit cb1a115 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF OPEN for `signoff/midlife_sram.toml`, so it is not signed off, and SIGNOFF PASS for `signoff/sensor_column.toml`. A limit is the specification's unless the row is marked as the project's own.
 
-The Source column says what was simulated. Extracted means that the sensor column is its extracted netlist (devices and wiring capacitance from the drawn column), with every other block of the testbench as schematic. Schematic means that no extracted block is in the testbench. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
+The Source column says what was simulated. Extracted, followed by letters, lists the drawn blocks that the testbench simulates as extracted netlists (devices and wiring capacitance from the drawing): S the sensor column, D the data cell, P the precharge and W the write driver. Every other block of that testbench (the sense amplifier, the row decoder, the timing block) is its schematic. Schematic means that no extracted block is in the testbench. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
 
 | Row | Limit | Figure | Worst corner | Status | Source |
 |---|---|---|---|---|---|
@@ -143,8 +147,8 @@ The project needs these tools on the PATH:
 | `signoff` | the project's sign-off command. It runs every bench at every corner and judges each figure against the specification's limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is in `signoff/pending`. |
 | ngspice 45 | every analog bench, with the PSP and resistor models that the PDK compiles for OSDI |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic bench, and the logic inside the ngspice benches through d_cosim |
-| Python 3 with NumPy, matplotlib, gdstk and the klayout module | bench scripts, measurements, the sizing tables, the trip model, the datasheet plots (`make plots`), and the layout script, which places the kit's PCells |
-| KLayout | the layout picture (`make layout-plot`) and the kit's own LVS (`make kit-lvs`) |
+| Python 3 with NumPy, matplotlib, gdstk and the klayout module | bench scripts, measurements, the sizing tables, the trip model, the datasheet plots (`make plots`), and the layout scripts, which place the kit's PCells |
+| KLayout | the layout pictures (`make layout-plot`) and the kit's own LVS (`make kit-lvs`) |
 | GNU make, git, patch | the Makefile, the check of generated files and the planted faults |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD, Yosys and KLayout | the flow testbench of the control logic (`make flow`), described in the note on the stock OpenROAD flow of the control logic |
 
@@ -194,7 +198,7 @@ Four make targets run studies that CI does not. Each uses a configuration in `st
 
 Every target fails when a run fails. `make crossings` also fails when a row is missed, and `make macro-start` when a run reports a bit or spare error. At commit 58705cf every crossing row was met, the first_read rows included (the lowest sensor read SNM 89.57 mV and the lowest first-read SNM 86.49 mV, both at ff_hot_low, the highest reset residue 8.798 mV at ss_cold_high), and the four macro runs at the cold corners gave 0 bit errors, 0 spare errors and an exact TRIP. At commit 765ff7a the trip moved by 10 mV at ss_cold and 14 to 20 mV at ff_hot for each halving or doubling of the restore time. At commit ff37034 the trip moved by -5.0 to +3.0 mV with the MOS corner and by -1.0 to +1.0 mV with the passives. The notes and the datasheet hold the tables.
 
-Three more targets work on the drawn column: `make extract` writes the extracted netlist to `build/extracted/`, `make node-balance` prints the wiring capacitance of each sensor's q and qb from it, and `make kit-lvs` runs the kit's own KLayout LVS.
+Three more targets work on the drawn sensor column: `make extract` writes the extracted netlist to `build/extracted/`, `make node-balance` prints the wiring capacitance of each sensor's q and qb from it, and `make kit-lvs` runs the kit's own KLayout LVS.
 
 ## Documents
 
