@@ -5,22 +5,23 @@
 * is low, and SAE turns them off so the latch does not have to move the 20 fF bitlines.
 * A sense node left at ground is recharged from the precharged bitline when SAE falls.
 * mos_ss_cold pmos L=0.13 VGS=1.08: 105 uA/um, 63 uA
-xiso_t sense_t sae bl  vdd sg13_lv_pmos w=0.6u l=0.13u
-xiso_c sense_c sae blb vdd sg13_lv_pmos w=0.6u l=0.13u
+* Each matched pair below is drawn as two fingers per device in common centroid (ABBA).
+xiso_t sense_t sae bl  vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
+xiso_c sense_c sae blb vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
 
 * latch, L=0.26 for matching: NMOS sigma VT 3.9 mV um / sqrt(0.26 um2) = 7.6 mV, PMOS
 * 2.2 mV um / sqrt(0.13 um2) = 6.1 mV, so both pairs together give an offset sigma of
 * 14 mV against a bitline split of over 1 V when SAE fires
 * The PMOS are a sixth as strong as the NMOS, so they do not hold up the falling node.
 * mos_ss_cold nmos L=0.26 VGS=1.08: 209 uA/um; pmos L=0.26 VGS=1.08: 65 uA/um
-xlatch_pt sense_t sense_c vdd  vdd sg13_lv_pmos w=0.5u l=0.26u
-xlatch_pc sense_c sense_t vdd  vdd sg13_lv_pmos w=0.5u l=0.26u
-xlatch_nt sense_t sense_c tail vss sg13_lv_nmos w=1.0u l=0.26u
-xlatch_nc sense_c sense_t tail vss sg13_lv_nmos w=1.0u l=0.26u
+xlatch_pt sense_t sense_c vdd  vdd sg13_lv_pmos w=0.5u l=0.26u ng=2
+xlatch_pc sense_c sense_t vdd  vdd sg13_lv_pmos w=0.5u l=0.26u ng=2
+xlatch_nt sense_t sense_c tail vss sg13_lv_nmos w=1.0u l=0.26u ng=2
+xlatch_nc sense_c sense_t tail vss sg13_lv_nmos w=1.0u l=0.26u ng=2
 
-* tail, as wide as one latch NMOS
+* tail, as wide as one latch NMOS, two fingers about the centre line
 * mos_ss_cold nmos L=0.13 VGS=1.08: 206 uA/um, 206 uA
-xtail     tail    sae     vss  vss sg13_lv_nmos w=1.0u l=0.13u
+xtail     tail    sae     vss  vss sg13_lv_nmos w=1.0u l=0.13u ng=2
 
 * SAE complement, unit inverter into the four gating inputs below (two unit loads)
 * inverter_ss_cold x1 FO2: 70 ps rise, 73 ps fall
