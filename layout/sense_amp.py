@@ -28,7 +28,7 @@ JOINED = {"nor_p": ("xreset_p1", "xreset_p2", "xset_p1", "xset_p2"),
           "nor_n": ("xreset_n1", "xreset_n2", "xset_n1", "xset_n2"),
           "hold_p": ("xhold_p1", "xhold_p2", "xholdb_p1", "xholdb_p2"),
           "hold_n": ("xhold_n1", "xhold_n2", "xholdb_n1", "xholdb_n2")}
-SINGLE = {"tail": "xtail", "saeb_p": "xsaeb_p", "saeb_n": "xsaeb_n", "out_p": "xout_p", "out_n": "xout_n"}
+SINGLE = {"saeb_p": "xsaeb_p", "saeb_n": "xsaeb_n", "out_p": "xout_p", "out_n": "xout_n"}
 
 # Floor plan (um), symmetric about x = 0
 HALF_WIDTH = 2.7      # the n-well reaches 1 um past the outermost matched channel
@@ -38,6 +38,7 @@ GATE_X = 1.465        # centre of each two-finger logic cell
 STRAP_END = 1.955     # both sense-node straps end here
 WELL_MARGIN = 1.1     # matched channels from the n-well edge, above and below
 GATE_END, POLY_GAP = 0.18, 0.07
+SAE_RISER = 0.2   # poly joining the two SAE bars
 STRAP = PAD        # straps as tall as the via pads on them, to leave no notches
 TRACK_GAP = 0.2   # contact pads in a gate gap from the rows' Metal1
 OVERLAP = 0.05    # wires start this far inside a device's own Metal1
@@ -77,6 +78,10 @@ def drawn_cells(sizes):
         cells[name] = (model, snap(2 * width), length, 2)
     for name, device in SINGLE.items():
         cells[name] = sizes[device]
+    model, width, length, fingers = sizes["xtail"]
+    if fingers != 2:
+        raise SystemExit(f"sense_amp: xtail needs ng=2 for its two mirrored fingers, has {fingers}")
+    cells["tail"] = (model, snap(width / fingers), length, 1)
     return cells
 
 
@@ -188,7 +193,7 @@ def core(cell, devices):
     # join the isolation gates in a poly bar, contacted to SAE on both sides
     bar_top = inner_r.poly_bottom
     bar_bottom = snap(bar_top - 0.35)
-    rect(cell, GATPOLY, -edges[2] - iso_length / 2, bar_bottom, edges[2] + iso_length / 2, bar_top + 0.01)
+    rect(cell, GATPOLY, -HALF_WIDTH, bar_bottom, HALF_WIDTH, bar_top + 0.01)
     sae_y = snap((bar_top + bar_bottom) / 2 - 0.025)
     for side in (-1, 1):
         poly_contact(cell, side * 1.05, sae_y)
@@ -245,6 +250,16 @@ def core(cell, devices):
         gate_contact(cell, placed, inner, t_y)
     for placed, outer in ((n_l, 0), (n_r, 1)):
         gate_contact(cell, placed, outer, c_y)
+
+    # run every gate to both straps, so that each sense node's poly ends look alike at top and bottom
+    for placed, outer in ((p_l, 0), (p_r, 1)):
+        x0, x1 = placed.gates[outer]
+        rect(cell, GATPOLY, x0, placed.poly_top - 0.01, x1, t_y)
+        box(cell, GATPOLY, (x0 + x1) / 2, t_y, POLY_PAD)
+    for placed, inner in ((n_l, 1), (n_r, 0)):
+        x0, x1 = placed.gates[inner]
+        rect(cell, GATPOLY, x0, c_y, x1, placed.poly_bottom + 0.01)
+        box(cell, GATPOLY, (x0 + x1) / 2, c_y, POLY_PAD)
     strap(cell, METAL1, -STRAP_END, STRAP_END, t_y)
     strap(cell, METAL1, -STRAP_END, STRAP_END, c_y)
     p_c, p_src, p_t = p_r.columns
@@ -286,26 +301,27 @@ def core(cell, devices):
     via1(cell, TAP_X, c_y)
     ends["tap_top"] = tap_top
 
-    # latch NMOS sources to the tail device
-    tail_strap = snap(c_y - PAD / 2 - 0.18 - PAD / 2 - 0.03)
-    tail_top = snap(tail_strap - STRAP / 2 - 0.2)
-    tail_at = Placed(cell, tail, 0, tail_top)
+    # tail fingers under an SAE poly bar that mirrors the isolation bar about the latch
+    tail_bar_top = snap(c_y - (bar_bottom - t_y))
+    tail_bar_bottom = snap(tail_bar_top - (bar_top - bar_bottom))
+    rect(cell, GATPOLY, -HALF_WIDTH, tail_bar_bottom, HALF_WIDTH, tail_bar_top)
+    tail_top = snap(tail_bar_bottom - GATE_END)
+    tail_x = snap(n_src - (tail.columns[-1] - (tail.x0 + tail.x1) / 2))
+    tail_l, tail_r = Placed(cell, tail, -tail_x, tail_top), Placed(cell, tail, tail_x, tail_top)
+
+    # latch NMOS sources straight down to the outer tail columns
     for side in (-1, 1):
         via1(cell, side * n_src, n_r.middle)
-        via1(cell, side * n_src, tail_strap)
-        m2_path(cell, [(side * n_src, n_r.middle), (side * n_src, tail_strap)])
-    strap(cell, METAL1, -n_src, n_src, tail_strap)
-    column(cell, tail_at.columns[1], tail_top - OVERLAP, tail_strap)
+        via1(cell, side * n_src, tail_r.middle)
+        m2_path(cell, [(side * n_src, n_r.middle), (side * n_src, tail_r.middle)])
+    m2_path(cell, [(-n_src, tail_r.middle), (n_src, tail_r.middle)])
 
-    # tail gates in a poly bar, contacted to SAE from the Metal3 line through the centre
-    tail_bar_top = tail_at.poly_bottom
-    tail_bar = snap(tail_bar_top - 0.175)
-    rect(cell, GATPOLY, tail_at.gates[0][0], tail_bar - 0.175, tail_at.gates[1][1], tail_bar_top + 0.01)
-    poly_contact(cell, 0, tail_bar)
-    stack(cell, 0, tail_bar)
-    rect(cell, METAL3, -0.15, tail_bar, 0.15, sae_y)
-    ends["tail_bar"] = (tail_bar - 0.175, tail_bar)
-    ends["tail_vss"] = (tail_at.columns[0], tail_at.columns[2], tail_at.bottom)
+    # join both SAE bars with poly at the block's edges, where a neighbour's bars abut
+    for side in (-1, 1):
+        rect(cell, GATPOLY, side * HALF_WIDTH, tail_bar_bottom, side * (HALF_WIDTH - SAE_RISER), bar_top)
+    rect(cell, GATPOLY, -HALF_WIDTH, bar_bottom, HALF_WIDTH, bar_top)
+    ends["tail_bar"] = tail_bar_bottom
+    ends["tail_vss"] = (-tail_r.columns[0], tail_r.columns[0], tail_r.bottom)
     return ends
 
 
@@ -315,10 +331,10 @@ def logic(cell, devices, ends):
     nor_p, nor_n, hold_p, hold_n = (devices[k] for k in ("nor_p", "nor_n", "hold_p", "hold_n"))
     saeb_p, saeb_n, out_p, out_n = (devices[k] for k in ("saeb_p", "saeb_n", "out_p", "out_n"))
     tail_left, tail_right, tail_bottom = ends["tail_vss"]
-    bar_bottom, tail_bar = ends["tail_bar"]
+    bar_bottom = ends["tail_bar"]
 
-    # first vss rail, substrate taps beside the tail
-    vss1 = snap(bar_bottom - 0.025 - 0.18 - 0.15)
+    # first vss rail, its substrate taps clear of the tail gates
+    vss1 = snap(tail_bottom - 0.3 - 0.355 - 0.02)
     rect(cell, METAL1, -HALF_WIDTH, vss1 - RAIL / 2, HALF_WIDTH, vss1 + RAIL / 2)
     for x in (tail_left, tail_right):
         column(cell, x, vss1, tail_bottom + OVERLAP)
@@ -339,7 +355,7 @@ def logic(cell, devices, ends):
         for (na, nb), (pa, pb) in zip(n_row.gates, p_row.gates):
             rect(cell, GATPOLY, min(na, pa), p_row.poly_top - 0.01, max(nb, pb), n_row.poly_bottom + 0.01)
 
-    # SAE complement's gate from the tail's poly bar
+    # SAE complement's gate from the tail's poly bar, between the tail fingers
     gate = inv_n.gates[0]
     rect(cell, GATPOLY, gate[0], inv_n.poly_top - 0.01, gate[1], bar_bottom + 0.01)
 
