@@ -23,7 +23,7 @@ check-generated: generated tables
 	git diff --exit-code -- spice/levels/core.spice sizing/tables
 
 # Drawn blocks, each from its schematic's sizes
-DRAWN := sensor_column bitcell precharge write_driver
+DRAWN := sensor_column bitcell precharge write_driver sense_amp
 layout: deps
 	for block in $(DRAWN); do $(PYTHON) layout/$$block.py || exit 1; done
 

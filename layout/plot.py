@@ -18,7 +18,7 @@ LAYERS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/
 COLUMN_VIEWS = ((-9.5, -15.5, 9.5, 10.5, 560, 770), (None, None, None, None, 300, 770))
 
 # Data path: every block at one scale, side by side
-DATA_PATH = ("bitcell", "precharge", "write_driver")
+DATA_PATH = ("bitcell", "precharge", "write_driver", "sense_amp")
 PIXELS_PER_UM = 60
 MARGIN_UM = 0.5
 
