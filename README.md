@@ -181,6 +181,22 @@ CPU times are of one thread, from the CI run of commit cb1a115 on 8 cores. Wall 
 
 The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro testbench took 8,482 s, about 53% of the job's CPU time. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench, and the first_read and data_headroom testbenches were added. The CI run of commit be3a5d1 had taken 55.5 minutes and 324 minutes of CPU.
 
+## Drawn blocks
+
+Each drawn block has its own script in `layout/`, which reads W, L and fingers from the block's schematic, lets the kit's PCells draw the devices and places and wires them with gdstk. `make layout` runs them all, and each block has a configuration of kind analog in `signoff/` with the five corners, one row on that block alone and a planted LVS fault.
+
+| Block | Area from signoff (um²) | Tile (um) | Row of its own configuration |
+|---|---|---|---|
+| sensor_column | 1374.1 | 15.22 wide, 16 rows of 4.97 and the foot | column_read_snm |
+| bitcell | 19.894 (with rails and taps past the tile edge) | 2.72 x 4.97 | hold_snm |
+| precharge | 27.738 | 9.20 x 3.02 | precharge_imbalance |
+| write_driver | 60.904 | 9.20 x 6.62 | write_margin |
+| sense_amp | 89.91 | 5.40 x 16.65 | sense_amp_offset_sigma (30 samples at tt) |
+
+The data cell's height is the sensor column's row pitch, so the wordlines of a row line up on Metal3. Its tile is 13.52 um² a bit, about 3.9 times the kit's own SRAM bitcell (about 3.5 um² a bit, drawn to the foundry's memory rules). The 16 x 17 array with its sensor column takes 3460.7 um² of data cells and 1374.1 um² of sensor column, 17.78 um² a bit. The periphery of 17 columns (precharge, write driver and sense amplifier) adds 3035.4 um², 11.16 um² a bit. The periphery blocks are wider than the data cell (9.20 and 5.40 against 2.72 um), so they do not yet fit under the array at its pitch, and the jog of the bitlines between them is an estimate in `spice/levels/periphery.spice` (5 um). The other wires that no drawn block holds are estimates too: 5 um of each wordline from its driver and about 60 um of each control line along the periphery (`spice/levels/make_core.py`).
+
+The drawn sense amplifier has a systematic offset of -22.2 to -25.1 mV over the corners (-0.1 mV on the schematic), because its common-centroid pairs give sense_t and sense_c unequal wiring (the note on the sense amplifier's wiring offset). Its offset sigma over 30 mismatch samples at tt is 9.67 mV. The bitline split at SAE is at least 1090.9 mV (ss_cold, column testbench with schematic blocks), more than six times the sigma (58 mV) plus the systematic offset. The macro's testbenches still simulate the sense amplifier's schematic. These figures come from the sense amplifier's own sign-off run on the commit that drew it (75f6a9d) and from `signoff sim` runs of the column testbench.
+
 ## Aging headroom of the data cells
 
 The data_headroom testbench (`benches/data_headroom.py`) shifts the threshold of the stressed load of a data cell from 0 to 600 mV and finds where its hold SNM, read SNM and write trip voltage reach their limits. It divides the first of these shifts by the sensor's nominal trip shift, which it bisects itself at the same corner with the functions of `benches/sensor_trip.py`. The datasheet's section on the aging headroom of the data cells gives the definitions, the limits and the curve, and the rows above give the figures of the CI run.
