@@ -182,6 +182,7 @@ shows it, or the part that will. Figures come from the runs named in the README.
        side: every channel edge of P1 is 1.000 um and of P2 1.115 um from the nearest well
        edge, with the same diffusion ends and poly neighbours (the note on the sensor loads
        and the n-well edge).
-     - Distances measured on the flattened GDS; signoff's drc and lvs, the kit's KLayout LVS
-       and ``make node-balance`` (0.027 fF) on the new drawing, and every sensor row at every
-       corner in the CI run of commit b3aa7e5.
+     - Open. The centred drawing passed drc, lvs, the kit's KLayout LVS and
+       ``make node-balance`` (0.027 fF), but the sensor_trip bisection stopped at ss_cold with
+       "timestep too small" in the CI run of commit b3aa7e5, so the earlier drawing is
+       restored and the item is in the pending list.

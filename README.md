@@ -2,11 +2,11 @@
 
 midlife_sram is a 16-word by 16-bit synchronous SRAM macro in IHP SG13G2 for the line buffer of an automotive image sensor. A 17th column holds 16 NBTI aging sensors, one per row. Each sensor is an asymmetric 8T cell whose widened load PMOS (P1) ages under stress while the macro is powered. A poll collapses the sensor rail VDD_S, resets both nodes of every sensor, restores VDD_S with a defined edge, holds it at VDD with a second header once the race is decided, and reads the column through the normal precharge and sense amplifiers. A sensor whose P1 has shifted by about 50 mV powers up the other way and reads as tripped. Every block uses sg13_lv devices from 1.08 to 1.32 V and -40 to 105 C.
 
-The macro exists as transistor netlists with its control logic. The sensor column, the data cell, the precharge and the write driver are drawn, checked and extracted, and every bench that simulates them simulates their extracted netlists. The sense amplifier, the row decoder and the timing block are still schematics. The control logic goes through the kit's stock OpenROAD flow, and a Python model of the sensor population gives the trip probability and the precision of a population of sensors. The datasheet (`doc/datasheet.md`) describes the pins, the access timing, the poll, the trip model and how to use the sensors.
+The macro exists as transistor netlists with its control logic. The sensor column, the data cell, the precharge, the write driver and the sense amplifier are drawn and checked, each with its own sign-off configuration. The macro's testbenches simulate the sensor column, the data cell and the write driver as extracted netlists, and the precharge, the sense amplifier, the row decoder and the timing block as schematics (the pending list gives the reasons). The control logic goes through the kit's stock OpenROAD flow, and a Python model of the sensor population gives the trip probability and the precision of a population of sensors. The datasheet (`doc/datasheet.md`) describes the pins, the access timing, the poll, the trip model and how to use the sensors.
 
 ![Sensor column layout](doc/plots/sensor_column_layout.png)
 
-The picture shows the drawn sensor column (`layout/sensor_column.py`, 1374.1 um²): the 16 sensor rows, and below them the VDD_S capacitor, the restore header (left) and the hold header (right) in one n-well, the p-poly restore resistor and the discharge device. Both loads of every sensor sit on the centre line of the n-well strip, each channel edge at least 1 um from the well's edge (the note on the sensor loads and the n-well edge).
+The picture shows the drawn sensor column (`layout/sensor_column.py`, 1374.1 um²): the 16 sensor rows, and below them the VDD_S capacitor, the restore header (left) and the hold header (right) in one n-well, the p-poly restore resistor and the discharge device. A drawing with both loads of every sensor on the centre line of the n-well strip, each channel edge at least 1 um from the well's edge, stopped the trip bisection at ss_cold, so it is not in the project yet (the note on the sensor loads and the n-well edge).
 
 ![Data-path layout](doc/plots/data_path_layout.png)
 
@@ -52,7 +52,7 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 Every figure below comes from one run, the CI run of commit cb1a115 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF OPEN for `signoff/midlife_sram.toml`, so it is not signed off, and SIGNOFF PASS for `signoff/sensor_column.toml`. A limit is the specification's unless the row is marked as the project's own.
 
-The Source column says what was simulated. Extracted, followed by letters, lists the drawn blocks that the testbench simulates as extracted netlists (devices and wiring capacitance from the drawing): S the sensor column, D the data cell, P the precharge and W the write driver. Every other block of that testbench (the sense amplifier, the row decoder, the timing block) is its schematic. Schematic means that no extracted block is in the testbench. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
+The Source column says what was simulated. Extracted, followed by letters, lists the drawn blocks that the testbench simulates as extracted netlists (devices and wiring capacitance from the drawing): S the sensor column, D the data cell and W the write driver. Every other block of that testbench (the precharge, the sense amplifier, the row decoder, the timing block) is its schematic. Schematic means that no extracted block is in the testbench. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
 
 | Row | Limit | Figure | Worst corner | Status | Source |
 |---|---|---|---|---|---|
