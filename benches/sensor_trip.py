@@ -7,7 +7,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from midlife import bisect, netlist, spice  # noqa: E402
+from midlife import bisect, netlist, spice, start  # noqa: E402
 
 FIXED_CELL = 0
 LOW_MV, HIGH_MV, STEPS = 0.0, 128.0, 7
@@ -45,6 +45,10 @@ xreset reset reset_source vdd vss sg13g2_buf_2
 xtiming clk vss vss vss vss collapse reset wlen sae pre_n wden wden_s hdr_n hold_n dis rst vdd vss timing
 xprecharge bl blb pre_n vdd precharge
 xsen bl blb {wordlines} rst hdr_n hold_n dis vdd_s vdd vss sensor_slice
+
+* Every sensor starts fresh (q high), as in the macro. Left to the operating point, the
+* sixteen latches at ss_cold can stop it with "timestep too small" for some shifts.
+{start.fresh_sensors('xsen.xcol', cells, run.vdd)}
 
 .options method=gear
 .save v(vdd_s) v(hdr_n) v(rst) v(dis) {saves}

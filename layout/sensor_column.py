@@ -24,8 +24,10 @@ COLUMN_DEVICES = ("xhdr", "xres", "xcap0", "xcap1", "xdis", "xhold")
 
 # Sensor cell plan, about the cell's centre
 DRAIN_Y = 0.55    # drain rows at -DRAIN_Y (q) and +DRAIN_Y (qb)
-RISER_X = 0.50    # each node rises to the other row's gate at -RISER_X (q) and +RISER_X (qb)
-P_EDGE = 0.15     # inner edge of each load; a wider P1 grows towards its own riser, not the other node
+RISER_X = 0.55    # each node rises to the other row's gate at -RISER_X (q) and +RISER_X (qb)
+# Both loads sit on the centre line, every channel edge at least LOAD_WELL from the n-well
+# edge, because the kit's models have no well-proximity term to show a shift from a near edge.
+LOAD_WELL = 1.0
 GATE_OVERHANG, POLY_SPACE = 0.18, 0.18
 
 # Foot plan
@@ -55,7 +57,7 @@ class Plan:
     def __init__(self, devices):
         p1, p2, n1, n2, a1, r1 = (devices[k] for k in ("xp1", "xp2", "xn1", "xn2", "xa1", "xr1"))
         widest_load = max(d.y1 - d.y0 for d in (p1, p2))
-        self.nwell = snap(max(widest_load - P_EDGE, P_EDGE) + NWELL_ENCLOSURE)
+        self.nwell = snap(widest_load / 2 + LOAD_WELL)
         self.n_edge = snap(self.nwell + NWELL_TO_NACTIV + 0.05)
 
         # find the lowest source diffusion, then the boundary tap below it
@@ -94,7 +96,7 @@ def draw_half(cell, devices, names, plan):
     load, pulldown, access, reset = (devices[k] for k in names)
 
     # place load, pull-down and reset device in one row
-    load_at = place(cell, load, (P_EDGE - load.y1, -DRAIN_Y + load.columns[0]), rotation=3)
+    load_at = place(cell, load, (-(load.y0 + load.y1) / 2, -DRAIN_Y + load.columns[0]), rotation=3)
     down_at = place(cell, pulldown, (-plan.n_edge - pulldown.y1, -DRAIN_Y + pulldown.columns[0]), rotation=3)
     reset_at = place(cell, reset, (plan.reset, -DRAIN_Y + reset.columns[0]), rotation=3)
     load_source_y = load_at(load.columns[-1], 0)[1]
@@ -110,13 +112,13 @@ def draw_half(cell, devices, names, plan):
 
     # join the drains, rise to the other gate, reach the access drain
     reset_drain_x = reset_at(0, (reset.y0 + reset.y1) / 2)[0]
-    rect(cell, METAL1, reset_drain_x - M1_WIDTH / 2, -DRAIN_Y - M1_WIDTH / 2, P_EDGE, -DRAIN_Y + M1_WIDTH / 2)
+    rect(cell, METAL1, reset_drain_x - M1_WIDTH / 2, -DRAIN_Y - M1_WIDTH / 2, 0, -DRAIN_Y + M1_WIDTH / 2)
     wire(cell, METAL1, [(-RISER_X, -DRAIN_Y), (-RISER_X, -gate_y)], M1_WIDTH)
     access_drain_x = plan.access + access.columns[-1]
     wire(cell, METAL1, [(-RISER_X, DRAIN_Y), (access_drain_x, DRAIN_Y)], M1_WIDTH)
 
     # tie the sources to VDD_S and VSS
-    rect(cell, METAL1, P_EDGE - (load.y1 - load.y0), load_source_y - M1_WIDTH / 2, P_EDGE,
+    rect(cell, METAL1, -(load.y1 - load.y0) / 2, load_source_y - M1_WIDTH / 2, (load.y1 - load.y0) / 2,
          load_source_y + M1_WIDTH / 2)
     via1(cell, 0, load_source_y)
     reset_source = reset_at(reset.columns[-1], (reset.y0 + reset.y1) / 2)
