@@ -42,11 +42,20 @@ foreach value 0 1
   let half = supply / 2
   set half_v = $&half
   let split = v(xcell.q) - v(xcell.qb)
-  meas tran probe_cross when split=0 cross=1
   meas tran probe_wl_fall when v(wl)=$half_v fall=1
-  let margin = probe_wl_fall - probe_cross
+
+  * A cell that ends the run holding its old value was not written, so its crossing is taken
+  * at the end of the run and the margin comes out negative.
+  let finish = length(split) - 1
+  if split[0] * split[finish] < 0
+    meas tran probe_cross when split=0 cross=1
+    let cross_time = probe_cross
+  else
+    let cross_time = time[finish]
+  end
+  let margin = probe_wl_fall - cross_time
   let margin_min = min(margin_min, margin)
-  let cross_max = max(cross_max, probe_cross - 2.0e-9)
+  let cross_max = max(cross_max, cross_time - 2.0e-9)
   let margin_ps = 1e12 * margin
   if $value = 0
     echo "write_zero_margin_ps = $&margin_ps"
