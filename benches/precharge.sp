@@ -3,13 +3,15 @@ Precharge equalisation after a write at 100 MHz
 .param cyc=10n edge=100p
 .param wl_on=2.0n wl_off=5.0n pre_off=0.3n pre_on=5.3n
 
-* Bitline load of one column, 23 fF on each line: 12.7 fF of the schematic array column
+* Bitline load of one column, 24 fF on each line: 12.7 fF of the schematic array column
 * (8 fF of wire and the 16 cells' access junctions, measured with the bitline
 * capacitance deck, the largest over the corners), 8.8 fF of the write driver and sense
-* amplifier schematics with WDEN and SAE low, and 1 fF of periphery wire. The figure is an
-* estimate until the drawn bitcell and periphery replace it. The stand-in pull-downs below
-* add their own junctions again, so the load errs high by about 1 fF.
-.param cbit=23f
+* amplifier schematics with WDEN and SAE low, and 2.4 fF of wiring that the drawn write
+* driver's extraction puts on each bitline. The precharge and the write driver stand at
+* the data cell's pitch, so no jog to the array is counted. The figure is an estimate
+* until the drawn array and sense amplifier replace it. The stand-in pull-downs below add
+* their own junctions again, so the load errs high by about 1 fF.
+.param cbit=24f
 
 vsup vdd 0 {vdd}
 

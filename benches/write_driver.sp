@@ -6,10 +6,12 @@ Write driver writing a data cell at 100 MHz
 .param wl_on=2.0n wl_off=5.0n data_on=1.0n
 .param value=0
 
-* Bitline load as in the precharge testbench (23 fF each, an estimate), and one data cell
+* Bitline load as in the precharge testbench (24 fF each, an estimate), and one data cell
 * from its schematic, which stands in as the load that the driver must overpower. The
-* cell's access junctions are already part of the 23 fF, so the load errs high by about 0.3 fF.
-.param cbit=23f
+* cell's access junctions, the write driver's own wiring and its pull-down's drain are
+* already part of the 24 fF and come again from the cell and the extracted driver, so the
+* load errs high by about 3 fF.
+.param cbit=24f
 
 vsup vdd 0 {vdd}
 
