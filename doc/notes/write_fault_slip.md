@@ -13,4 +13,4 @@ The write driver's configuration plants a slip in its schematic, which the layou
 
 The wordline stays high for 3 ns, and a driver ten times weaker still writes the cell within a nanosecond. With the pull-downs at l=13u the bitline being written rises above VDD as the pull-down's large gate is charged (1.73 V at 3 ns, schematic) and is still at 1.55 V at 4.9 ns (extracted), while the cell reads the other bitline low, so the cell keeps its value. The fault therefore types the pull-downs' length as 13u.
 
-With the cell unwritten, the bench's crossing measurement found nothing and signoff reported the row as not measured. The bench now takes the crossing at the end of the run when the cell ends the run with its old value, so an unwritten cell gives a negative margin. In the faulted copy the layout script draws pull-downs 13.68 um long, the block grows past its column, and LVS still matches. The `signoff run` of commit 2919d16 reports the fault pull_length caught by write_margin, with -1000 ps at all five corners.
+With the cell unwritten, the bench's crossing measurement found nothing and signoff reported the row as not measured. The bench now takes the crossing at the end of the run when the cell ends the run with its old value, so an unwritten cell gives a negative margin. In the faulted copy the layout script draws pull-down diffusions 13.68 um long, the block grows past its column, and LVS still matches. The `signoff run` of commit 2919d16 reports the fault pull_length caught by write_margin, with -1000 ps at all five corners.
