@@ -10,4 +10,11 @@ DATA now runs up the centre line on Metal4 and DATA_B on Metal3, and each reache
 | DATA_B | 0.129 fF | 0.209 fF |
 | all wiring | 2.396 fF | 2.415 fF |
 
-A swing of DATA now moves the bitlines apart by about 18 mV. Most of what is left comes from the data inverter's input and the bl second input, whose gates and contacts sit on the bl side. The macro bench has not been run on this drawing.
+A swing of DATA now moves the bitlines apart by about 18 mV on 24 fF. Most of what is left comes from the two second inputs of the NOR2, which carry DATA beside bl and DATA_B beside blb, and from the data inverter on the bl side. The column bench shows it 1.9 ns after the edges where DATA changes (`signoff sim signoff/midlife_sram.toml column --corner tt,ss_cold --samples 0` at commit f3d2034):
+
+| Drawing | read_start_imbalance_mv at tt | at ss_cold |
+|---|---|---|
+| 9.2 um write driver, commit 9dc50fd | 0.359 | not run |
+| write driver at the data cell's pitch | 10.157 | 9.097 |
+
+In the column bench DATA changes only in write cycles, where the imbalance does no harm. In the macro it can change before a read, and about 10 mV then stands against a bitline split of at least 1034 mV at SAE (column bench, ss_cold). The macro bench has not been run on this drawing.
