@@ -6,10 +6,12 @@ Write driver writing a data cell at 100 MHz
 .param wl_on=2.0n wl_off=5.0n data_on=1.0n
 .param value=0
 
-* Bitline load as in the precharge testbench (23 fF each, an estimate), and one data cell
+* Bitline load as in the precharge testbench (24 fF each, an estimate), and one data cell
 * from its schematic, which stands in as the load that the driver must overpower. The
-* cell's access junctions are already part of the 23 fF, so the load errs high by about 0.3 fF.
-.param cbit=23f
+* cell's access junctions, the write driver's own wiring and its pull-down's drain are
+* already part of the 24 fF and come again from the cell and the extracted driver, so the
+* load errs high by about 3 fF.
+.param cbit=24f
 
 vsup vdd 0 {vdd}
 
@@ -42,11 +44,20 @@ foreach value 0 1
   let half = supply / 2
   set half_v = $&half
   let split = v(xcell.q) - v(xcell.qb)
-  meas tran probe_cross when split=0 cross=1
   meas tran probe_wl_fall when v(wl)=$half_v fall=1
-  let margin = probe_wl_fall - probe_cross
+
+  * A cell that ends the run holding its old value was not written, so its crossing is taken
+  * at the end of the run and the margin comes out negative.
+  let finish = length(split) - 1
+  if split[0] * split[finish] < 0
+    meas tran probe_cross when split=0 cross=1
+    let cross_time = probe_cross
+  else
+    let cross_time = time[finish]
+  end
+  let margin = probe_wl_fall - cross_time
   let margin_min = min(margin_min, margin)
-  let cross_max = max(cross_max, probe_cross - 2.0e-9)
+  let cross_max = max(cross_max, cross_time - 2.0e-9)
   let margin_ps = 1e12 * margin
   if $value = 0
     echo "write_zero_margin_ps = $&margin_ps"
