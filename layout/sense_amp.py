@@ -9,7 +9,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from layout.draw import (GATPOLY, METAL1, METAL2, METAL3, NWELL, PSD, M1_WIDTH,  # noqa: E402
-                         M2_WIDTH, POLY_PAD, PAD, VIA2, VIA_SIZE, box, label, layer_boxes, make_devices, place, poly_contact, rect,
+                         M2_SPACE, M2_WIDTH, POLY_PAD, PAD, VIA2, VIA_SIZE, box, label, layer_boxes, make_devices, place, poly_contact, rect,
                          snap, tap, via1, via2)
 from layout import draw  # noqa: E402
 
@@ -35,7 +35,6 @@ HALF_WIDTH = 2.7      # the n-well reaches 1 um past the outermost matched chann
 BITLINE_X = 0.55      # bl at -BITLINE_X, blb at +BITLINE_X
 TAP_X = 2.1           # Metal2 drops of the sense nodes, and of set and reset, beside the latch
 GATE_X = 1.465        # centre of each two-finger logic cell
-STRAP_END = 1.955     # both sense-node straps end here
 WELL_MARGIN = 1.1     # matched channels from the n-well edge, above and below
 GATE_END, POLY_GAP = 0.18, 0.07
 SAE_RISER = 0.2   # poly joining the two SAE bars
@@ -43,6 +42,12 @@ STRAP = PAD        # straps as tall as the via pads on them, to leave no notches
 TRACK_GAP = 0.2   # contact pads in a gate gap from the rows' Metal1
 OVERLAP = 0.05    # wires start this far inside a device's own Metal1
 VDD_X = 0.8       # Metal3 joining the well's vdd line to the logic rail
+ROW_GAP = 0.45    # isolation bar to latch PMOS, and latch NMOS to tail bar
+GATE_CONTACT = 0.275  # latch gate contacts from their island's source, clear of the drain columns
+LANE_PITCH = 0.51
+JOG = 0.16        # isolation drains step to the latch drains just above the PMOS
+FLAT_PAD = 0.5    # Metal2 of a via on a horizontal Metal2 line
+SHIELD_TIE = 0.4
 RAIL = PAD
 
 
@@ -168,16 +173,31 @@ def m1_path(cell, points, width=STRAP):
 
 
 # Sense core: isolation, latch and tail
+#
+# Every matched pair is interdigitated (ABAB) with the sense_t finger first in each island, so the
+# core mirrored about x = 0 with sense_t and sense_c exchanged is the same core: whatever sense_t
+# meets at x, sense_c meets at -x. The two sense straps are the one exception, one lane apart.
+
+def flat_via1(cell, x, y):
+    """Via1 with its Metal2 pad along a horizontal Metal2 line."""
+    via1(cell, x, y, m2=False)
+    box(cell, METAL2, x, y, FLAT_PAD, M2_WIDTH)
+
+
+def check_mirror(name, sense_t, sense_c):
+    if any(abs(t + c) > 0.001 for t, c in zip(sense_t, sense_c)):
+        raise SystemExit(f"sense_amp: the {name} of sense_t and sense_c are not mirror images: {sense_t}, {sense_c}")
+
 
 def core(cell, devices):
     iso, latch_p, latch_n, tail = (devices[k] for k in ("iso", "latch_p", "latch_n", "tail"))
     ends = {}
 
-    # bit-line straps under the entry of bl and blb
-    bl_y, blb_y = -0.3, -0.8
+    # bit-line straps above the isolation row, bl on Metal1 and blb on Metal2
+    bl_y, blb_y = -0.28, -0.8
     iso_top = -1.25
 
-    # isolation row, ABBA: [t A bl] [blb B c] | [c B blb] [bl A t]
+    # isolation row, ABAB: [t A bl] [blb B c] | [t A bl] [blb B c]
     iso_length = iso.gates[0][1] - iso.gates[0][0]
     gap = 2 * POLY_GAP + iso_length
     inner_l, inner_r = mirrored_row(cell, iso, gap / 2, iso_top)
@@ -187,8 +207,11 @@ def core(cell, devices):
     for x in edges:
         for side in (-1, 1):
             dummy(cell, side * x - iso_length / 2, side * x + iso_length / 2, inner_r.poly_bottom, inner_r.poly_top)
-    c_x, blb_x = inner_r.columns
-    bl_x, t_iso_x = outer_r.columns
+    t_iso = (outer_l.columns[0], inner_r.columns[0])
+    bl_iso = (outer_l.columns[1], inner_r.columns[1])
+    blb_iso = (outer_r.columns[0], inner_l.columns[0])
+    check_mirror("isolation drains", t_iso, (outer_r.columns[1], inner_l.columns[1]))
+    iso_bottom = inner_r.bottom
 
     # join the isolation gates in a poly bar, contacted to SAE on both sides
     bar_top = inner_r.poly_bottom
@@ -201,32 +224,31 @@ def core(cell, devices):
     rect(cell, METAL3, -HALF_WIDTH, sae_y - 0.15, HALF_WIDTH, sae_y + 0.15)
     ends["sae"] = sae_y
 
-    # bl and blb straps, each joining its two sources
-    strap(cell, METAL1, -bl_x - M1_WIDTH / 2, bl_x + M1_WIDTH / 2, bl_y)
-    strap(cell, METAL1, -blb_x - M1_WIDTH / 2, blb_x + M1_WIDTH / 2, blb_y)
-    for side in (-1, 1):
-        column(cell, side * bl_x, iso_top - OVERLAP, bl_y)
-        column(cell, side * blb_x, iso_top - OVERLAP, blb_y)
-    via1(cell, -BITLINE_X, bl_y)
-    via1(cell, BITLINE_X, blb_y)
+    # bl joins its sources on Metal1, blb on Metal2 below it
+    strap(cell, METAL1, min(bl_iso) - M1_WIDTH / 2, max(bl_iso) + M1_WIDTH / 2, bl_y)
+    for x in bl_iso:
+        column(cell, x, iso_top - OVERLAP, bl_y)
+    for x in blb_iso:
+        column(cell, x, iso_top - OVERLAP, blb_y)
+        flat_via1(cell, x, blb_y)
+    strap(cell, METAL2, min(blb_iso) - FLAT_PAD / 2, max(blb_iso) + FLAT_PAD / 2, blb_y, M2_WIDTH)
+    flat_via1(cell, -BITLINE_X, bl_y)
     rect(cell, METAL2, -BITLINE_X - M2_WIDTH / 2, bl_y, -BITLINE_X + M2_WIDTH / 2, 0)
     rect(cell, METAL2, BITLINE_X - M2_WIDTH / 2, blb_y, BITLINE_X + M2_WIDTH / 2, 0)
 
-    # sense_c of the isolation row: both drains over the centre dummy, down on Metal2
-    c_link = inner_r.middle
-    strap(cell, METAL1, -c_x, c_x, c_link)
-    via1(cell, 0, c_link)
-
-    # sense_t strap above the latch PMOS, sense_c strap of the PMOS drains just below it
-    t_y = snap(bar_bottom - 0.18 - POLY_PAD / 2 - 0.02)
-    c_mini_y = snap(t_y - PAD / 2 - 0.18 - STRAP / 2 - 0.02)
-    p_top = snap(c_mini_y - STRAP / 2 - 0.2)
-
-    # latch rows, ABBA: [t A src B c] | [c B src A t]; P and N islands share their centres
+    # latch rows, ABAB: [t A src B c] [t A src B c]; P and N islands share their centres
+    p_top = snap(bar_bottom - ROW_GAP)
     p_length = latch_p.gates[0][1] - latch_p.gates[0][0]
     centre = snap(p_length / 2 + POLY_GAP + (latch_p.x1 - latch_p.x0) / 2)
     p_l, p_r = Placed(cell, latch_p, -centre, p_top), Placed(cell, latch_p, centre, p_top)
-    n_top = snap(p_r.bottom - 2 * WELL_MARGIN)
+
+    # between the rows: vdd line, sense_t lane, sense_c lane, and a vdd shield so both lanes see alike
+    vdd_y = snap(p_r.bottom - 0.55)
+    t_lane = snap(vdd_y - LANE_PITCH)
+    c_lane = snap(t_lane - LANE_PITCH)
+    shield_y = snap(c_lane - LANE_PITCH)
+    well_bottom = snap((t_lane + c_lane) / 2)
+    n_top = snap(min(shield_y - M2_WIDTH / 2 - M2_SPACE, well_bottom - WELL_MARGIN))
     n_l, n_r = Placed(cell, latch_n, -centre, n_top), Placed(cell, latch_n, centre, n_top)
     n_gap = snap(centre - (latch_n.x1 - latch_n.x0) / 2 - p_length / 2)
     p_end = snap(centre + (latch_p.x1 - latch_p.x0) / 2 + POLY_GAP + p_length / 2)
@@ -234,7 +256,7 @@ def core(cell, devices):
     if abs(p_end - n_end) > 0.001:
         raise SystemExit("sense_amp: the latch rows' end dummies do not line up")
     for x in (-p_end, 0, p_end):
-        for row in (p_r, n_r):
+        for row in (p_l, n_l):
             dummy(cell, x - p_length / 2, x + p_length / 2, row.poly_bottom, row.poly_top)
     implant_over(cell, p_l, p_r)
 
@@ -244,65 +266,51 @@ def core(cell, devices):
             (pa, pb), (na, nb) = p_row.gates[index], n_row.gates[index]
             rect(cell, GATPOLY, min(pa, na), n_row.poly_top - 0.01, max(pb, nb), p_row.poly_bottom + 0.01)
 
-    # inner fingers (B, gate sense_t) contacted on the sense_t strap, outer (A, gate sense_c) below
-    c_y = snap(n_r.bottom - 0.18 - PAD / 2 - 0.02)
-    for placed, inner in ((p_l, 1), (p_r, 0)):
-        gate_contact(cell, placed, inner, t_y)
-    for placed, outer in ((n_l, 0), (n_r, 1)):
-        gate_contact(cell, placed, outer, c_y)
+    # sense_t drains (P, N, isolation) and gate contacts, left island first
+    t_drains = ((p_l.columns[0], n_l.columns[0], t_iso[0]), (p_r.columns[0], n_r.columns[0], t_iso[1]))
+    t_gates = (snap(p_l.columns[1] + GATE_CONTACT), snap(p_r.columns[1] + GATE_CONTACT))
+    check_mirror("latch drains", [x for drain in t_drains for x in drain[:2]],
+                 [p_r.columns[2], n_r.columns[2], p_l.columns[2], n_l.columns[2]])
+    check_mirror("latch gates", t_gates, (snap(p_r.columns[1] - GATE_CONTACT), snap(p_l.columns[1] - GATE_CONTACT)))
 
-    # run every gate to both straps, so that each sense node's poly ends look alike at top and bottom
-    for placed, outer in ((p_l, 0), (p_r, 1)):
-        x0, x1 = placed.gates[outer]
-        rect(cell, GATPOLY, x0, placed.poly_top - 0.01, x1, t_y)
-        box(cell, GATPOLY, (x0 + x1) / 2, t_y, POLY_PAD)
-    for placed, inner in ((n_l, 1), (n_r, 0)):
-        x0, x1 = placed.gates[inner]
-        rect(cell, GATPOLY, x0, c_y, x1, placed.poly_bottom + 0.01)
-        box(cell, GATPOLY, (x0 + x1) / 2, c_y, POLY_PAD)
-    strap(cell, METAL1, -STRAP_END, STRAP_END, t_y)
-    strap(cell, METAL1, -STRAP_END, STRAP_END, c_y)
-    p_c, p_src, p_t = p_r.columns
-    n_c, n_src, n_t = n_r.columns
-    strap(cell, METAL1, -p_c - M1_WIDTH / 2, p_c + M1_WIDTH / 2, c_mini_y)
-    via1(cell, 0, c_mini_y)
-    m2_path(cell, [(0, c_link), (0, c_mini_y)])
-    for side in (-1, 1):
-        column(cell, side * t_iso_x, t_y, inner_r.bottom + OVERLAP)
-        column(cell, side * p_t, p_top - OVERLAP, t_y)
-        column(cell, side * p_c, p_top - OVERLAP, c_mini_y)
-        column(cell, side * n_c, c_y, n_r.bottom + OVERLAP)
+    # draw sense_t, then the same at -x as sense_c, each with its own lane
+    tap_top = n_r.middle
+    for sign, lane in ((1, t_lane), (-1, c_lane)):
+        for p_x, n_x, iso_x in ((sign * a, sign * b, sign * c) for a, b, c in t_drains):
+            column(cell, iso_x, p_top + JOG, iso_bottom + OVERLAP)
+            rect(cell, METAL1, min(iso_x, p_x) - M1_WIDTH / 2, p_top - OVERLAP, max(iso_x, p_x) + M1_WIDTH / 2,
+                 p_top + JOG)
+            column(cell, p_x, n_r.middle, p_r.bottom + OVERLAP)
+            flat_via1(cell, p_x, lane)
+        for x in t_gates:
+            poly_contact(cell, sign * x, lane)
+            flat_via1(cell, sign * x, lane)
+        reach = [sign * drain[0] for drain in t_drains] + [sign * x for x in t_gates]
+        strap(cell, METAL2, min(reach) - FLAT_PAD / 2, max(reach) + FLAT_PAD / 2, lane, M2_WIDTH)
 
-        # drains of the PMOS to those of the NMOS across the well edge
-        for p_x, n_x in ((p_t, n_t), (p_c, n_c)):
-            rect(cell, METAL1, min(side * p_x, side * n_x) - M1_WIDTH / 2, n_r.middle,
-                 max(side * p_x, side * n_x) + M1_WIDTH / 2, p_r.bottom + OVERLAP)
+        # out to the reset (sense_t) or set (sense_c) gate on Metal2
+        m1_path(cell, [(sign * t_drains[0][1], tap_top), (-sign * TAP_X, tap_top)], PAD)
+        via1(cell, -sign * TAP_X, tap_top)
+    ends["tap_top"] = tap_top
 
-    # latch PMOS sources to the Metal2 vdd line in the well, with n-well taps there
-    vdd_y = snap(p_r.bottom - 0.55)
+    # latch PMOS sources to the Metal2 vdd line in the well, with n-well taps there; shield tied at the edges
+    p_src, n_src = p_r.columns[1], n_r.columns[1]
     rect(cell, METAL2, -HALF_WIDTH, vdd_y - 0.15, HALF_WIDTH, vdd_y + 0.15)
-    well_tap = snap(max(p_t, n_t) + M1_WIDTH / 2 + 0.18 + PAD / 2)
+    rect(cell, METAL2, -HALF_WIDTH, shield_y - 0.15, HALF_WIDTH, shield_y + 0.15)
+    well_tap = snap(max(abs(t_drains[0][0]), abs(t_drains[0][1])) + M1_WIDTH / 2 + 0.18 + PAD / 2)
     for side in (-1, 1):
         via1(cell, side * p_src, p_r.middle)
         m2_path(cell, [(side * p_src, p_r.middle), (side * p_src, vdd_y)])
         tap(cell, side * well_tap, vdd_y, "n")
-        via1(cell, side * well_tap, vdd_y)
+        flat_via1(cell, side * well_tap, vdd_y)
         box(cell, VIA2, side * VDD_X, vdd_y, VIA_SIZE)
         box(cell, METAL3, side * VDD_X, vdd_y, M2_WIDTH, 0.5)
-    well_bottom = snap(p_r.bottom - WELL_MARGIN)
+        rect(cell, METAL2, side * HALF_WIDTH, shield_y, side * (HALF_WIDTH - SHIELD_TIE), vdd_y)
     rect(cell, NWELL, -HALF_WIDTH, well_bottom, HALF_WIDTH, 0)
     ends["vdd_line"] = vdd_y
 
-    # sense_t leaves from the NMOS drain, sense_c from its strap, both on Metal2 at +-TAP_X
-    tap_top = n_r.middle
-    m1_path(cell, [(-n_t, tap_top), (-TAP_X, tap_top)], PAD)
-    via1(cell, -TAP_X, tap_top)
-    strap(cell, METAL1, STRAP_END - 0.1, TAP_X, c_y)
-    via1(cell, TAP_X, c_y)
-    ends["tap_top"] = tap_top
-
     # tail fingers under an SAE poly bar that mirrors the isolation bar about the latch
-    tail_bar_top = snap(c_y - (bar_bottom - t_y))
+    tail_bar_top = snap(n_r.poly_bottom - (bar_bottom - p_r.poly_top))
     tail_bar_bottom = snap(tail_bar_top - (bar_top - bar_bottom))
     rect(cell, GATPOLY, -HALF_WIDTH, tail_bar_bottom, HALF_WIDTH, tail_bar_top)
     tail_top = snap(tail_bar_bottom - GATE_END)

@@ -5,7 +5,8 @@
 * is low, and SAE turns them off so the latch does not have to move the 20 fF bitlines.
 * A sense node left at ground is recharged from the precharged bitline when SAE falls.
 * mos_ss_cold pmos L=0.13 VGS=1.08: 105 uA/um, 63 uA
-* Each matched pair below is drawn as two fingers per device in common centroid (ABBA).
+* Each matched pair below is drawn as two fingers per device, interdigitated (ABAB) with
+* dummies, so that sense_t and sense_c are wired as mirror images.
 xiso_t sense_t sae bl  vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
 xiso_c sense_c sae blb vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
 
