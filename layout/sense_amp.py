@@ -47,7 +47,9 @@ GATE_CONTACT = 0.275  # latch gate contacts from their island's source, clear of
 LANE_PITCH = 0.51
 JOG = 0.16        # isolation drains step to the latch drains just above the PMOS
 FLAT_PAD = 0.5    # Metal2 of a via on a horizontal Metal2 line
-SHIELD_TIE = 0.4
+SHIELD_TIE = 0.4  # Metal2 joining the shield line to the vdd line at both edges
+BITLINE_LANE = -0.3  # upper bit-line lane
+CROSSING = 0.61    # lane ends either side of the centre, Metal2 spacing from the other line's jog
 RAIL = PAD
 
 
@@ -176,7 +178,8 @@ def m1_path(cell, points, width=STRAP):
 #
 # Every matched pair is interdigitated (ABAB) with the sense_t finger first in each island, so the
 # core mirrored about x = 0 with sense_t and sense_c exchanged is the same core: whatever sense_t
-# meets at x, sense_c meets at -x. The two sense straps are the one exception, one lane apart.
+# meets at x, sense_c meets at -x, and the same holds for bl and blb. The exceptions are the two
+# sense lanes, one lane pitch apart, and the layers where the bit lines cross.
 
 def flat_via1(cell, x, y):
     """Via1 with its Metal2 pad along a horizontal Metal2 line."""
@@ -185,7 +188,8 @@ def flat_via1(cell, x, y):
 
 
 def check_mirror(name, sense_t, sense_c):
-    if any(abs(t + c) > 0.001 for t, c in zip(sense_t, sense_c)):
+    """Each x of sense_t must have its sense_c partner, in the same order, at -x."""
+    if len(sense_t) != len(sense_c) or any(abs(t + c) > 0.001 for t, c in zip(sense_t, sense_c)):
         raise SystemExit(f"sense_amp: the {name} of sense_t and sense_c are not mirror images: {sense_t}, {sense_c}")
 
 
@@ -193,8 +197,6 @@ def core(cell, devices):
     iso, latch_p, latch_n, tail = (devices[k] for k in ("iso", "latch_p", "latch_n", "tail"))
     ends = {}
 
-    # bit-line straps above the isolation row, bl on Metal1 and blb on Metal2
-    bl_y, blb_y = -0.28, -0.8
     iso_top = -1.25
 
     # isolation row, ABAB: [t A bl] [blb B c] | [t A bl] [blb B c]
@@ -224,17 +226,26 @@ def core(cell, devices):
     rect(cell, METAL3, -HALF_WIDTH, sae_y - 0.15, HALF_WIDTH, sae_y + 0.15)
     ends["sae"] = sae_y
 
-    # bl joins its sources on Metal1, blb on Metal2 below it
-    strap(cell, METAL1, min(bl_iso) - M1_WIDTH / 2, max(bl_iso) + M1_WIDTH / 2, bl_y)
-    for x in bl_iso:
-        column(cell, x, iso_top - OVERLAP, bl_y)
-    for x in blb_iso:
-        column(cell, x, iso_top - OVERLAP, blb_y)
-        flat_via1(cell, x, blb_y)
-    strap(cell, METAL2, min(blb_iso) - FLAT_PAD / 2, max(blb_iso) + FLAT_PAD / 2, blb_y, M2_WIDTH)
-    flat_via1(cell, -BITLINE_X, bl_y)
-    rect(cell, METAL2, -BITLINE_X - M2_WIDTH / 2, bl_y, -BITLINE_X + M2_WIDTH / 2, 0)
-    rect(cell, METAL2, BITLINE_X - M2_WIDTH / 2, blb_y, BITLINE_X + M2_WIDTH / 2, 0)
+    # bit lines: bl on the upper lane at left and on the lower at right, blb the mirror image
+    upper = BITLINE_LANE
+    lower = snap(upper - LANE_PITCH)
+    check_mirror("bit-line sources", bl_iso, blb_iso)
+    for sign in (1, -1):
+        outer, inner = (sign * x for x in bl_iso)
+        column(cell, outer, iso_top - OVERLAP, upper)
+        column(cell, inner, iso_top - OVERLAP, lower)
+        flat_via1(cell, outer, upper)
+        flat_via1(cell, inner, lower)
+        rect(cell, METAL2, outer, upper - M2_WIDTH / 2, sign * (FLAT_PAD / 2 - CROSSING), upper + M2_WIDTH / 2)
+        rect(cell, METAL2, inner, lower - M2_WIDTH / 2, sign * (CROSSING - FLAT_PAD / 2), lower + M2_WIDTH / 2)
+        rect(cell, METAL2, sign * (-BITLINE_X - M2_WIDTH / 2), upper, sign * (-BITLINE_X + M2_WIDTH / 2), 0)
+
+    # cross them once at the centre, blb on Metal2 and bl on Metal1. bl's Metal1 runs along the
+    # upper lane and down its own column, because on the lower lane it coupled more to SAE and
+    # sense_t than blb does to SAE and sense_c.
+    m2_path(cell, [(CROSSING, upper), (0, upper), (0, lower), (-CROSSING, lower)])
+    flat_via1(cell, -CROSSING, upper)
+    draw.wire(cell, METAL1, [(-CROSSING, upper), (bl_iso[1], upper), (bl_iso[1], lower)], M1_WIDTH)
 
     # latch rows, ABAB: [t A src B c] [t A src B c]; P and N islands share their centres
     p_top = snap(bar_bottom - ROW_GAP)

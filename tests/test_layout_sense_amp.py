@@ -90,5 +90,27 @@ class SchematicSizes(unittest.TestCase):
             self.read(text)
 
 
+class Mirror(unittest.TestCase):
+
+    def test_mirrored_positions_pass(self):
+        print("sense_t drains at -1.75 and 0.35, sense_c at 1.75 and -0.35, expect no complaint")
+        sense_amp.check_mirror("latch drains", (-1.75, 0.35), (1.75, -0.35))
+
+    def test_shifted_position_fails(self):
+        print("one sense_c drain 5 nm off its mirror place, must fail")
+        with self.assertRaisesRegex(SystemExit, "latch drains .* not mirror images"):
+            sense_amp.check_mirror("latch drains", (-1.75, 0.35), (1.755, -0.35))
+
+    def test_unpaired_order_fails(self):
+        print("sense_c positions sorted instead of paired, must fail")
+        with self.assertRaisesRegex(SystemExit, "not mirror images"):
+            sense_amp.check_mirror("latch drains", (-1.75, 0.35), (-0.35, 1.75))
+
+    def test_missing_partner_fails(self):
+        print("a sense_c list one short, must fail")
+        with self.assertRaisesRegex(SystemExit, "not mirror images"):
+            sense_amp.check_mirror("latch gates", (-0.775, 1.325), (0.775,))
+
+
 if __name__ == "__main__":
     unittest.main()
