@@ -22,7 +22,7 @@ DEVICES = ("xiso_t", "xiso_c", "xlatch_pt", "xlatch_pc", "xlatch_nt", "xlatch_nc
            "xhold_p1", "xhold_p2", "xhold_n1", "xhold_n2",
            "xholdb_p1", "xholdb_p2", "xholdb_n1", "xholdb_n2", "xout_p", "xout_n")
 
-# Pairs drawn as one mirrored or common-centroid structure, and gates drawn as one two-finger cell
+# Pairs drawn as one interdigitated structure, and gates drawn as one two-finger cell
 MATCHED = {"iso": ("xiso_t", "xiso_c"), "latch_p": ("xlatch_pt", "xlatch_pc"), "latch_n": ("xlatch_nt", "xlatch_nc")}
 JOINED = {"nor_p": ("xreset_p1", "xreset_p2", "xset_p1", "xset_p2"),
           "nor_n": ("xreset_n1", "xreset_n2", "xset_n1", "xset_n2"),
@@ -72,7 +72,7 @@ def drawn_cells(sizes):
             raise SystemExit(f"sense_amp: {first} and {second} differ: {sizes[first]} and {sizes[second]}")
         model, width, length, fingers = sizes[first]
         if fingers != 2:
-            raise SystemExit(f"sense_amp: {first} needs ng=2 for its common-centroid drawing, has {fingers}")
+            raise SystemExit(f"sense_amp: {first} needs ng=2 for its interdigitated drawing, has {fingers}")
         finger = snap(width / fingers)
         cells[name] = (model, finger, length, 1) if name == "iso" else (model, snap(2 * finger), length, 2)
     for name, devices in JOINED.items():
