@@ -182,7 +182,7 @@ shows it, or the part that will. Figures come from the runs named in the README.
        side: every channel edge of P1 is 1.000 um and of P2 1.115 um from the nearest well
        edge, with the same diffusion ends and poly neighbours (the note on the sensor loads
        and the n-well edge).
-     - Open. The centred drawing passed drc, lvs, the kit's KLayout LVS and
-       ``make node-balance`` (0.027 fF), but the sensor_trip bisection stopped at ss_cold with
-       "timestep too small" in the CI run of commit b3aa7e5, so the earlier drawing is
-       restored and the item is in the pending list.
+     - drc, lvs, the kit's KLayout LVS and ``make node-balance`` (0.027 fF); every sensor
+       row at every corner in the CI run. The trip bisection first stopped at ss_cold with
+       "timestep too small", which starting its sensor latches with ``.ic`` mended (the note
+       on the start of the trip bisection).

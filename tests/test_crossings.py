@@ -136,7 +136,7 @@ class Rows(unittest.TestCase):
         rows = crossings.config_rows()
         chosen = lambda bench: sorted(row["name"] for row in crossings.crossing_rows(rows, bench))
         self.assertEqual(chosen("sensor_trip"), ["sensor_reset", "trip_shift"])
-        self.assertEqual(chosen("column"), ["read_mismatch"])
+        self.assertEqual(chosen("column"), ["bitline_split", "read_mismatch"])
         self.assertEqual(chosen("powerup"), ["powerup_state"])
         self.assertEqual(chosen("bitcell_snm"), ["hold_snm"])
         self.assertEqual(chosen("macro"), ["function", "poll_cycles", "spare_write"])
@@ -202,7 +202,7 @@ class Folder(unittest.TestCase):
                     shutil.copy(CASES / "row_decoder_good.log", self.folder / corner / "row_decoder.log")
                     continue
                 values = {"sensor_trip": "trip_shift_mv=53.5, reset_residual_mv=7.6",
-                          "column": "probe_dout=0..1.2, bit_errors=0"}.get(bench, "x_mv=1")
+                          "column": "probe_dout=0..1.2, bit_errors=0, bitline_split_mv=1100"}.get(bench, "x_mv=1")
                 figures = {"bitcell_snm": "hold_snm_mv=480", "bitcell_read_snm": "read_snm_mv=200",
                            "sensor_snm": "read_snm_mv=150", "powerup": "powerup_errors=0",
                            "first_read": "read_snm_mv=85, trip_move_mv=0, read_errors=0"}
@@ -221,11 +221,11 @@ class Folder(unittest.TestCase):
             return crossings.main([str(self.folder)])
 
     def test_all_met(self):
-        print("every crossing met, expect exit 0 and 40 rows met in the table")
+        print("every crossing met, expect exit 0 and 44 rows met in the table")
         self.assertEqual(self.table(), 0)
         table = (self.folder / "table.md").read_text()
         self.assertIn("Commit abc1234.", table)
-        self.assertEqual(table.count("| met |"), 4 * 10)
+        self.assertEqual(table.count("| met |"), 4 * 11)
         self.assertEqual(table.count("| no row |"), 4)
 
     def test_miss_and_failure_are_counted(self):

@@ -5,9 +5,10 @@ xpre bl blb pre_n vdd precharge
 xwd  bl blb data wden vdd vss write_driver
 xsa  bl blb sae dout vdd vss sense_amp
 
-* Estimated Metal2 that no drawn block holds: the jog from the array's bitline pitch
-* (1.70 um) to the precharge's and write driver's (8.23 um), about 3.3 um, and back to
-* the sense amplifier's (1.10 um), about 1.7 um; 5 um at 0.2 fF/um
-cwire_bl  bl  vss 1f
-cwire_blb blb vss 1f
+* Estimated Metal2 that no drawn block holds. The precharge and write driver stack under the
+* data column at its pitch. The sense amplifier is two columns wide, so the sense amplifiers
+* sit in two staggered rows, and every other column's bitlines pass over a sense amplifier
+* (15.9 um) and jog from 1.70 to 1.10 um apart; about 17 um at 0.2 fF/um, taken for every column
+cwire_bl  bl  vss 3.4f
+cwire_blb blb vss 3.4f
 .ends

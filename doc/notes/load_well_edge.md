@@ -25,6 +25,6 @@ The risers that join each node to the other row's gate moved from 0.50 to 0.55 u
 
 The "before" simulation figures are those of the CI run of commit cb1a115, and the wiring figures before come from the drawing of commit 12ca4d8, extracted and read by `make node-balance`. The "after" figures at tt come from `signoff sim signoff/midlife_sram.toml sensor_trip --corner tt` and `sensor_snm` on the drawing of this change. The wiring difference grew because P1's wider source strip now lies closer to the VDD and VDD_S lines, and it stays well under the 0.2 fF that `make node-balance` allows. The figures at every corner are in the README's results, from the CI run that includes this change.
 
-## Not kept
+## First failure at ss_cold
 
-With the centred loads the sensor_trip and data_headroom testbenches stopped at ss_cold with "Transient op failed, timestep too small" in their trip bisection (CI run of commit b3aa7e5), and sensor_trip did the same at ss_cold_high in `make crossings` (commit 76c293a). The drawing of commit 12ca4d8 bisects at ss_cold without error in the same testbench (`signoff sim`, 46.5 mV, reset residue 8.372 mV). The centred drawing is therefore not in the project yet, and the open item stays in the pending list. The figures above are those of the centred drawing.
+With the centred loads the sensor_trip and data_headroom testbenches first stopped at ss_cold with "Transient op failed, timestep too small" in their trip bisection (CI run of commit b3aa7e5), and sensor_trip did the same at ss_cold_high in `make crossings` (commit 76c293a). The cause was the bisection deck, whose sensor latches had no start value (the note on the start of the trip bisection). With every sensor started fresh by `.ic`, `signoff sim signoff/midlife_sram.toml sensor_trip data_headroom --corner ss_cold` on the centred drawing with the extracted precharge ran without error: trip shift 46.5 mV (46.5 mV before), reset residue 8.234 mV (8.372 mV before), trip sigma 7.73 mV over 200 samples, and the data cell's aged read SNM 210.68 mV.
