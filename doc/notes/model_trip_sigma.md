@@ -80,3 +80,7 @@ The four cases agree to 0.03% in sigma_d and 0.24% in trip sigma, so the step of
 ## After the early reset release and the hold header
 
 The timing block now releases RST at the falling edge after the poll edge and holds VDD_S at VDD with a second header from edge 2 (the note on the first poll read). In the CI run of commit cb1a115 the 200 samples on the extracted column gave a trip sigma of 7.037 mV, against 7.307 mV before, and the model 9.261 mV, against 9.231 mV, so the goal's figure rose from 0.263 to 0.316. The model's inputs barely moved, because the hold SNMs at the decision supply do not see the timing block. Why the samples' sigma fell by 4% was not isolated by a run of its own; the sensor_trip bench now decides each cell 4 ns after the hold header has lifted VDD_S to VDD. The model was not changed and no fourth attempt was made.
+
+## With the centred sensor loads
+
+With the sensor loads centred in the n-well strip, the extracted precharge and the trip bisection's sensors started by `.ic` (the notes on the sensor loads and the n-well edge and on the start of the trip bisection), `signoff sim signoff/midlife_sram.toml sensor_trip model --corner tt` on commit 60de616 gave a trip sigma of 7.815 mV over the 200 samples and 9.231 mV from the model, so the goal's figure is 0.181, inside its 0.2. The model was not changed. The samples' sigma rose by 11% with the new drawing and the start by `.ic`, and the reset residue at tt fell from 6.792 to 6.698 mV. Which change moved the sigma was not isolated by a run of its own. The figures of the CI run are in the README.
