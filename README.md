@@ -2,15 +2,15 @@
 
 midlife_sram is a 16-word by 16-bit synchronous SRAM macro in IHP SG13G2 for the line buffer of an automotive image sensor. A 17th column holds 16 NBTI aging sensors, one per row. Each sensor is an asymmetric 8T cell whose widened load PMOS (P1) ages under stress while the macro is powered. A poll collapses the sensor rail VDD_S, resets both nodes of every sensor, restores VDD_S with a defined edge, holds it at VDD with a second header once the race is decided, and reads the column through the normal precharge and sense amplifiers. A sensor whose P1 has shifted by about 50 mV powers up the other way and reads as tripped. Every block uses sg13_lv devices from 1.08 to 1.32 V and -40 to 105 C.
 
-The macro exists as transistor netlists with its control logic. The sensor column, the data cell, the precharge, the write driver and the sense amplifier are drawn and checked, each with its own sign-off configuration. The macro's testbenches simulate the sensor column, the data cell and the write driver as extracted netlists, and the precharge, the sense amplifier, the row decoder and the timing block as schematics (the pending list gives the reasons). The control logic goes through the kit's stock OpenROAD flow, and a Python model of the sensor population gives the trip probability and the precision of a population of sensors. The datasheet (`doc/datasheet.md`) describes the pins, the access timing, the poll, the trip model and how to use the sensors.
+The macro exists as transistor netlists with its control logic. The sensor column, the data cell, the precharge, the write driver and the sense amplifier are drawn and checked, each with its own sign-off configuration. The macro's testbenches simulate all five as extracted netlists, and the row decoder and the timing block as schematics. The control logic goes through the kit's stock OpenROAD flow, and a Python model of the sensor population gives the trip probability and the precision of a population of sensors. The datasheet (`doc/datasheet.md`) describes the pins, the access timing, the poll, the trip model and how to use the sensors.
 
 ![Sensor column layout](doc/plots/sensor_column_layout.png)
 
-The picture shows the drawn sensor column (`layout/sensor_column.py`, 1374.1 um²): the 16 sensor rows, and below them the VDD_S capacitor, the restore header (left) and the hold header (right) in one n-well, the p-poly restore resistor and the discharge device. A drawing with both loads of every sensor on the centre line of the n-well strip, each channel edge at least 1 um from the well's edge, stopped the trip bisection at ss_cold, so it is not in the project yet (the note on the sensor loads and the n-well edge).
+The picture shows the drawn sensor column (`layout/sensor_column.py`, 1374.1 um²): the 16 sensor rows, and below them the VDD_S capacitor, the restore header (left) and the hold header (right) in one n-well, the p-poly restore resistor and the discharge device. Both loads of every sensor sit on the centre line of the n-well strip, each channel edge at least 1 um from the well's edge, so that the kit's models, which have no well-proximity terms, leave no unmodelled offset between them (the note on the sensor loads and the n-well edge).
 
 ![Data-path layout](doc/plots/data_path_layout.png)
 
-The second picture shows, at one scale, the drawn data cell (`layout/bitcell.py`), the precharge (`layout/precharge.py`) and the write driver (`layout/write_driver.py`). Both pictures are made by `make layout-plot`.
+The second picture shows, at one scale, the drawn data cell (`layout/bitcell.py`), the precharge (`layout/precharge.py`), the write driver (`layout/write_driver.py`) and the sense amplifier (`layout/sense_amp.py`). Both pictures are made by `make layout-plot`.
 
 `signoff` is the tool that signs the macro off, and only a last line of SIGNOFF PASS from it is signed off.
 
