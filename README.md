@@ -189,13 +189,13 @@ Each drawn block has its own script in `layout/`, which reads W, L and fingers f
 |---|---|---|---|
 | sensor_column | 1374.1 | 15.22 wide, 16 rows of 4.97 and the foot | column_read_snm |
 | bitcell | 19.894 (with rails and taps past the tile edge) | 2.72 x 4.97 | hold_snm |
-| precharge | 27.738 | 9.20 x 3.02 | precharge_imbalance |
-| write_driver | 60.904 | 9.20 x 6.62 | write_margin |
-| sense_amp | 89.91 | 5.40 x 16.65 | sense_amp_offset_sigma (30 samples at tt) |
+| precharge | 7.997 | 2.72 x 2.94 | precharge_imbalance |
+| write_driver | 35.251 | 2.72 x 12.96 | write_margin |
+| sense_amp | 85.833 | 5.40 x 15.895 | sense_amp_offset_sigma (30 samples at tt) |
 
-The data cell's height is the sensor column's row pitch, so the wordlines of a row line up on Metal3. Its tile is 13.52 um² a bit, about 3.9 times the kit's own SRAM bitcell (about 3.5 um² a bit, drawn to the foundry's memory rules). The 16 x 17 array with its sensor column takes 3460.7 um² of data cells and 1374.1 um² of sensor column, 17.78 um² a bit. The periphery of 17 columns (precharge, write driver and sense amplifier) adds 3035.4 um², 11.16 um² a bit. The periphery blocks are wider than the data cell (9.20 and 5.40 against 2.72 um), so they do not yet fit under the array at its pitch, and the jog of the bitlines between them is an estimate in `spice/levels/periphery.spice` (5 um). The other wires that no drawn block holds are estimates too: 5 um of each wordline from its driver and about 60 um of each control line along the periphery (`spice/levels/make_core.py`).
+The data cell's height is the sensor column's row pitch, so the wordlines of a row line up on Metal3. Its tile is 13.52 um² a bit, about 3.9 times the kit's own SRAM bitcell (about 3.5 um² a bit, drawn to the foundry's memory rules). The 16 x 17 array with its sensor column takes 3460.7 um² of data cells and 1374.1 um² of sensor column, 17.78 um² a bit. The periphery of 17 columns (precharge, write driver and sense amplifier) adds 2194.4 um², 8.07 um² a bit. The precharge and the write driver are one data column wide and stack under it, with the bitlines straight through at the data cell's positions. The sense amplifier is two columns wide, so its 17 copies sit in two staggered rows, and every other column's bitlines run over a sense amplifier and jog to its 1.10 um spacing. That run is an estimate in `spice/levels/periphery.spice` (17 um on every column). The other wires that no drawn block holds are estimates too: 5 um of each wordline from its driver and about 60 um of each control line along the periphery (`spice/levels/make_core.py`).
 
-The drawn sense amplifier has a systematic offset of -22.2 to -25.1 mV over the corners (-0.1 mV on the schematic), because its common-centroid pairs give sense_t and sense_c unequal wiring (the note on the sense amplifier's wiring offset). Its offset sigma over 30 mismatch samples at tt is 9.67 mV. The bitline split at SAE is at least 1090.9 mV (ss_cold, column testbench with schematic blocks), more than six times the sigma (58 mV) plus the systematic offset. The macro's testbenches still simulate the sense amplifier's schematic. These figures come from the sense amplifier's own sign-off run on the commit that drew it (75f6a9d) and from `signoff sim` runs of the column testbench.
+The sense amplifier's matched pairs are interdigitated with dummies, and sense_t and sense_c are wired as mirror images, with the bitlines crossed once at the centre (the note on the sense amplifier's wiring offset). Without mismatch the extracted block's offset is -0.49 to -0.68 mV over the corners (`signoff sim` of its offset testbench on commit bb6ad1c), and over 30 mismatch samples at tt its mean is 2.0 mV and its sigma 14.36 mV (its own sign-off run on commit e6ec256). The bitline_split row holds the split at SAE above the mean's size plus six sigma, 89 mV.
 
 ## Aging headroom of the data cells
 
