@@ -211,3 +211,21 @@ After the timing block was changed to release RST at the falling edge after the 
 | first_read: reads differing from the settled state | 0 | 0 | 0 | 0 |
 
 The sensor read SNM rose at every crossing because the hold header now keeps VDD_S at VDD during the read (it was 84.61 mV at ff_hot_low). RST now reaches ground several ns before the restore, and the residue at ss_cold_high fell from 8.856 to 8.798 mV. The macro bench was again not run at the crossings.
+
+## Rerun on the drawn data path
+
+`make -j4 crossings` was run again at commit a54124a with a clean tree, with every drawn block simulated as its extracted netlist: the data cell, the precharge and the write driver at the data column's pitch, the sense amplifier wired as mirror images, and the sensor column with both loads centred in its n-well strip. The column bench gained the bitline_split row. The 36 runs took 13 minutes 32 seconds on 4 cores and 51.5 minutes of CPU. Every row was met at every crossing, with these figures where they changed:
+
+| Figure | ss_cold_high | ff_hot_low | ss_cold_fast_passives | ff_hot_slow_passives |
+|---|---|---|---|---|
+| sensor reset residue, sensor_trip (mV) | 8.66 | 1.876 | 8.243 | 2.199 |
+| RST low to VDD_S rising, sensor_trip (ns) | 4.815 | 3.417 | 4.843 | 3.712 |
+| q and qb capacitance, sensor_trip (fF) | 12.04, 12.16 | 13.86, 14.00 | 12.37, 12.50 | 13.71, 13.85 |
+| bitline split at SAE, column (mV) | 1289.6 | 1068.4 | 997.98 | 1321.5 |
+| SAE to DOUT, column (ps) | 346 | 344.23 | 605.38 | 250.08 |
+| bitline residue at the next rising edge, column (mV) | 4.935 | 5.114 | 30.67 | 1.579 |
+| bitline imbalance at the next rising edge, column (mV) | 1.642 | 1.907 | 23.209 | 0.274 |
+| bitline imbalance when the wordline rises, column (mV) | 8.844 | 7.513 | 7.192 | 9.192 |
+| first_read: read SNM at the first read's VDD_S (mV) | 257.34 | 86.48 | 233.41 | 98.92 |
+
+The trip shifts (51.5, 54.5, 47.5 and 60.5 mV), the data cell's hold and read SNMs, powerup_state and the row decoder came out as before, and the data cell's margins are now those of its extracted netlist. The sensor read SNM is 89.57 mV at ff_hot_low. The bitline residue and imbalance at the next rising edge grew because the drawn sense amplifier's sense nodes share their charge with the bitlines when SAE falls (the note on the sense amplifier's charge kick). The imbalance when the wordline rises comes mostly from the write driver's data inputs (the note on the write driver's data coupling). Both stay far below the bitline split at SAE. The macro bench was again not run at the crossings.
