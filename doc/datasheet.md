@@ -2,7 +2,7 @@
 
 midlife_sram is a 16-word by 16-bit synchronous SRAM macro in IHP SG13G2 for the line buffer of an automotive image sensor. A 17th column holds 16 NBTI aging sensors, one per row. Each sensor is an asymmetric 8T cell whose widened load PMOS (P1) sits under NBTI stress while the macro is powered. When P1 has aged by about 50 mV of threshold shift, the sensor powers up the other way, and a poll reports it as tripped. A chip that carries several macros reads the fraction of tripped sensors as a measure of how far its PMOS devices have aged.
 
-The macro runs from 1.08 to 1.32 V and from -40 to 105 C, on sg13_lv devices only. Each figure below says whether it comes from the model, from the schematic or from the extracted sensor column (the column's netlist extracted from its layout, with the other blocks of the testbench as schematics), and names its run. Only a last line of SIGNOFF PASS from the `signoff` command signs a figure off. The runs named here ended in SIGNOFF OPEN, with the open items listed in `signoff/pending`.
+The macro runs from 1.08 to 1.32 V and from -40 to 105 C, on sg13_lv devices only. Each figure below says whether it comes from the model, from the schematic or from extracted netlists, and names its run. Extracted means that every drawn block in the testbench (the sensor column, the data cell, the precharge, the write driver and the sense amplifier) is simulated as the netlist extracted from its layout, with the row decoder and the timing block as schematics. Only a last line of SIGNOFF PASS from the `signoff` command signs a figure off. The runs named here ended in SIGNOFF OPEN, with the open items listed in `signoff/pending`.
 
 ## Design
 
@@ -12,7 +12,21 @@ The sensor column shares the row decoder, precharge and sense amplifiers with th
 
 ![Sensor column layout](plots/sensor_column_layout.png)
 
-The drawn sensor column is 1374.1 um². It holds the 16 sensor rows, and below them the header, the restore resistor, the VDD_S capacitor and the discharge device.
+The drawn sensor column is 1374.1 um². It holds the 16 sensor rows, and below them the header, the restore resistor, the VDD_S capacitor and the discharge device. Both loads of each sensor sit on the centre line of their n-well strip, every channel edge at least 1 um from the well's edge.
+
+![Data-path layout](plots/data_path_layout.png)
+
+The data path is drawn too: from the left, the data cell, the precharge, the write driver and the sense amplifier, at one scale. The data cell is mirrored about its centre line and tiles by abutment at the sensor row's pitch. The precharge and the write driver are one data column wide and stack under it. The sense amplifier's pairs are interdigitated with dummies, and its sense nodes are wired as mirror images. It is two data columns wide, so its 17 copies sit in two staggered rows.
+
+| Block | Area (um²) | Size (um) |
+|---|---|---|
+| data cell | 13.52 a tile (19.894 with the rails past its edge) | 2.72 x 4.97 |
+| precharge | 7.997 | 2.72 x 2.94 |
+| write driver | 35.251 | 2.72 x 12.96 |
+| sense amplifier | 85.833 | 5.40 x 15.895 |
+| sensor column | 1374.1 | 15.22 wide |
+
+The 16 x 17 array with its sensor column takes 17.78 um² a bit, and the periphery of the 17 columns adds 8.07 um² a bit. The kit's own SRAM bitcell takes about 3.5 um² a bit. The areas are signoff's, from the blocks' own sign-off runs.
 
 ## Pins
 
