@@ -50,59 +50,60 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 ## Results
 
-Every figure below comes from one run, the CI run of commit cb1a115 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF OPEN for `signoff/midlife_sram.toml`, so it is not signed off, and SIGNOFF PASS for `signoff/sensor_column.toml`. A limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run, the CI run of commit a740438 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF PASS for `signoff/midlife_sram.toml` and for the configurations of the data cell, the precharge, the sense amplifier and the write driver. The stretch rows that it prints as missed are listed in `signoff/pending`. The sensor column's configuration ended in SIGNOFF FAIL in that run, because its planted fault's patch no longer applied to the centred drawing. The patch was mended in commit a5ee6b2, and `signoff run signoff/sensor_column.toml --only faults` then caught the fault. A limit is the specification's unless the row is marked as the project's own.
 
-The Source column says what was simulated. Extracted, followed by letters, lists the drawn blocks that the testbench simulates as extracted netlists (devices and wiring capacitance from the drawing): S the sensor column, D the data cell and W the write driver. Every other block of that testbench (the precharge, the sense amplifier, the row decoder, the timing block) is its schematic. Schematic means that no extracted block is in the testbench. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
+The Source column says what was simulated. Extracted means that every drawn block in the testbench (the sensor column, the data cell, the precharge, the write driver and the sense amplifier) is simulated as its extracted netlist (devices and wiring capacitance from the drawing), with the row decoder, the timing block and the kit's buffers as schematics. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
 
 | Row | Limit | Figure | Worst corner | Status | Source |
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt | met | extracted |
 | function | 0 bits | 0 bits at every corner | all equal | met | extracted |
 | poll_cycles | at most 20 | 19 at every corner | all equal | met | extracted |
-| read_power | at most 1 mW | 0.2216 mW | tt | met | extracted |
-| read_mismatch | 0 bits, 30 samples | 0 bits in every sample | all equal | met | schematic |
-| hold_snm | at least 180 mV | 410.63 mV | fs_hot | met | schematic |
+| read_power | at most 1 mW | 0.3072 mW | tt | met | extracted |
+| read_mismatch | 0 bits, 30 samples | 0 bits in every sample | all equal | met | extracted |
+| hold_snm | at least 180 mV | 410.63 mV | fs_hot | met | extracted |
 | sensor_read_snm | at least 60 mV | 92.81 mV | fs_hot | met | extracted |
 | trip_shift_tt | 40 to 60 mV | 52.5 mV | tt | met | extracted |
 | trip_shift | 30 to 75 mV | 41.5 to 63.5 mV | sf_cold, ff_hot | met | extracted |
-| sensor_reset | at most 10 mV | 8.372 mV | ss_cold | met | extracted |
-| trip_sigma | at most 25 mV | 7.04 mV, 200 samples | tt | met | extracted |
-| mc_fraction_30mv, 50mv, 70mv (stretch) | none | 0.00188, 0.40031, 0.99250 | tt | printed | extracted |
+| sensor_reset | at most 10 mV | 8.243 mV | ss_cold | met | extracted |
+| trip_sigma | at most 25 mV | 7.82 mV, 200 samples | tt | met | extracted |
+| mc_fraction_30mv, 50mv, 70mv (stretch) | none | 0.00156, 0.38719, 0.99375 | tt | printed | extracted |
 | population_confidence | at least 98% | 100.0% for 1024 sensors and +-5 mV | tt | met | model |
-| model_fraction_30mv, 50mv, 70mv (stretch) | none | 0.0080, 0.4022, 0.9721 | tt | printed | model |
-| agreement_30mv, 50mv, 70mv (goals) | at most 0.1 | 0.006, 0.002, 0.020 | tt | met | model against extracted |
+| model_fraction_30mv, 50mv, 70mv (stretch) | none | 0.0073, 0.3917, 0.9707 | tt | printed | model |
+| agreement_30mv, 50mv, 70mv (goals) | at most 0.1 | 0.006, 0.005, 0.023 | tt | met | model against extracted |
 | leakage (stretch) | at most 1 uA | 2.65 uA | ff_hot | missed | extracted |
 | logic_bench | 0 failures | 0 | no corner | met | RTL |
 | logic_reset | 0 unknown outputs | 0 | no corner | met | RTL |
 | flow_setup_slack | at least 0 | 0.3141 ns | slow and fast Liberty | met | routed |
 | flow_hold_slack | at least 0 | 0.1894 ns | slow and fast Liberty | met | routed |
 | flow_violations | 0 | 0 (routing, DRC and antenna) | no corner | met | routed |
-| model_trip_shift (project's own) | 40 to 60 mV | 52.294 mV | tt | met | model |
-| model_calibration (project's own) | -0.5 to 0.5 mV | -0.018 mV | tt | met | model |
-| model_trip_sigma (project's own, stretch) | none | 9.261 mV | tt | printed | model |
-| model_sigma_agreement (project's goal) | at most 0.2 | 0.316 (9.261 against 7.037 mV) | tt | missed | model against extracted |
+| model_trip_shift (project's own) | 40 to 60 mV | 52.538 mV | tt | met | model |
+| model_calibration (project's own) | -0.5 to 0.5 mV | -0.025 mV | tt | met | model |
+| model_trip_sigma (project's own, stretch) | none | 9.231 mV | tt | printed | model |
+| model_sigma_agreement (project's goal) | at most 0.2 | 0.181 (9.231 against 7.815 mV) | tt | met | model against extracted |
 | flow_output_margin (project's own) | at least 0 | 0.0471 ns (collapse and reset) | slow Liberty | met | routed |
 | flow_output_slew (project's own, stretch) | at least 0 | -0.0358 ns (row[2]) | slow Liberty | missed | routed |
 | flow_netlist_bench (project's own) | 0 failures | 0 | no corner | met | routed, no delays |
 | flow_netlist_reset (project's own) | 0 unknown outputs | 0 | no corner | met | routed, no delays |
-| bitcell_read_snm (project's own) | at least 60 mV | 150.24 mV | fs_hot | met | schematic |
+| bitcell_read_snm (project's own) | at least 60 mV | 150.24 mV | fs_hot | met | extracted |
+| bitline_split (project's own) | at least 89 mV | 997.98 mV | ss_cold | met | extracted |
 | spare_write (project's own) | 0 bits | 0 bits at every corner (32 sensor writes and reads, 16 bits to clear) | all equal | met | extracted |
 | powerup_state (project's own) | 0 errors | 0 at every corner | all equal | met | extracted |
 | first_read_snm (project's own) | at least 60 mV | 85.24 mV | fs_hot | met | extracted |
 | first_read_trip_move (project's own) | at most 1 mV | 0 mV at every corner | all equal | met | extracted |
 | first_read_errors (project's own) | 0 reads | 0 at every corner | all equal | met | extracted |
-| buffer_power (project's own, stretch) | none | 0.0086 mW | tt | printed | extracted |
+| buffer_power (project's own, stretch) | none | 0.0087 mW | tt | printed | extracted |
 | logic_read_power (project's own, stretch) | none | 0.4905 mW | typical Liberty | printed | routed |
-| total_read_power (project's goal) | at most 1 mW | 0.7207 mW (read_power, buffer_power and logic_read_power) | tt | met | extracted and routed |
-| bitcell_aged_read_snm (project's own) | at least 60 mV | 134.14 mV | fs_hot | met | schematic |
-| headroom_first_limit (project's own, stretch) | none | 346.2 mV (read SNM), at least 600 mV at sf_cold | fs_hot | printed | schematic |
-| headroom (project's own, stretch) | none | 5.92, at least 14.46 at sf_cold | fs_hot | printed | schematic, trip extracted |
-| headroom_lower_bound (project's own, stretch) | none | 1 at sf_cold, 0 elsewhere | sf_cold | printed | schematic |
+| total_read_power (project's goal) | at most 1 mW | 0.8064 mW (read_power, buffer_power and logic_read_power) | tt | met | extracted and routed |
+| bitcell_aged_read_snm (project's own) | at least 60 mV | 134.14 mV | fs_hot | met | extracted |
+| headroom_first_limit (project's own, stretch) | none | 346.2 mV (read SNM), at least 600 mV at sf_cold | fs_hot | printed | extracted |
+| headroom (project's own, stretch) | none | 5.92, at least 14.46 at sf_cold | fs_hot | printed | extracted |
+| headroom_lower_bound (project's own, stretch) | none | 1 at sf_cold, 0 elsewhere | sf_cold | printed | extracted |
 | column_read_snm (project's own, sensor column alone) | at least 60 mV | 92.81 mV | fs_hot | met | extracted |
 
-The drawn column passes signoff's DRC (the kit's KLayout deck, 0 errors) and LVS (Magic and netgen, match), and its capacitance is extracted. The kit's own KLayout LVS (`make kit-lvs`, outside CI) reported "Comparison mode: PASS (netlists match)" on the drawing of commit cb1a115, hold header included. The planted faults bitcell_load_diode_read, poll_order, p1_width and reset_contact were caught. The fault bitcell_load_diode is not caught by hold_snm, because the hold SNM with the fault stays above 180 mV at every corner (189.10 mV at fs_hot), and it stays in the pending list.
+Every drawn block passes signoff's DRC (the kit's KLayout deck, 0 errors) and LVS (Magic and netgen, match) in its own configuration, and its capacitance is extracted. The kit's own KLayout LVS (`make kit-lvs`, outside CI) reported "Comparison mode: PASS (netlists match)" on the sensor column with the centred loads. The planted faults were caught in the same run: poll_order (logic) and p1_width (a sensor load's width, which moves the model's trip) in the macro's configuration, load_diode_layout in the data cell's, drain_via in the precharge's, latch_drain in the sense amplifier's, and nor_link and pull_length (the bitline pull-downs drawn 100 times too long, which write_margin catches) in the write driver's. The data cell's load-diode fault is caught only by LVS, because on a hand extraction its hold SNM stays above 180 mV (189.10 mV at fs_hot), and it stays in the pending list.
 
-Two rows are missed and listed in `signoff/pending` with their best figures. The model's trip sigma is 32% above the 200-sample sigma after three recorded attempts, because in hold the margins weigh the pull-downs' mismatch more than the race does (the note on the model's trip sigma). The gap was 26% before the reset was released early and the hold header added, which lowered the samples' sigma from 7.307 to 7.037 mV and moved the model by 0.03 mV. The standby current misses its stretch limit. The stretch row flow_output_slew is missed too, because the flops' outputs reach the ports with edges of up to 0.096 ns, slower than the 0.060 ns ramp of the co-simulation. The access strobe acc is CLK through the kit's clock gate and settles 0.649 ns after the CLK pin. It missed flow_output_margin by 0.131 ns while it came from two toggle flops and an XOR (the note on the routed output delay).
+Two stretch rows are missed and listed in `signoff/pending` with their best figures. The standby current misses its stretch limit. The stretch row flow_output_slew is missed because the flops' outputs reach the ports with edges of up to 0.096 ns, slower than the 0.060 ns ramp of the co-simulation. The access strobe acc is CLK through the kit's clock gate and settles 0.649 ns after the CLK pin. It missed flow_output_margin by 0.131 ns while it came from two toggle flops and an XOR (the note on the routed output delay). The model's trip sigma now meets its goal: with the centred sensor loads the 200 samples give 7.815 mV against the model's 9.231 mV (0.181 against 0.2), where the earlier drawing gave 7.037 mV (0.316, the note on the model's trip sigma).
 
 The first poll read has a testbench of its own (`benches/first_read.py`, the note on the first poll read), which runs the poll path of the core and reads row 0 at edge 2 as the macro does. Its rows judge the sensor's read SNM at the VDD_S that the read finds and how far the read moves row 0's trip. The spare-cell checks are part of the macro testbench: every write carries SDIN into the sensor of its row, every read checks SOUT, and the final poll must clear the bits that the writes left (the note on the defined start of the macro deck).
 
@@ -113,30 +114,33 @@ The figures of the transistor rows at each corner, from the same run:
 | bit errors, macro testbench | 0 | 0 | 0 | 0 | 0 | extracted |
 | spare-cell errors, macro testbench | 0 | 0 | 0 | 0 | 0 | extracted |
 | poll cycles | 19 | 19 | 19 | 19 | 19 | extracted |
-| read power (mW) | 0.2216 | 0.1735 | 0.2925 | 0.1779 | 0.1813 | extracted |
-| power of the logic's buffers (mW) | 0.0086 | 0.0068 | 0.0138 | 0.0070 | 0.0073 | extracted |
+| read power (mW) | 0.3072 | 0.2424 | 0.3986 | 0.2466 | 0.2505 | extracted |
+| power of the logic's buffers (mW) | 0.0087 | 0.0068 | 0.0140 | 0.0071 | 0.0072 | extracted |
 | header and discharge overlap current (uA) | 0.001 | 0.000 | 0.089 | 0.000 | 0.004 | extracted |
-| RST low to VDD_S rising, macro testbench (ns) | 4.223 | 4.722 | 3.606 | 4.562 | 3.486 | extracted |
-| clock to DOUT, slowest read (ns) | 5.729 | 6.225 | 5.519 | 5.905 | 5.926 | extracted |
-| DOUT hold after the next edge (ns) | 5.626 | 6.093 | 5.449 | 5.803 | 5.809 | extracted |
-| VDD_S at the first poll read (mV) | 1188.3 | 1062.8 | 1311.2 | 1072.1 | 1054.9 | extracted |
-| read SNM of a sensor at that VDD_S (mV) | 166.61 | 232.28 | 99.53 | 226.37 | 85.24 | extracted |
+| RST low to VDD_S rising, macro testbench (ns) | 4.153 | 4.668 | 3.516 | 4.525 | 3.369 | extracted |
+| clock to DOUT, slowest read (ns) | 5.808 | 6.424 | 5.569 | 6.011 | 6.038 | extracted |
+| DOUT hold after the next edge (ns) | 5.708 | 6.259 | 5.491 | 5.896 | 5.909 | extracted |
+| VDD_S at the first poll read (mV) | 1188.3 | 1063.0 | 1311.1 | 1072.0 | 1054.9 | extracted |
+| read SNM of a sensor at that VDD_S (mV) | 166.61 | 232.33 | 99.50 | 226.36 | 85.24 | extracted |
 | row 0's trip with its first read, without it (mV) | 52.5, 52.5 | 46.5, 46.5 | 63.5, 63.5 | 41.5, 41.5 | 58.5, 58.5 | extracted |
-| hold SNM of a data cell (mV) | 485.90 | 487.23 | 461.55 | 461.00 | 410.63 | schematic |
-| read SNM of a data cell (mV) | 213.23 | 229.94 | 162.94 | 246.16 | 150.24 | schematic |
-| read SNM of a data cell, stressed load at 75 mV (mV) | 198.97 | 210.68 | 150.49 | 231.24 | 134.14 | schematic |
+| hold SNM of a data cell (mV) | 485.90 | 487.23 | 461.55 | 461.00 | 410.63 | extracted |
+| read SNM of a data cell (mV) | 213.23 | 229.94 | 162.94 | 246.16 | 150.24 | extracted |
+| read SNM of a data cell, stressed load at 75 mV (mV) | 198.97 | 210.68 | 150.49 | 231.24 | 134.14 | extracted |
+| bitline split at SAE, column testbench (mV) | 1182.78 | 997.98 | 1321.51 | 1039.60 | 1036.02 | extracted |
+| SAE to DOUT, column testbench (ps) | 354.26 | 605.38 | 250.08 | 453.03 | 455.20 | extracted |
+| bitline imbalance at the next rising edge, column testbench (mV) | 2.494 | 23.209 | 0.274 | 2.784 | 16.787 | extracted |
 | read SNM of a sensor (mV) | 169.90 | 238.06 | 100.93 | 228.83 | 92.81 | extracted |
 | trip shift (mV) | 52.5 | 46.5 | 63.5 | 41.5 | 58.5 | extracted |
-| sensor node voltage at restore start (mV) | 6.792 | 8.372 | 2.337 | 7.999 | 1.077 | extracted |
-| VDD_S restore, time to 50% (ns) | 0.988 | 1.208 | 0.867 | 1.005 | 1.139 | extracted |
-| q node capacitance (fF) | 11.96 | 12.18 | 13.49 | 11.94 | 12.81 | extracted |
-| qb node capacitance (fF) | 12.10 | 12.32 | 13.64 | 12.09 | 12.95 | extracted |
-| q and qb coupled voltage during the edge (mV) | -0.71, 0.34 | -2.92, -1.98 | 8.86, 9.80 | -2.43, -1.45 | 4.33, 5.14 | extracted |
+| sensor node voltage at restore start (mV) | 6.707 | 8.243 | 2.202 | 7.888 | 1.119 | extracted |
+| VDD_S restore, time to 50% (ns) | 0.987 | 1.206 | 0.866 | 1.004 | 1.138 | extracted |
+| q node capacitance (fF) | 12.18 | 12.37 | 13.71 | 12.16 | 13.02 | extracted |
+| qb node capacitance (fF) | 12.32 | 12.50 | 13.85 | 12.31 | 13.15 | extracted |
+| q and qb coupled voltage during the edge (mV) | -0.81, 0.21 | -2.95, -2.03 | 8.55, 9.47 | -2.48, -1.53 | 4.13, 4.92 | extracted |
 | power-up errors | 0 | 0 | 0 | 0 | 0 | extracted |
 
-The q and qb capacitances are those of the sensor_trip testbench, which adds each node's devices to the extracted wiring. The wiring alone differs by 0.016 fF between q and qb (`make node-balance`). RST now falls at the falling edge after the poll edge, so in every corner's macro run it reached ground 3.5 to 4.7 ns before VDD_S started to rise. Read power is judged at tt only. At ff_hot the standby current is 0.661 uA in the data array, 0.503 uA through the bitlines and 1.484 uA in the sensor column, so the array and bitlines alone are over the stretch limit (see the note on standby leakage at ff_hot).
+The q and qb capacitances are those of the sensor_trip testbench, which adds each node's devices to the extracted wiring. The wiring alone differs by at most 0.027 fF between q and qb with the centred loads (`make node-balance`). RST now falls at the falling edge after the poll edge, so in every corner's macro run it reached ground 3.4 to 4.7 ns before VDD_S started to rise. Read power is judged at tt only. At ff_hot the standby current is 0.659 uA in the data array, 0.502 uA through the bitlines and 1.484 uA in the sensor column, so the array and bitlines alone are over the stretch limit (see the note on standby leakage at ff_hot).
 
-The control logic draws 0.4905 mW during back-to-back reads at typical (flow testbench, routed netlist, activity from a gate-level simulation), and its kit buffers in the macro testbench 0.0086 mW, so the macro with its logic draws 0.7207 mW, inside the 1 mW of the read_power row. The project's goal total_read_power holds that sum to 1 mW. The routed logic needs at most 2.413 ns of input setup (POLL, slow Liberty), and every input hold time is negative. The datasheet gives the access timing, the first poll read, the model's figures, the error budget of the read-back shift, the aging headroom of the data cells and the plots.
+The control logic draws 0.4905 mW during back-to-back reads at typical (flow testbench, routed netlist, activity from a gate-level simulation), and its kit buffers in the macro testbench 0.0087 mW, so the macro with its logic draws 0.8064 mW, inside the 1 mW of the read_power row. The macro's own read power rose from 0.2216 mW with schematic blocks (CI run of commit cb1a115) to 0.3072 mW with the drawn data path, whose extracted wiring adds to every bitline and sense node. The project's goal total_read_power holds that sum to 1 mW. The routed logic needs at most 2.413 ns of input setup (POLL, slow Liberty), and every input hold time is negative. The datasheet gives the access timing, the first poll read, the model's figures, the error budget of the read-back shift, the aging headroom of the data cells and the plots.
 
 ## Tools
 
@@ -156,7 +160,7 @@ The project needs these tools on the PATH:
 
 ## Getting started
 
-On a fresh machine these two commands do the whole set-up. The first runs the macro testbench at the typical corner (about 30 minutes of one thread), and the second runs the unit tests (about 2 minutes):
+On a fresh machine these two commands do the whole set-up. The first runs the macro testbench at the typical corner (about 36 minutes of one thread), and the second runs the unit tests (about 2 minutes):
 
 ```
 make macro-tt
@@ -167,17 +171,17 @@ make test
 
 ## Run times
 
-CPU times are of one thread, from the CI run of commit cb1a115 on 8 cores. Wall times are those of each run folder.
+CPU times are of one thread, from the CI run of commit a740438 on 8 cores, with every drawn block extracted. Wall times are those of each run folder.
 
 | Run | Time |
 |---|---|
-| macro testbench, 105 cycles with the spare checks, one corner | 1497 to 1887 s of CPU (ss_cold the longest) |
-| first_read testbench, one corner | 172 to 231 s of wall time |
-| power-up testbench, one corner | 236 to 272 s of CPU |
-| data_headroom testbench, one corner | about 26 s of wall time |
-| sensor_trip, 200 mismatch samples | about 20 s a sample |
-| model testbench, tt | 227 s of wall time |
-| whole CI job | 40 minutes 30 seconds on 8 cores, 15,949 s of CPU (user and system, `/usr/bin/time -v .ci/run`) |
+| macro testbench, 105 cycles with the spare checks, one corner | 2074 to 2345 s of CPU (ss_cold the longest), against 1497 to 1887 s with schematic blocks (CI run of commit cb1a115) |
+| first_read testbench, one corner | 207 to 411 s of wall time |
+| power-up testbench, one corner | 320 to 357 s of CPU |
+| data_headroom testbench, one corner | 36 to 60 s of wall time |
+| sensor_trip, 200 mismatch samples | about 30 s a sample |
+| model testbench, tt | 315 s of wall time |
+| whole CI job | 59 minutes 21 seconds on 8 cores, 23,035 s of CPU (user and system, `/usr/bin/time -v .ci/run`) |
 
 The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro testbench took 8,482 s, about 53% of the job's CPU time. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench, and the first_read and data_headroom testbenches were added. The CI run of commit be3a5d1 had taken 55.5 minutes and 324 minutes of CPU.
 
