@@ -18,6 +18,6 @@ The whole bench writes and reads 64 words, waits out the power-up poll and polls
 
 ## With the drawn data path extracted
 
-With every drawn block simulated as its extracted netlist (the data cell, the precharge, the write driver, the sense amplifier and the sensor column), the macro bench took 2074 to 2345 s of CPU per corner in the CI run of commit a740438, against 1497 to 1887 s with schematic blocks in the CI run of commit cb1a115, about 30% more. The device count did not change. The extraction adds the wiring capacitance of every node, and the bitlines and sense nodes now swing more charge, so the step control takes more time points over each access. At ss_cold alone, run by `signoff sim` on a machine with other runs, the bench took 2307 s.
+With every drawn block simulated as its extracted netlist (the data cell, the precharge, the write driver, the sense amplifier and the sensor column), the macro bench took 2074 to 2345 s of CPU per corner in the CI run of commit a740438, against 1497 to 1887 s with schematic blocks in the CI run of commit cb1a115, about 30% more. The device count did not change, and the extraction adds the wiring capacitance of every node. Where the extra time goes was not profiled. At ss_cold alone, run by `signoff sim` on a machine with other runs, the bench took 2307 s.
 
 The whole CI run took 59 minutes 21 seconds on 8 cores and 23,035 s of CPU, of which the macro bench took 11,020 s and the 200 samples of sensor_trip about 6,200 s. That is inside the 70 minutes of wall time set for the drawn data path and over its 300 minutes of CPU. Nothing was dropped and no tolerance was eased to shorten it, because the figures of both benches are judged rows. The run time of the macro deck was last tuned with schematic blocks (the tables above), and no new tuning was tried on the extracted netlists, so the CPU limit stays in the pending list.
