@@ -57,17 +57,17 @@ A write with SWE high also writes SDIN into the sensor of the row. A sensor that
 
 ## Access timing
 
-The clock-to-DOUT time runs from the CLK pin crossing VDD/2 at the edge that samples a read's address to the moment every DOUT bit stays within 10% of VDD of its final rail. The DOUT hold time runs from the next rising edge to the first DOUT bit that leaves that band when the next cycle is a read. Both are the worst over the reads of the macro testbench (checkerboard and inverse, 5 fF on each pin), on the extracted sensor column.
+The clock-to-DOUT time runs from the CLK pin crossing VDD/2 at the edge that samples a read's address to the moment every DOUT bit stays within 10% of VDD of its final rail. The DOUT hold time runs from the next rising edge to the first DOUT bit that leaves that band when the next cycle is a read. Both are the worst over the reads of the macro testbench (checkerboard and inverse, 5 fF on each pin), with every drawn block extracted.
 
 | Corner | Clock to DOUT (ns) | DOUT hold (ns) |
 |---|---|---|
-| tt | 5.729 | 5.626 |
-| ss_cold | 6.225 | 6.093 |
-| ff_hot | 5.519 | 5.449 |
-| sf_cold | 5.905 | 5.803 |
-| fs_hot | 5.926 | 5.809 |
+| tt | 5.808 | 5.708 |
+| ss_cold | 6.424 | 6.259 |
+| ff_hot | 5.569 | 5.491 |
+| sf_cold | 6.011 | 5.896 |
+| fs_hot | 6.038 | 5.909 |
 
-The figures are from the macro testbench in the CI run of commit cb1a115 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.225 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.8 ns of margin at 100 MHz.
+The figures are from the macro testbench in the CI run of commit a740438 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.424 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.5 ns of margin at 100 MHz.
 
 The input setup and hold times are those that the routed control logic needs at its pins, from the flow testbench's timing of the routed layout with a 5% derate, at the kit's three Liberty corners. The worst pin is named. A negative hold time means that the input may change before the edge.
 
@@ -99,7 +99,7 @@ The race is decided within about 5 ns of the restore start at every corner, and 
 
 ![A poll at tt](plots/poll.png)
 
-The picture shows a requested poll from the macro testbench at tt, with the sensor column extracted, in the CI run of commit cb1a115. Sensor 0 has P1 shifted by 100 mV and powers up with q low (tripped), and sensor 1 is fresh and powers up with q high. Before the poll both held a spare bit written through SWE, the opposite of the state they power up in. RST rises after the poll edge, falls from the falling edge that follows it, and is at ground about 4 ns before VDD_S starts to rise. At edge 2 the hold header lifts VDD_S to VDD.
+The picture shows a requested poll from the macro testbench at tt, with every drawn block extracted, in the CI run of commit a740438. Sensor 0 has P1 shifted by 100 mV and powers up with q low (tripped), and sensor 1 is fresh and powers up with q high. Before the poll both held a spare bit written through SWE, the opposite of the state they power up in. RST rises after the poll edge, falls from the falling edge that follows it, and is at ground about 4 ns before VDD_S starts to rise. At edge 2 the hold header lifts VDD_S to VDD.
 
 The poll reads every row, and each of these reads also reaches the data columns, so DOUT shows the words of rows 0 to 15 in turn while BUSY is high. Sample DOUT only for the reads you issued.
 
@@ -109,13 +109,13 @@ Row 0 is read at edge 2, about 9 ns after the restore started. The first_read te
 
 | Corner | Restore start after edge 1 (ns) | Hold header on after edge 2 (ns) | WL0 up after edge 2 (ns) | VDD_S at the read (mV) | Fresh row 0: q, qb (mV) | Tripped row 0: q, qb (mV) | Read SNM at that VDD_S (mV) | Trip with read, without (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.84 | 0.39 | 1.31 | 1188.3 | 1165.7, 26.6 | 28.2, 1115.9 | 166.61 | 52.5, 52.5 |
-| ss_cold | 2.37 | 0.63 | 1.67 | 1062.8 | 1026.1, 13.4 | 15.6, 942.4 | 232.28 | 46.5, 46.5 |
-| ff_hot | 1.61 | 0.28 | 1.16 | 1311.2 | 1295.9, 38.9 | 40.7, 1251.8 | 99.53 | 63.5, 63.5 |
-| sf_cold | 2.01 | 0.51 | 1.49 | 1072.1 | 1058.6, 17.4 | 18.3, 1026.8 | 226.37 | 41.5, 41.5 |
-| fs_hot | 2.27 | 0.49 | 1.47 | 1054.9 | 977.3, 31.2 | 36.9, 823.0 | 85.24 | 58.5, 58.5 |
+| tt | 1.84 | 0.39 | 1.33 | 1188.3 | 1164.2, 23.1 | 24.6, 1113.9 | 166.61 | 52.5, 52.5 |
+| ss_cold | 2.37 | 0.63 | 1.69 | 1063.0 | 1025.6, 10.8 | 12.8, 941.1 | 232.33 | 46.5, 46.5 |
+| ff_hot | 1.61 | 0.28 | 1.17 | 1311.1 | 1294.8, 37.6 | 39.4, 1250.2 | 99.50 | 63.5, 63.5 |
+| sf_cold | 2.01 | 0.51 | 1.50 | 1072.0 | 1057.7, 15.7 | 16.6, 1025.5 | 226.36 | 41.5, 41.5 |
+| fs_hot | 2.26 | 0.49 | 1.49 | 1054.9 | 976.4, 28.8 | 34.4, 821.1 | 85.24 | 58.5, 58.5 |
 
-The figures are from the first_read testbench in the CI run of commit cb1a115, on the extracted sensor column. The read moves no trip by a bisection step (1 mV) at any corner, and every read returns the state the sensor settles in. Before the hold header was added and the reset was released early, the same testbench found VDD_S at 791 mV at fs_hot and a read SNM of 38.94 mV at that supply (the note on the first poll read).
+The figures are from the first_read testbench in the CI run of commit a740438, with every drawn block extracted. The read moves no trip by a bisection step (1 mV) at any corner, and every read returns the state the sensor settles in. Before the hold header was added and the reset was released early, the same testbench found VDD_S at 791 mV at fs_hot and a read SNM of 38.94 mV at that supply (the note on the first poll read).
 
 POLL has priority over an access. An access presented at the same rising edge as POLL is ignored and must be repeated after BUSY has fallen, and so is every access presented while BUSY is high.
 
@@ -135,14 +135,14 @@ The trip shift, where P is one half, is -(mu0 - mu1) / (v0 - v1), and its sigma 
 
 | Model figure | Value |
 |---|---|
-| decision supply V_dec | 0.8623 V |
-| mu0, mu1 | 239.06 mV, 256.54 mV |
-| v0, v1 (mV of SNM per mV of shift) | 0.02459, -0.30966 |
-| sigma_d | 3.095 mV |
-| trip shift | 52.29 mV (40 to 60 mV, the project's own row) |
-| trip sigma | 9.261 mV |
+| decision supply V_dec | 0.8639 V |
+| mu0, mu1 | 239.48 mV, 257.08 mV |
+| v0, v1 (mV of SNM per mV of shift) | 0.02523, -0.30978 |
+| sigma_d | 3.092 mV |
+| trip shift | 52.54 mV (40 to 60 mV, the project's own row) |
+| trip sigma | 9.231 mV |
 
-The figures are from the model testbench on the extracted sensor column at tt in the CI run of commit cb1a115.
+The figures are from the model testbench on the extracted sensor column at tt in the CI run of commit a740438.
 
 ![Trip probability against shift](plots/trip_probability.png)
 
@@ -150,15 +150,15 @@ The curve is the model's. The points are the tripped fractions of the 200 mismat
 
 | Shift | Model | 200 samples | Difference (goal at most 0.1) |
 |---|---|---|---|
-| 30 mV | 0.0080 | 0.00188 | 0.006 |
-| 50 mV | 0.4022 | 0.40031 | 0.002 |
-| 70 mV | 0.9721 | 0.99250 | 0.020 |
+| 30 mV | 0.0073 | 0.00156 | 0.006 |
+| 50 mV | 0.3917 | 0.38719 | 0.005 |
+| 70 mV | 0.9707 | 0.99375 | 0.023 |
 
-The model's trip sigma is 9.261 mV, 32% above the sigma of the 200 samples (7.037 mV), against the project's goal of 20%. Before the reset was released early and the hold header added, the samples gave 7.307 mV and the gap was 26%, while the model itself moved by 0.03 mV. In hold the margins weigh the mismatch of each pull-down about 8 times more than the transient race does, so the model overstates the spread and the population figures below are conservative. The goal is listed as open. The model also leaves out mobility, width and length mismatch, which the mismatch samples include. By the PDK's coefficients (0.33% um of mobility for the PMOS, 4 nm of width and 2 nm of length) they move the drive of P2 by about 1.6% (one sigma), which is worth under 1 mV of threshold at the gm/ID of about 19.5 /V at which the race runs. That is an estimate from the coefficients and was not simulated alone.
+The model's trip sigma is 9.231 mV, 18% above the sigma of the 200 samples (7.815 mV), inside the project's goal of 20%. With the earlier sensor drawing the samples gave 7.037 mV and the gap was 32%. In hold the margins weigh the mismatch of each pull-down about 8 times more than the transient race does, so the model overstates the spread and the population figures below are conservative. The model also leaves out mobility, width and length mismatch, which the mismatch samples include. By the PDK's coefficients (0.33% um of mobility for the PMOS, 4 nm of width and 2 nm of length) they move the drive of P2 by about 1.6% (one sigma), which is worth under 1 mV of threshold at the gm/ID of about 19.5 /V at which the race runs. That is an estimate from the coefficients and was not simulated alone.
 
 ### Population
 
-A population of N sensors reads the shift back from its tripped fraction with a sigma of 1.25 sigma_trip / sqrt(N). For 1,024 sensors that is 0.362 mV by the model's sigma, so the population locates the trip shift within +-5 mV with a confidence of 100.0% (the specification asks for 98%). 98% needs only 30 sensors. These are precisions: see Precision and accuracy below for what else moves the shift that you read back.
+A population of N sensors reads the shift back from its tripped fraction with a sigma of 1.25 sigma_trip / sqrt(N). For 1,024 sensors that is 0.361 mV by the model's sigma, so the population locates the trip shift within +-5 mV with a confidence of 100.0% (the specification asks for 98%). 98% needs only 29 sensors. These are precisions: see Precision and accuracy below for what else moves the shift that you read back.
 
 ![Sensors needed against precision](plots/sensors_needed.png)
 
@@ -168,15 +168,15 @@ The trip shift moves with the temperature and supply of the poll. The model test
 
 | Poll condition | Trip shift (mV) |
 |---|---|
-| -40 C, 1.20 V | 46.56 |
-| 27 C, 1.20 V | 52.31 |
-| 105 C, 1.20 V | 60.94 |
-| 27 C, 1.08 V | 49.19 |
-| 27 C, 1.32 V | 55.31 |
+| -40 C, 1.20 V | 46.69 |
+| 27 C, 1.20 V | 52.56 |
+| 105 C, 1.20 V | 61.19 |
+| 27 C, 1.08 V | 49.44 |
+| 27 C, 1.32 V | 55.56 |
 
 ![Trip shift against poll temperature and supply](plots/trip_conditions.png)
 
-The slopes are 0.099 mV/K and 25.5 mV/V. For the +-5 mV population figure to hold, the poll temperature must be known within 37.6 K, on the steeper of the two temperature segments. Over the 145 K of the temperature range the trip moves by about 14.4 mV, so a poll at an unknown temperature does not hold +-5 mV.
+The slopes are 0.100 mV/K and 25.5 mV/V. For the +-5 mV population figure to hold, the poll temperature must be known within 37.6 K, on the steeper of the two temperature segments. Over the 145 K of the temperature range the trip moves by about 14.5 mV, so a poll at an unknown temperature does not hold +-5 mV.
 
 ### Precision and accuracy
 
@@ -184,41 +184,42 @@ The population figure above is a precision. It counts device mismatch alone, whi
 
 | Term | Kind | Size | Source |
 |---|---|---|---|
-| device mismatch, N sensors | precision | 1.25 x 7.04 mV / sqrt(N): 0.275 mV for 1,024 sensors, 1.56 mV for 32 | trip_sigma, 200 samples at tt, the CI run of commit cb1a115 |
+| device mismatch, N sensors | precision | 1.25 x 7.82 mV / sqrt(N): 0.305 mV for 1,024 sensors, 1.73 mV for 32 | trip_sigma, 200 samples at tt, the CI run of commit a740438 |
 | MOS process corner, 1.20 V, 27 C | accuracy | -5.0 to +3.0 mV (ff to ss) | `make -j3 trip-budget` at commit ff37034 |
 | resistor and capacitor corner, 1.20 V, 27 C | accuracy | -1.0 to +1.0 mV | the same run |
-| poll temperature | accuracy | 0.099 mV/K, +-1.0 mV for a poll known to +-10 K | model testbench, the CI run of commit cb1a115 |
+| poll temperature | accuracy | 0.100 mV/K, +-1.0 mV for a poll known to +-10 K | model testbench, the CI run of commit a740438 |
 | poll supply | accuracy | 25.5 mV/V, +-1.5 mV for a supply known to +-5% | the same |
-| the model's trip sigma | accuracy of a read-back away from a fraction of 0.5 | (9.26 - 7.04) mV x z, where z is the normal quantile of the fraction: 0 at 0.5, +-3.7 mV at 0.05 and 0.95 | model testbench and trip_sigma, the CI run of commit cb1a115 |
-| the model against the samples at 50 mV | accuracy | about 0.05 mV (a fraction difference of 0.0019 over the slope of the trip probability there) | agreement_50mv, the CI run of commit cb1a115 |
+| the model's trip sigma | accuracy of a read-back away from a fraction of 0.5 | (9.23 - 7.82) mV x z, where z is the normal quantile of the fraction: 0 at 0.5, +-2.3 mV at 0.05 and 0.95 | model testbench and trip_sigma, the CI run of commit a740438 |
+| the model against the samples at 50 mV | accuracy | about 0.09 mV (a fraction difference of 0.0045 over the slope of the trip probability there) | agreement_50mv, the CI run of commit a740438 |
 
 The process and passive terms come from the sensor_trip testbench on the extracted column at 1.20 V and 27 C with one kind of corner moved at a time (the study configuration `studies/trip_budget.toml`). The kit gives no distribution across its corners, so treat the spread as a bound and not as a sigma.
 
-Summed worst case, a population of 1,024 sensors polled at 27 C +-10 K and 1.20 V +-5% reads a fraction near 0.5 back to within about 9 mV of the true shift, of which only 0.275 mV is the precision that the population figure describes. A chip can remove the process term only by a reference of its own, for example sensors that are kept unstressed (the macro has none), and the temperature and supply terms by polling under controlled conditions.
+Summed worst case, a population of 1,024 sensors polled at 27 C +-10 K and 1.20 V +-5% reads a fraction near 0.5 back to within about 9 mV of the true shift, of which only 0.305 mV is the precision that the population figure describes. A chip can remove the process term only by a reference of its own, for example sensors that are kept unstressed (the macro has none), and the temperature and supply terms by polling under controlled conditions.
 
 ## Characteristics
 
-Unless a row says otherwise, the figures come from the CI run of commit cb1a115 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`), and each is the worst over the five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
+Unless a row says otherwise, the figures come from the CI run of commit a740438 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`), and each is the worst over the five corners of the specification: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 105 C), sf_cold (1.08 V, -40 C) and fs_hot (1.08 V, 105 C).
 
 | Figure | Limit | Measured | Worst corner | Source |
 |---|---|---|---|---|
 | access rate, bit errors of the macro testbench | 100 MHz, 0 bits | 0 bits at every corner | all equal | extracted |
 | poll length | at most 20 cycles | 19 cycles at every corner | all equal | extracted |
-| hold SNM of a data cell | at least 180 mV | 410.63 mV | fs_hot | schematic |
-| read SNM of a data cell | at least 60 mV (the project's own) | 150.24 mV | fs_hot | schematic |
+| hold SNM of a data cell | at least 180 mV | 410.63 mV | fs_hot | extracted |
+| read SNM of a data cell | at least 60 mV (the project's own) | 150.24 mV | fs_hot | extracted |
+| bitline split at SAE, column testbench | at least 89 mV (the project's own, the sense amplifier's offset mean and six sigma) | 997.98 mV | ss_cold | extracted |
 | read SNM of a sensor, both states, 0 mV and 75 mV shift | at least 60 mV | 92.81 mV | fs_hot | extracted |
 | read SNM of a sensor at the VDD_S of the first poll read | at least 60 mV (the project's own) | 85.24 mV | fs_hot | extracted |
 | move of row 0's trip by the first poll read | at most 1 mV (the project's own) | 0 mV at every corner | all equal | extracted |
 | trip shift at tt | 40 to 60 mV | 52.5 mV | tt | extracted |
 | trip shift, every corner | 30 to 75 mV | 41.5 to 63.5 mV | sf_cold, ff_hot | extracted |
-| sensor node voltage when VDD_S starts to restore | at most 10 mV | 8.372 mV | ss_cold | extracted |
-| trip-shift sigma, mismatch only, tt, before any trim | at most 25 mV | 7.04 mV, 200 samples | tt | extracted |
-| read power, back-to-back reads at 100 MHz | at most 1 mW | 0.2216 mW for the macro, 0.7207 mW with the logic's buffers and the routed logic (the project's goal) | tt | extracted, and routed logic |
+| sensor node voltage when VDD_S starts to restore | at most 10 mV | 8.243 mV | ss_cold | extracted |
+| trip-shift sigma, mismatch only, tt, before any trim | at most 25 mV | 7.82 mV, 200 samples | tt | extracted |
+| read power, back-to-back reads at 100 MHz | at most 1 mW | 0.3072 mW for the macro, 0.8064 mW with the logic's buffers and the routed logic (the project's goal) | tt | extracted, and routed logic |
 | standby current of the array and sensor column | at most 1 uA (stretch) | 2.64 uA, not met | ff_hot | extracted |
 
-The read power of the macro testbench is that of the array, periphery and timing on VDD (0.2216 mW). The logic runs as a co-simulated model, and its kit buffers, which drive the array-facing outputs and carry SOUT in, draw 0.0086 mW from a supply of their own in the same window. The flow testbench gives the routed logic's own power during back-to-back reads at typical, 0.4905 mW. The three add up to 0.7207 mW, inside the 1 mW of the specification, and a goal of the project's own fails CI if the sum exceeds 1 mW.
+The read power of the macro testbench is that of the array, periphery and timing on VDD (0.3072 mW). The logic runs as a co-simulated model, and its kit buffers, which drive the array-facing outputs and carry SOUT in, draw 0.0087 mW from a supply of their own in the same window. The flow testbench gives the routed logic's own power during back-to-back reads at typical, 0.4905 mW. The three add up to 0.8064 mW, inside the 1 mW of the specification, and a goal of the project's own fails CI if the sum exceeds 1 mW.
 
-The standby current misses the stretch limit. At ff_hot the data array draws 0.661 uA, the bitlines 0.503 uA through the precharge, and the sensor column 1.484 uA, so the array and bitlines alone are over 1 uA.
+The standby current misses the stretch limit. At ff_hot the data array draws 0.659 uA, the bitlines 0.502 uA through the precharge, and the sensor column 1.484 uA, so the array and bitlines alone are over 1 uA.
 
 Every array-facing output of the routed logic settles within 0.686 ns of the CLK pin at the slow Liberty corner with the 5% derate (collapse and reset), inside the 0.733 ns that the macro testbenches give the logic. The access strobe acc is CLK through the kit's clock gate and settles at 0.649 ns. The edges of the outputs at their ports, up to 0.096 ns (20 to 80%), are slower than the 0.060 ns ramp of the macro testbenches, which the flow testbench reports as a missed stretch row.
 
@@ -226,7 +227,7 @@ Every array-facing output of the routed logic settles within 0.686 ns of the CLK
 
 A data cell that holds a 1 keeps its q-side load (xpl_q in `spice/bitcell.spice`) on with its gate at ground, which is the same NBTI stress that ages a sensor's P1. The sensor column is there to report this drift while the data cells still have margin. The data_headroom testbench shows how much margin is left. It shifts the threshold of the stressed load of one data cell, finds the shift at which the first of the cell's margins reaches its limit, and divides that shift by the sensor's trip shift at the same corner. You can read the quotient, the headroom, as the number of trip shifts that the data cells' loads can drift before a margin runs out.
 
-The shift is added to the load's drawn DELVTO in 25 mV steps from 0 to 600 mV. A positive DELVTO raises the threshold magnitude of a PMOS and lowers its current (see the note on shifting a PMOS threshold with DELVTO), and the testbench checks at every step that the load's current at |VGS| = VDD and |VDS| = VDD/2 falls. The margins come from DC sweeps of one data cell (schematic) with ideal bitlines, and the trip shift from the nominal bisection of the sensor_trip testbench on the extracted sensor column.
+The shift is added to the load's drawn DELVTO in 25 mV steps from 0 to 600 mV. A positive DELVTO raises the threshold magnitude of a PMOS and lowers its current (see the note on shifting a PMOS threshold with DELVTO), and the testbench checks at every step that the load's current at |VGS| = VDD and |VDS| = VDD/2 falls. The margins come from DC sweeps of one data cell (its extracted netlist) with ideal bitlines, and the trip shift from the nominal bisection of the sensor_trip testbench on the extracted sensor column.
 
 | Margin | Definition | Limit |
 |---|---|---|
@@ -241,12 +242,12 @@ The write limit comes from the write driver. When a write starts, the cell's q i
 | Corner | Trip shift (mV) | Read SNM, fresh (mV) | Read SNM at 75 mV (mV) | Hold SNM at 75 mV (mV) | Write trip at 75 mV (mV) | First margin at its limit | Shift there (mV) | Headroom |
 |---|---|---|---|---|---|---|---|---|
 | tt | 52.5 | 213.23 | 198.97 | 471.54 | 421 | read SNM | 560.6 | 10.68 |
-| ss_cold | 46.5 | 229.94 | 210.68 | 459.59 | 312 | read SNM | 534.3 | 11.49 |
+| ss_cold | 46.5 | 229.94 | 210.68 | 459.59 | 312 | read SNM | 534.4 | 11.49 |
 | ff_hot | 63.5 | 162.94 | 150.49 | 450.60 | 550 | read SNM | 485.2 | 7.64 |
 | sf_cold | 41.5 | 246.16 | 231.24 | 453.56 | 274 | none up to 600 mV | at least 600 | at least 14.46 |
 | fs_hot | 58.5 | 150.24 | 134.14 | 390.31 | 442 | read SNM | 346.2 | 5.92 |
 
-The hold SNM reaches 180 mV only at fs_hot, at a shift of 574.8 mV, and the write trip voltage stays above its limit up to 600 mV at every corner. The figures are from the data_headroom testbench in the CI run of commit cb1a115, and equal those of a first run at commit 08250c4, before the timing block's change. At 0 mV the margins equal those of the bitcell_snm and bitcell_read_snm testbenches, and the trip shifts equal those of sensor_trip, in the same CI run.
+The hold SNM reaches 180 mV only at fs_hot, at a shift of 574.8 mV, and the write trip voltage stays above its limit up to 600 mV at every corner. The figures are from the data_headroom testbench in the CI run of commit a740438, and equal those of the CI run of commit cb1a115 on the data cell's schematic, since the drawn cell has the same devices and a DC sweep sees no wiring capacitance. At 0 mV the margins equal those of the bitcell_snm and bitcell_read_snm testbenches, and the trip shifts equal those of sensor_trip, in the same CI run.
 
 ![Read SNM of a data cell against the shift of its stressed load](plots/headroom.png)
 
@@ -260,7 +261,7 @@ The headroom compares equal shifts of the two devices. The data cell's load (0.1
 
 ### Reading a population of sensors
 
-One sensor tells you little, because its own trip shift scatters with device mismatch by about 7.0 mV (one sigma) around 52.5 mV. The shift of a chip is read from the fraction of its sensors that have tripped. A macro holds 16 sensors. The specification states the population figure for 1,024 sensors (64 macros), and by the model 30 sensors (two macros) already locate the trip shift within +-5 mV with 98% confidence. That is the precision of the read-back, and the error budget under Precision and accuracy gives what else it carries.
+One sensor tells you little, because its own trip shift scatters with device mismatch by about 7.8 mV (one sigma) around 52.5 mV. The shift of a chip is read from the fraction of its sensors that have tripped. A macro holds 16 sensors. The specification states the population figure for 1,024 sensors (64 macros), and by the model 29 sensors (two macros) already locate the trip shift within +-5 mV with 98% confidence. That is the precision of the read-back, and the error budget under Precision and accuracy gives what else it carries.
 
 Poll every macro of the population under the same conditions, count the TRIP bits that are set, and divide by the number of sensors. The median sensor trips when the fraction reaches 0.5, and at that point the average P1 shift of the chip equals the model's trip shift. As the chip ages, the fraction follows the trip probability curve, so a fraction f reads back as the shift at which the model's probability equals f. Read the shift only where f lies well inside 0 and 1 (about 0.05 to 0.95), since the curve is flat outside. The read-back shift has a sigma of 1.25 sigma/sqrt(N) for N sensors, so you can trade sensor count against precision with the curve of sensors needed.
 
