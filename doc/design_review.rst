@@ -183,6 +183,6 @@ shows it, or the part that will. Figures come from the runs named in the README.
        edge, with the same diffusion ends and poly neighbours (the note on the sensor loads
        and the n-well edge).
      - drc, lvs, the kit's KLayout LVS and ``make node-balance`` (0.027 fF); every sensor
-       row at every corner in the CI run. The trip bisection first stopped at ss_cold with
+       row at every corner in the CI run of commit a740438. The trip bisection first stopped at ss_cold with
        "timestep too small", which starting its sensor latches with ``.ic`` mended (the note
        on the start of the trip bisection).

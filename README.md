@@ -211,7 +211,7 @@ Four make targets run studies that CI does not. Each uses a configuration in `st
 
 | Target | What it runs | Time | Record |
 |---|---|---|---|
-| `make -j3 crossings` | the shortest bench of each block at the four crossings of the ranges, first_read included, judged against the rows, table in `build/crossings/table.md` | about 20 minutes on 3 cores, with other runs on the machine | the note on the crossings of the ranges |
+| `make -j3 crossings` | the shortest bench of each block at the four crossings of the ranges, first_read included, judged against the rows, table in `build/crossings/table.md` | 13.5 minutes on 4 cores, 51.5 minutes of CPU, at commit a54124a | the note on the crossings of the ranges |
 | `make -j3 restore-sweep` | sensor_trip with the VDD_S restore time halved and doubled at ss_cold and ff_hot, table in `build/restore_sweep/table.md` | 1.5 minutes on 3 cores | the note on the restore-slew sweep |
 | `make -j4 macro-start` | the macro testbench at ss_cold and sf_cold with no sensor and with every sensor shifted by 100 mV, table in `build/macro_start/table.md` | about 32 minutes on 4 cores | the note on the defined start of the macro deck |
 | `make -j3 trip-budget` | sensor_trip at 1.20 V and 27 C with the MOS corner or the passives' corner moved alone, table in `build/trip_budget/table.md` | about 2 minutes on 3 cores | the datasheet's error budget |
