@@ -50,7 +50,7 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 ## Results
 
-Every figure below comes from one run, the CI run of commit a740438 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF PASS for `signoff/midlife_sram.toml` and for the configurations of the data cell, the precharge, the sense amplifier and the write driver. The stretch rows that it prints as missed are listed in `signoff/pending`. The sensor column's configuration ended in SIGNOFF FAIL in that run, because its planted fault's patch no longer applied to the centred drawing. The patch was mended in commit a5ee6b2, and `signoff run signoff/sensor_column.toml --only faults` then caught the fault. A limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run, the CI run of commit a740438 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF PASS for `signoff/midlife_sram.toml` and for the configurations of the data cell, the precharge, the sense amplifier and the write driver. The stretch rows that it prints as missed are listed in `signoff/pending`. The sensor column's configuration ended in SIGNOFF FAIL in that run, because its planted fault's patch no longer applied to the centred drawing. The patch was mended in commit a5ee6b2. The CI run of that commit (exit 0, 61 minutes 32 seconds, 24,052 s of CPU) ended in SIGNOFF PASS for every configuration, and every figure of `signoff/midlife_sram.toml` came out as below. A limit is the specification's unless the row is marked as the project's own.
 
 The Source column says what was simulated. Extracted means that every drawn block in the testbench (the sensor column, the data cell, the precharge, the write driver and the sense amplifier) is simulated as its extracted netlist (devices and wiring capacitance from the drawing), with the row decoder, the timing block and the kit's buffers as schematics. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
 
