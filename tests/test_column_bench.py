@@ -2,14 +2,14 @@
 
 import pathlib
 import re
-import shutil
 import sys
-import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
+import scratch_deck  # noqa: E402
 from midlife import spice  # noqa: E402
 
 DECK = ROOT / "benches" / "column.sp"
@@ -65,13 +65,7 @@ def split_mv(splits, low_line="blb", drop=None):
     text = DECK.read_text()
     text = text.replace(".include spice/levels/array_column.spice", stand_ins(splits, low_line))
     text = text.replace(".include spice/levels/periphery.spice", "")
-    if drop:
-        text = "\n".join(line for line in text.splitlines() if not line.startswith(drop))
-    folder = pathlib.Path(tempfile.mkdtemp())
-    try:
-        output = spice.run(text, folder, "column")
-    finally:
-        shutil.rmtree(folder)
+    output = scratch_deck.run(text, "column", drop)
     found = re.findall(r"^bitline_split_mv = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
     if len(found) != 1:
         raise spice.SpiceError("no bitline split printed")

@@ -2,14 +2,14 @@
 
 import pathlib
 import re
-import shutil
 import sys
-import tempfile
 import unittest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
 
+import scratch_deck  # noqa: E402
 from midlife import spice  # noqa: E402
 
 DECK = ROOT / "benches" / "write_driver.sp"
@@ -37,13 +37,7 @@ def figures(zero_ns, one_ns, drop=None):
     text = text.replace(".param value=0", ".param value=0" + STAND_INS.format(
         zero=f"{zero_ns}n" if zero_ns is not None else never,
         one=f"{one_ns}n" if one_ns is not None else never))
-    if drop:
-        text = "\n".join(line for line in text.splitlines() if not line.startswith(drop))
-    folder = pathlib.Path(tempfile.mkdtemp())
-    try:
-        output = spice.run(text, folder, "write_driver")
-    finally:
-        shutil.rmtree(folder)
+    output = scratch_deck.run(text, "write_driver", drop)
     return {name: float(value) for name, value in
             re.findall(r"^(\w+_ps) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)}
 
