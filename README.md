@@ -183,11 +183,11 @@ CPU times are of one thread, from the CI run of commit a740438 on 8 cores, with 
 | model testbench, tt | 315 s of wall time |
 | whole CI job | 59 minutes 21 seconds on 8 cores, 23,035 s of CPU (user and system, `/usr/bin/time -v .ci/run`) |
 
-The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. The macro testbench took 8,482 s, about 53% of the job's CPU time. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench, and the first_read and data_headroom testbenches were added. The CI run of commit be3a5d1 had taken 55.5 minutes and 324 minutes of CPU.
+The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. In the CI run of commit a740438 the macro testbench took 11,020 s, about 48% of the job's CPU time, and CI took 384 minutes of CPU against the 300 minutes set for the drawn data path. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench, and the first_read and data_headroom testbenches were added. The CI run of commit be3a5d1 had taken 55.5 minutes and 324 minutes of CPU.
 
 ## Drawn blocks
 
-Each drawn block has its own script in `layout/`, which reads W, L and fingers from the block's schematic, lets the kit's PCells draw the devices and places and wires them with gdstk. `make layout` runs them all, and each block has a configuration of kind analog in `signoff/` with the five corners, one row on that block alone and a planted LVS fault.
+Each drawn block has its own script in `layout/`, which reads W, L and fingers from the block's schematic, lets the kit's PCells draw the devices and places and wires them with gdstk. `make layout` runs them all, and each block has a configuration of kind analog in `signoff/` with the five corners, one row on that block alone and a planted LVS fault. The write driver's configuration also plants a circuit fault, pull-downs drawn 100 times too long, which its row catches. The areas are those of the CI run of commit a740438.
 
 | Block | Area from signoff (um²) | Tile (um) | Row of its own configuration |
 |---|---|---|---|
