@@ -111,6 +111,9 @@ xlogic {logic_ports} logic_cosim
 .control
 set num_threads=1
 {chr(10).join(alters)}
+* With the logic's A devices in the circuit, ngspice cuts trtol from 7 to 1 for every
+* device; xtrtol keeps the default 7 (doc/notes/macro_runtime.md).
+set xtrtol=7
 tran 1n {STOP}n 0 {MAX_STEP}n
 set wr_singlescale
 set wr_vecnames

@@ -55,8 +55,11 @@ xsen bl blb {wordlines} rst hdr_n hold_n dis vdd_s vdd vss sensor_slice
 """
 
 
-def bisection_control(cells, vdd, low_mv=LOW_MV, high_mv=HIGH_MV, steps=STEPS):
-    """ngspice script: bisect every cell's shift at once, one transient a step."""
+def bisection_control(cells, vdd, low_mv=LOW_MV, high_mv=HIGH_MV, steps=STEPS, residue=True):
+    """ngspice script: bisect every cell's shift at once, one transient a step.
+
+    With residue, the first transient runs at the fine step that the reset residue needs.
+    """
     lines = [".control", "set num_threads=1"]
     for index, (_, path, _, _) in enumerate(cells):
         lines.append(f"let drawn{index} = @{netlist.psp_instance('xsen.xcol.' + path)}[delvto]")
@@ -69,8 +72,11 @@ def bisection_control(cells, vdd, low_mv=LOW_MV, high_mv=HIGH_MV, steps=STEPS):
         lines.append(f"  set mid{index} = $&mid{index}")
         lines.append(f"  let shift{index} = drawn{index} + mid{index}")
         lines.append(f"  alter @{netlist.psp_instance('xsen.xcol.' + path)}[delvto] = $&shift{index}")
-    # The first transient also gives the reset residue, which needs the fine step.
-    lines += ["  if step = 0", f"    tran 20p {STOP}n", "  else", f"    tran 20p {STOP}n 0 100p", "  end"]
+    if residue:
+        # The first transient also gives the reset residue, which needs the fine step.
+        lines += ["  if step = 0", f"    tran 20p {STOP}n", "  else", f"    tran 20p {STOP}n 0 100p", "  end"]
+    else:
+        lines.append(f"  tran 20p {STOP}n 0 100p")
 
     # restore start: the header gate falls through VDD/2
     lines.append(f"  meas tran restore when v(hdr_n)={vdd / 2} fall=1 from={COLLAPSE_OFF}n")
@@ -128,8 +134,10 @@ def main():
     print(f"sensor_trip: {len(cells)} P1 devices found, corner {run.corner or 'unnamed'}"
           f"{', seed ' + run.seed if run.seed else ''}", flush=True)
 
-    # bisection
-    output = spice.run(circuit(run, cells) + bisection_control(cells, run.vdd), run.folder, "bisection")
+    # bisection; the reset residue is a row of the corners only, so a mismatch sample
+    # runs every step at the coarse step and prints no residue
+    control = bisection_control(cells, run.vdd, residue=not run.seed)
+    output = spice.run(circuit(run, cells) + control, run.folder, "bisection")
     results = spice.records(output, "RESULT", 3)
     nodes = spice.records(output, "NODE", 8)
     edges = spice.records(output, "EDGES", 4)
@@ -137,7 +145,6 @@ def main():
         raise spice.SpiceError("the bisection printed an incomplete record")
     trips = bisect.trips_mv(results, len(cells))
     first = [row for row in nodes if row[0] == 0]
-    residual = bisect.largest_magnitude([row[3] for row in first] + [row[4] for row in first])
     fixed_last = [row for row in nodes if row[1] == FIXED_CELL][-1]
     restore, rst_low, vdds_start, vdds_half = edges[0]
 
@@ -146,12 +153,12 @@ def main():
         print(f"trip_shift_mv = {trips[FIXED_CELL]:.2f}")
         for threshold in THRESHOLDS_MV:
             print(f"tripped_{threshold}mv = {bisect.fraction_at_or_below(trips, threshold):.4f}")
-        print(f"reset_residual_mv = {residual * 1000:.3f}")
         return 0
     step = spice.records(spice.run(capacitance_deck(run, cells), run.folder, "capacitance"), "STEP", 4)
     if len(step) != 1:
         raise spice.SpiceError("the capacitance run printed no step")
     q_cap, qb_cap = bisect.capacitance_ff(CHARGE_FC, *step[0])
+    residual = bisect.largest_magnitude([row[3] for row in first] + [row[4] for row in first])
 
     print(f"trip_shift_mv = {trips[FIXED_CELL]:.2f}")
     for threshold in THRESHOLDS_MV:

@@ -144,11 +144,18 @@ csout sout 0 5f
 * The extracted restore resistor's body is a node held only by capacitance and 1e15 Ohm,
 * on which the cold corners crawl. A 1 TOhm shunt on every node, 1 pA at 1 V, lets
 * them run at the schematic's pace (doc/notes/resistor_body_node.md).
-.options reltol=2e-3 rshunt=1e12
+* With KLU in place of Sparse the bench takes about two thirds of the CPU time, with the
+* same figures (doc/notes/macro_runtime.md).
+.options reltol=2e-3 rshunt=1e12 klu
 .save {saves}
 .control
 set num_threads=1
 {chr(10).join(alters)}
+* With the logic's A devices in the circuit, ngspice cuts trtol from 7 to 1 for every
+* device. xtrtol keeps 7, the default that every block bench of the kit's transistors runs
+* at. It cuts the bench's CPU time by another quarter and moves its timing figures by at
+* most 51 ps, each to the slower side (doc/notes/macro_runtime.md).
+set xtrtol=7
 tran 10p {stop}n 0 200p
 set wr_singlescale
 set wr_vecnames
