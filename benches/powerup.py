@@ -112,7 +112,8 @@ xlogic {logic_ports} logic_cosim
 set num_threads=1
 {chr(10).join(alters)}
 * With the logic's A devices in the circuit, ngspice cuts trtol from 7 to 1 for every
-* device; xtrtol keeps the default 7 (doc/notes/macro_runtime.md).
+* device; xtrtol keeps the default 7. The bench's rows are counts, the same at 1 and at 7,
+* and it runs in half the time (doc/notes/macro_runtime.md).
 set xtrtol=7
 tran 1n {STOP}n 0 {MAX_STEP}n
 set wr_singlescale

@@ -145,17 +145,18 @@ csout sout 0 5f
 * on which the cold corners crawl. A 1 TOhm shunt on every node, 1 pA at 1 V, lets
 * them run at the schematic's pace (doc/notes/resistor_body_node.md).
 * With KLU in place of Sparse the bench takes about two thirds of the CPU time, with the
-* same figures (doc/notes/macro_runtime.md).
-.options reltol=2e-3 rshunt=1e12 klu
+* same figures (doc/notes/macro_runtime.md). The operating point's direct Newton iteration
+* failed at every corner with KLU, and at ff_hot with Sparse too, and gmin stepping found
+* it; at ff_hot KLU's failed attempt also reports a singular matrix, so noopiter goes to
+* gmin stepping at once.
+.options reltol=2e-3 rshunt=1e12 klu noopiter
 .save {saves}
 .control
 set num_threads=1
 {chr(10).join(alters)}
-* With the logic's A devices in the circuit, ngspice cuts trtol from 7 to 1 for every
-* device. xtrtol keeps 7, the default that every block bench of the kit's transistors runs
-* at. It cuts the bench's CPU time by another quarter and moves its timing figures by at
-* most 51 ps, each to the slower side (doc/notes/macro_runtime.md).
-set xtrtol=7
+* ngspice cuts trtol from 7 to 1 when the logic's A devices are in the circuit. The deck
+* keeps 1: xtrtol 7 saved a quarter to a third of the time but moved the timing figures
+* by up to 0.2 ns (doc/notes/macro_runtime.md).
 tran 10p {stop}n 0 200p
 set wr_singlescale
 set wr_vecnames
