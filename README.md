@@ -50,7 +50,7 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 ## Results
 
-Every figure below comes from one run, the CI run of commit a740438 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`). Its verdict is SIGNOFF PASS for `signoff/midlife_sram.toml` and for the configurations of the data cell, the precharge, the sense amplifier and the write driver. The stretch rows that it prints as missed are listed in `signoff/pending`. The sensor column's configuration ended in SIGNOFF FAIL in that run, because its planted fault's patch no longer applied to the centred drawing. The patch was mended in commit a5ee6b2. The CI run of that commit (exit 0, 61 minutes 32 seconds, 24,052 s of CPU) ended in SIGNOFF PASS for every configuration, and every figure of `signoff/midlife_sram.toml` came out as below. A limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run, the CI run of commit 65da3dc (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`; exit 0). Its verdict is SIGNOFF PASS for `signoff/midlife_sram.toml` and for the configurations of the sensor column, the data cell, the precharge, the sense amplifier and the write driver. The stretch rows that it prints as missed are listed in `signoff/pending`. Its figures equal those of the CI run of commit a740438, the last with the macro deck on ngspice's Sparse solver, except clock to DOUT and DOUT hold at ss_cold, which moved by 4 and 3 ps (the note on the macro's runtime). A limit is the specification's unless the row is marked as the project's own.
 
 The Source column says what was simulated. Extracted means that every drawn block in the testbench (the sensor column, the data cell, the precharge, the write driver and the sense amplifier) is simulated as its extracted netlist (devices and wiring capacitance from the drawing), with the row decoder, the timing block and the kit's buffers as schematics. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
 
@@ -118,8 +118,8 @@ The figures of the transistor rows at each corner, from the same run:
 | power of the logic's buffers (mW) | 0.0087 | 0.0068 | 0.0140 | 0.0071 | 0.0072 | extracted |
 | header and discharge overlap current (uA) | 0.001 | 0.000 | 0.089 | 0.000 | 0.004 | extracted |
 | RST low to VDD_S rising, macro testbench (ns) | 4.153 | 4.668 | 3.516 | 4.525 | 3.369 | extracted |
-| clock to DOUT, slowest read (ns) | 5.808 | 6.424 | 5.569 | 6.011 | 6.038 | extracted |
-| DOUT hold after the next edge (ns) | 5.708 | 6.259 | 5.491 | 5.896 | 5.909 | extracted |
+| clock to DOUT, slowest read (ns) | 5.808 | 6.420 | 5.569 | 6.011 | 6.038 | extracted |
+| DOUT hold after the next edge (ns) | 5.708 | 6.262 | 5.491 | 5.896 | 5.909 | extracted |
 | VDD_S at the first poll read (mV) | 1188.3 | 1063.0 | 1311.1 | 1072.0 | 1054.9 | extracted |
 | read SNM of a sensor at that VDD_S (mV) | 166.61 | 232.33 | 99.50 | 226.36 | 85.24 | extracted |
 | row 0's trip with its first read, without it (mV) | 52.5, 52.5 | 46.5, 46.5 | 63.5, 63.5 | 41.5, 41.5 | 58.5, 58.5 | extracted |
@@ -171,19 +171,19 @@ make test
 
 ## Run times
 
-CPU times are of one thread, from the CI run of commit a740438 on 8 cores, with every drawn block extracted. Wall times are those of each run folder.
+CPU times are of one thread, from the CI run of commit 65da3dc on 8 cores, with every drawn block extracted. Wall times are those of each run folder.
 
 | Run | Time |
 |---|---|
-| macro testbench, 105 cycles with the spare checks, one corner | 2074 to 2345 s of CPU (ss_cold the longest), against 1497 to 1887 s with schematic blocks (CI run of commit cb1a115) |
-| first_read testbench, one corner | 207 to 411 s of wall time |
-| power-up testbench, one corner | 320 to 357 s of CPU |
-| data_headroom testbench, one corner | 36 to 60 s of wall time |
-| sensor_trip, 200 mismatch samples | about 30 s a sample |
-| model testbench, tt | 315 s of wall time |
-| whole CI job | 59 minutes 21 seconds on 8 cores, 23,035 s of CPU (user and system, `/usr/bin/time -v .ci/run`) |
+| macro testbench, 105 cycles with the spare checks, one corner | 1348 to 1497 s of CPU (ff_hot the longest), against 2074 to 2345 s with the Sparse solver (CI run of commit a740438) |
+| first_read testbench, one corner | 173 to 288 s of wall time |
+| power-up testbench, one corner | 164 to 179 s of CPU |
+| data_headroom testbench, one corner | 30 to 46 s of wall time |
+| sensor_trip, 200 mismatch samples | about 20 s a sample, 22 minutes for the 200 |
+| model testbench, tt | 248 s of wall time |
+| whole CI job | 39 minutes 36 seconds on 8 cores, 15,245 s of CPU (user and system, `/usr/bin/time -v .ci/run`) |
 
-The macro testbench is over the 15 minutes of one thread that the architecture allows it, and CI is over the 30 minutes it aims at. Both stay in the pending list. In the CI run of commit a740438 the macro testbench took 11,020 s, about 48% of the job's CPU time, and CI took 384 minutes of CPU against the 300 minutes set for the drawn data path. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench, and the first_read and data_headroom testbenches were added. The CI run of commit be3a5d1 had taken 55.5 minutes and 324 minutes of CPU.
+The whole CI job is inside the 70 minutes and 300 minutes of CPU set for the drawn data path, and over the 30 minutes that CI aims at. The macro testbench is over the 15 minutes of one thread that the architecture allows it. Both stay in the pending list. The macro deck now runs ngspice's KLU solver, which gives the Sparse deck's figures in about two thirds of its time, and the power-up testbench runs at ngspice's usual trtol of 7 (the note on the macro's runtime). In the CI run of commit a740438, with the same benches on Sparse, CI took 59 minutes 21 seconds and 23,035 s of CPU, of which the macro testbench took 11,020 s. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench.
 
 ## Drawn blocks
 

@@ -62,12 +62,12 @@ The clock-to-DOUT time runs from the CLK pin crossing VDD/2 at the edge that sam
 | Corner | Clock to DOUT (ns) | DOUT hold (ns) |
 |---|---|---|
 | tt | 5.808 | 5.708 |
-| ss_cold | 6.424 | 6.259 |
+| ss_cold | 6.420 | 6.262 |
 | ff_hot | 5.569 | 5.491 |
 | sf_cold | 6.011 | 5.896 |
 | fs_hot | 6.038 | 5.909 |
 
-The figures are from the macro testbench in the CI run of commit a740438 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.424 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.5 ns of margin at 100 MHz.
+The figures are from the macro testbench in the CI run of commit 65da3dc (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.420 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.5 ns of margin at 100 MHz.
 
 The input setup and hold times are those that the routed control logic needs at its pins, from the flow testbench's timing of the routed layout with a 5% derate, at the kit's three Liberty corners. The worst pin is named. A negative hold time means that the input may change before the edge.
 
