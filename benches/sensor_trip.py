@@ -144,7 +144,6 @@ def main():
     if len(results) != len(cells) or len(edges) != STEPS or len(nodes) != STEPS * len(cells):
         raise spice.SpiceError("the bisection printed an incomplete record")
     trips = bisect.trips_mv(results, len(cells))
-    first = [row for row in nodes if row[0] == 0]
     fixed_last = [row for row in nodes if row[1] == FIXED_CELL][-1]
     restore, rst_low, vdds_start, vdds_half = edges[0]
 
@@ -158,6 +157,7 @@ def main():
     if len(step) != 1:
         raise spice.SpiceError("the capacitance run printed no step")
     q_cap, qb_cap = bisect.capacitance_ff(CHARGE_FC, *step[0])
+    first = [row for row in nodes if row[0] == 0]
     residual = bisect.largest_magnitude([row[3] for row in first] + [row[4] for row in first])
 
     print(f"trip_shift_mv = {trips[FIXED_CELL]:.2f}")

@@ -148,7 +148,7 @@ csout sout 0 5f
 * same figures (doc/notes/macro_runtime.md). The operating point's direct Newton iteration
 * failed at every corner with KLU, and at ff_hot with Sparse too, and gmin stepping found
 * it; at ff_hot KLU's failed attempt also reports a singular matrix, so noopiter goes to
-* gmin stepping at once.
+* gmin stepping at once (doc/notes/klu_operating_point.md).
 .options reltol=2e-3 rshunt=1e12 klu noopiter
 .save {saves}
 .control

@@ -24,34 +24,41 @@ The whole CI run took 59 minutes 21 seconds on 8 cores and 23,035 s of CPU, of w
 
 ## Run-time tuning on the extracted netlists
 
-Each variant of the macro deck was run by `signoff sim signoff/midlife_sram.toml macro --corner C` on the extracted blocks, from commit bbc8469 or b511e13 with the variant applied, with two to five runs sharing the 8 cores, except where a CI run is named. The CPU time is what the bench prints as ngspice's.
+Each variant of the macro deck was run by `signoff sim signoff/midlife_sram.toml macro --corner C` on the extracted blocks, with two to five runs sharing the 8 cores, or in a CI run, as the Run column says. The CPU time is what the bench prints as ngspice's.
 
-| macro bench | corner | ngspice CPU | rst_to_restore | clk_to_dout | dout_hold | read_power | buffer_power |
-|---|---|---|---|---|---|---|---|
-| Sparse, trtol 1 (CI run of commit a740438) | tt | 2151 s | 4.153 ns | 5.808 ns | 5.708 ns | 0.3072 mW | 0.0087 mW |
-| KLU, trtol 1 | tt | 1414 s | 4.153 ns | 5.808 ns | 5.708 ns | 0.3072 mW | 0.0087 mW |
-| KLU, xtrtol 7 | tt | 1047 s | 4.204 ns | 5.836 ns | 5.709 ns | 0.3082 mW | 0.0096 mW |
-| Sparse, trtol 1 (CI run of commit a740438) | ss_cold | 2345 s | 4.668 ns | 6.424 ns | 6.259 ns | 0.2424 mW | 0.0068 mW |
-| KLU, noopiter, trtol 1 | ss_cold | 1390 s | 4.668 ns | 6.42 ns | 6.262 ns | 0.2424 mW | 0.0068 mW |
-| KLU, noopiter, xtrtol 3 | ss_cold | 1081 s | 4.801 ns | 6.434 ns | 6.275 ns | 0.243 mW | 0.0067 mW |
-| KLU, xtrtol 7 (CI run of commit b511e13) | ss_cold | 913 s | 4.853 ns | 6.521 ns | 6.261 ns | 0.2442 mW | 0.0065 mW |
-| Sparse, trtol 1 (CI run of commit a740438) | fs_hot | | 3.369 ns | 6.038 ns | 5.909 ns | 0.2505 mW | 0.0072 mW |
-| KLU, noopiter, trtol 1 | fs_hot | 1288 s | 3.369 ns | 6.038 ns | 5.909 ns | 0.2505 mW | 0.0072 mW |
-| KLU, noopiter, xtrtol 3 | fs_hot | 1017 s | 3.399 ns | 6.061 ns | 5.904 ns | 0.2513 mW | 0.0070 mW |
-| KLU, xtrtol 7 (CI run of commit b511e13) | fs_hot | 873 s | 3.567 ns | 6.114 ns | 5.895 ns | 0.2522 mW | 0.0074 mW |
+| macro deck | corner | run | ngspice CPU | rst_to_restore | clk_to_dout | dout_hold | read_power | buffer_power |
+|---|---|---|---|---|---|---|---|---|
+| Sparse, trtol 1 | tt | CI run of commit a740438 | 2151 s | 4.153 ns | 5.808 ns | 5.708 ns | 0.3072 mW | 0.0087 mW |
+| KLU, trtol 1 | tt | signoff sim, commit bbc8469 with KLU | 1414 s | 4.153 ns | 5.808 ns | 5.708 ns | 0.3072 mW | 0.0087 mW |
+| KLU, xtrtol 7 | tt | signoff sim, commit bbc8469 with KLU and xtrtol 7 | 1047 s | 4.204 ns | 5.836 ns | 5.709 ns | 0.3082 mW | 0.0096 mW |
+| KLU, xtrtol 7 | tt | CI run of commit b511e13 | 934 s | 4.204 ns | 5.836 ns | 5.709 ns | 0.3082 mW | 0.0096 mW |
+| KLU, noopiter, trtol 1 | tt | CI run of commit 65da3dc | 1494 s | 4.153 ns | 5.808 ns | 5.708 ns | 0.3072 mW | 0.0087 mW |
+| Sparse, trtol 1 | ss_cold | CI run of commit a740438 | 2345 s | 4.668 ns | 6.424 ns | 6.259 ns | 0.2424 mW | 0.0068 mW |
+| KLU, noopiter, trtol 1 | ss_cold | signoff sim, commit b511e13 with noopiter and trtol 1 | 1390 s | 4.668 ns | 6.420 ns | 6.262 ns | 0.2424 mW | 0.0068 mW |
+| KLU, noopiter, xtrtol 3 | ss_cold | signoff sim, commit b511e13 with noopiter and xtrtol 3 | 1081 s | 4.801 ns | 6.434 ns | 6.275 ns | 0.2430 mW | 0.0067 mW |
+| KLU, xtrtol 7 | ss_cold | CI run of commit b511e13 | 913 s | 4.853 ns | 6.521 ns | 6.261 ns | 0.2442 mW | 0.0065 mW |
+| KLU, noopiter, trtol 1 | ss_cold | CI run of commit 65da3dc | 1457 s | 4.668 ns | 6.420 ns | 6.262 ns | 0.2424 mW | 0.0068 mW |
+| Sparse, trtol 1 | fs_hot | CI run of commit a740438 | not kept | 3.369 ns | 6.038 ns | 5.909 ns | 0.2505 mW | 0.0072 mW |
+| KLU, noopiter, trtol 1 | fs_hot | signoff sim, commit b511e13 with noopiter and trtol 1 | 1288 s | 3.369 ns | 6.038 ns | 5.909 ns | 0.2505 mW | 0.0072 mW |
+| KLU, noopiter, xtrtol 3 | fs_hot | signoff sim, commit b511e13 with noopiter and xtrtol 3 | 1017 s | 3.399 ns | 6.061 ns | 5.904 ns | 0.2513 mW | 0.0070 mW |
+| KLU, xtrtol 7 | fs_hot | CI run of commit b511e13 | 873 s | 3.567 ns | 6.114 ns | 5.895 ns | 0.2522 mW | 0.0074 mW |
+| KLU, noopiter, trtol 1 | fs_hot | CI run of commit 65da3dc | 1348 s | 3.369 ns | 6.038 ns | 5.909 ns | 0.2505 mW | 0.0072 mW |
+| Sparse, trtol 1 | ff_hot | CI run of commit a740438 | within 2074 to 2345 s | 3.516 ns | 5.569 ns | 5.491 ns | 0.3986 mW | 0.0140 mW |
+| KLU, noopiter, xtrtol 7 | ff_hot | signoff sim, commit b511e13 with noopiter | 901 s | 3.484 ns | 5.627 ns | 5.481 ns | 0.4080 mW | 0.0148 mW |
+| KLU, noopiter, trtol 1 | ff_hot | CI run of commit 65da3dc | 1497 s | 3.516 ns | 5.569 ns | 5.491 ns | 0.3986 mW | 0.0140 mW |
 
-Every error count stayed 0 and the poll took 19 cycles in every run. The CI run of commit a740438 gave 2074 to 2345 s per corner; its fs_hot time was not kept.
+Every error count stayed 0 and the poll took 19 cycles in every run. The CI run of commit a740438 gave 2074 to 2345 s per corner; the time of each corner but tt and ss_cold was not kept. The macro deck now runs KLU with noopiter at trtol 1: in the CI run of commit 65da3dc it took 1348 to 1497 s per corner, with the figures of the Sparse deck at every corner but ss_cold, where clock to DOUT and DOUT hold moved by 4 and 3 ps.
 
-KLU in place of Sparse changes no printed figure beyond the last digit and took 59% (ss_cold) and 66% (tt) of the CPU time. The macro deck holds about 3,000 kit transistors and every node of the drawn blocks' wiring, and most of its steps re-factor the matrix, which KLU does faster than Sparse on a matrix of this size; the cut schematic decks above were too small to show it. A copy of the ff_hot deck cut to 2 ns took 15 s with KLU and 62 s with Sparse.
+KLU in place of Sparse moved no printed figure by more than 4 ps or its last digit and took 59% (ss_cold) and 66% (tt) of the CPU time in the signoff sim runs, and 62% (ss_cold) and 69% (tt) in the CI run of commit 65da3dc against that of commit a740438. Why KLU ran no faster on the cut schematic decks of the first table was not looked into. A copy of the ff_hot deck of the CI run of commit b511e13, cut to 2 ns, took 15 s of CPU with KLU and 62 s with Sparse.
 
-With KLU the operating point's direct Newton iteration failed at every corner and gmin stepping found the point, as it did with Sparse on the cut ff_hot deck. At ff_hot the failed attempt under KLU also printed "Warning: singular matrix: check node xcore.xperiphery0.xsa.sae_b", and the benches' runner takes a singular matrix as a failed run, so the macro bench failed at ff_hot in the CI run of commit b511e13. The node is a driven inverter output; the warning came from the failed direct iteration alone, before gmin stepping. `noopiter` skips that attempt and goes to gmin stepping at once, the path that every corner took anyway, and the cut deck then printed no warning.
+Under KLU the macro bench failed at ff_hot in the CI run of commit b511e13, on a singular-matrix warning from the operating point's failed direct iteration; the deck now sets noopiter (the note on the macro bench failing at ff_hot under KLU).
 
 ngspice cuts trtol, the factor on the truncation-error estimate that sets the time step, from its default 7 to 1 for the whole circuit when it holds XSPICE A devices, as the macro deck's logic does; `set xtrtol` sets it back. At 7 the bench took a quarter to a third less CPU time, but the timing figures moved by up to 0.2 ns (rst_to_restore at fs_hot) and clock to DOUT by up to 97 ps at ss_cold. At 3 they still moved by up to 133 ps. The macro deck keeps trtol at 1 and runs KLU with noopiter, so its figures are those of the Sparse deck.
 
-The power-up bench also holds the logic, and its rows are counts. With xtrtol 7 it took 149 s of CPU at tt against 320 to 357 s per corner in the CI run of commit a740438 and 167 to 183 s per corner in the CI run of commit b511e13, with the same counts (0 errors, 19 busy cycles), so it runs at xtrtol 7. It runs Sparse: KLU gave the same counts in 339 s of wall time against 353 s, too little to keep.
+The power-up bench also holds the logic, and its rows are counts. With xtrtol 7 it took 149 s of CPU at tt (signoff sim, commit bbc8469 with xtrtol 7) against 320 to 357 s per corner in the CI run of commit a740438 and 167 to 183 s per corner in the CI run of commit b511e13, with the same counts (0 errors, 19 busy cycles), so it runs at xtrtol 7. It runs Sparse: KLU gave the same counts in 339 s of wall time against 353 s (signoff sim at tt, commit bbc8469), too little to keep.
 
-KLU was tried in the sensor_trip and first_read benches and dropped. Both printed "Warning: singular matrix" (at the timing block's collapse_n, at a decoder transistor's internal node) under KLU, so 190 of 200 trip samples, the sensor_trip run at tt and the first_read run at tt failed. The trip samples that finished gave the same trips as with Sparse. noopiter was not tried there.
+KLU was tried in the sensor_trip and first_read benches (signoff sim at tt, commit bbc8469) and dropped. Both printed "Warning: singular matrix" (at the timing block's collapse_n, at a decoder transistor's internal node) under KLU, so 190 of 200 trip samples, the sensor_trip run at tt and the first_read run at tt failed. The trip samples that finished gave the same trips as with Sparse. noopiter was not tried there.
 
-The 200 mismatch samples of sensor_trip printed the reset residue, a row judged at the corners only, and so ran their first bisection step at the fine step that the residue needs. They now run all seven steps at the 100 ps cap, and only the corners print the residue. Over 200 samples at tt (`signoff sim ... sensor_trip --corner tt --samples 200 -j 7`) the trip sigma was 7.8152 mV, as before, the fractions tripped at 30, 50 and 70 mV were 0.0016, 0.3872 and 0.9938, and a sample took about 26 s of wall time on 7 busy cores against about 29 s before.
+The 200 mismatch samples of sensor_trip printed the reset residue, a row judged at the corners only, and so ran their first bisection step at the fine step that the residue needs. They now run all seven steps at the 100 ps cap, and only the corners print the residue. Over 200 samples at tt (`signoff sim ... sensor_trip --corner tt --samples 200 -j 7`, commit bbc8469 with the change) the trip sigma was 7.8152 mV, as before, the fractions tripped at 30, 50 and 70 mV were 0.0016, 0.3872 and 0.9938, and a sample took about 26 s of wall time on 7 busy cores against about 29 s before.
 
 The CI run of commit b511e13, with the macro deck at KLU and xtrtol 7, took 31 minutes 52 seconds and 11,907 s of CPU, and failed at ff_hot as above. Of the drop from 24,052 s in the CI run of commit a5ee6b2, about 6,500 s came from the macro bench and 800 s from the power-up bench; the rest, about 4,800 s, came from the other benches, whose run folders print no CPU time, and where it came from was not measured.
