@@ -186,3 +186,9 @@ shows it, or the part that will. Figures come from the runs named in the README.
        row at every corner in the CI run of commit a740438. The trip bisection first stopped at ss_cold with
        "timestep too small", which starting its sensor latches with ``.ic`` mended (the note
        on the start of the trip bisection).
+   * - S10
+     - The SDC times each array-facing output alone, so reimplemented logic may settle the
+       row address after acc, where the decode replica starts.
+     - old wordline reopens
+     - Datasheet states the order.
+     - Routed logic: 0.686 against 0.649 ns, CI run of commit a740438.

@@ -221,7 +221,7 @@ The read power of the macro testbench is that of the array, periphery and timing
 
 The standby current misses the stretch limit. At ff_hot the data array draws 0.659 uA, the bitlines 0.502 uA through the precharge, and the sensor column 1.484 uA, so the array and bitlines alone are over 1 uA.
 
-Every array-facing output of the routed logic settles within 0.686 ns of the CLK pin at the slow Liberty corner with the 5% derate (collapse and reset), inside the 0.733 ns that the macro testbenches give the logic. The access strobe acc is CLK through the kit's clock gate and settles at 0.649 ns. The edges of the outputs at their ports, up to 0.096 ns (20 to 80%), are slower than the 0.060 ns ramp of the macro testbenches, which the flow testbench reports as a missed stretch row.
+Every array-facing output of the routed logic settles within 0.686 ns of the CLK pin at the slow Liberty corner with the 5% derate (collapse and reset), inside the 0.733 ns that the macro testbenches give the logic. The access strobe acc is CLK through the kit's clock gate and settles at 0.649 ns. The edges of the outputs at their ports, up to 0.096 ns (20 to 80%), are slower than the 0.060 ns ramp of the macro testbenches, which the flow testbench reports as a missed stretch row. The decode replica of the timing block starts from acc, so the row address must reach the core no later than acc. The routed logic keeps every array-facing output within 0.037 ns of acc at the slow Liberty. The SDC does not time this order, so keep it if you implement the logic again.
 
 ## Aging headroom of the data cells
 
