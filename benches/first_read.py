@@ -112,7 +112,8 @@ rclk clk_source clk 100
 {start.hold_flop('xtiming', run.vdd)}
 {start.sense_amp('xperiphery16.xsa', run.vdd)}
 
-.options method=gear
+* KLU with noopiter, as in the trip bisection
+.options method=gear klu noopiter
 .save v(clk) v(vdd_s) v(hdr_n) v(hold_n) v(wl0) v(sout) {saves}
 """
 

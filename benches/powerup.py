@@ -106,7 +106,8 @@ xlogic {logic_ports} logic_cosim
 * write data: one write driver's data inverter on each bit
 {chr(10).join(data_loads)}
 
-.options method=gear reltol=1e-4
+* KLU with noopiter, as in the trip bisection
+.options method=gear reltol=1e-4 klu noopiter
 .save {words(f'v({name})' for name in outputs.split())}
 .control
 set num_threads=1

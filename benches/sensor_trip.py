@@ -50,7 +50,10 @@ xsen bl blb {wordlines} rst hdr_n hold_n dis vdd_s vdd vss sensor_slice
 * sixteen latches at ss_cold can stop it with "timestep too small" for some shifts.
 {start.fresh_sensors('xsen.xcol', cells, run.vdd)}
 
-.options method=gear
+* KLU runs the bisection in less time with the same trips. The operating point's direct
+* iteration fails and can leave KLU's singular-matrix warning, so noopiter starts with
+* gmin stepping, the path that it takes anyway.
+.options method=gear klu noopiter
 .save v(vdd_s) v(hdr_n) v(rst) v(dis) {saves}
 """
 
