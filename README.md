@@ -50,7 +50,7 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 ## Results
 
-Every figure below comes from one run, the CI run of commit 65da3dc (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`; exit 0). Its verdict is SIGNOFF PASS for `signoff/midlife_sram.toml` and for the configurations of the sensor column, the data cell, the precharge, the sense amplifier and the write driver. The stretch rows that it prints as missed are listed in `signoff/pending`. Its figures equal those of the CI run of commit a740438, the last with the macro deck on ngspice's Sparse solver, except clock to DOUT and DOUT hold at ss_cold, which moved by 4 and 3 ps (the note on the macro's runtime). A limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run, the CI run of commit 65da3dc (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`; exit 0). Its verdict is SIGNOFF PASS for `signoff/midlife_sram.toml` and for the configurations of the sensor column, the data cell, the precharge, the sense amplifier and the write driver. The stretch rows that it prints as missed are listed in `signoff/pending`. Its figures equal those of the CI run of commit a740438, the last with the macro deck on ngspice's Sparse solver, except clock to DOUT and DOUT hold at ss_cold, which moved by 4 and 3 ps (the note on the macro's runtime). The CI run of commit e112e5b, with the trip bisection, the first poll read and the power-up testbench on KLU, printed the same worst figure for every row and the same figures at every corner for those testbenches. A limit is the specification's unless the row is marked as the project's own.
 
 The Source column says what was simulated. Extracted means that every drawn block in the testbench (the sensor column, the data cell, the precharge, the write driver and the sense amplifier) is simulated as its extracted netlist (devices and wiring capacitance from the drawing), with the row decoder, the timing block and the kit's buffers as schematics. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
 
@@ -171,19 +171,19 @@ make test
 
 ## Run times
 
-CPU times are of one thread, from the CI run of commit 65da3dc on 8 cores, with every drawn block extracted. Wall times are those of each run folder.
+CPU times are of one thread, from the CI run of commit 65da3dc on 8 cores, with every drawn block extracted, unless a row names another run. Wall times are those of each run folder. The same deck's CPU time moved by up to 58% between CI runs on one day on the same machine, so compare times within one run.
 
 | Run | Time |
 |---|---|
 | macro testbench, 105 cycles with the spare checks, one corner | 1348 to 1497 s of CPU (ff_hot the longest), against 2074 to 2345 s with the Sparse solver (CI run of commit a740438) |
-| first_read testbench, one corner | 173 to 288 s of wall time |
-| power-up testbench, one corner | 164 to 179 s of CPU |
+| first_read testbench, one corner | 115 to 200 s of CPU on KLU (CI run of commit e112e5b, sampled by run folder); copies of the tt decks took 198 s on KLU and 313 s on Sparse, run side by side (the note on the macro's runtime) |
+| power-up testbench, one corner | 213 to 242 s of CPU on KLU (CI run of commit e112e5b, sampled by run folder); a copy of the tt deck took 232 s on KLU and 267 s on Sparse, run side by side |
 | data_headroom testbench, one corner | 30 to 46 s of wall time |
 | sensor_trip, 200 mismatch samples | about 20 s a sample, 22 minutes for the 200 |
 | model testbench, tt | 248 s of wall time |
-| whole CI job | 39 minutes 36 seconds on 8 cores, 15,245 s of CPU (user and system, `/usr/bin/time -v .ci/run`) |
+| whole CI job | 39 minutes 36 seconds on 8 cores, 15,245 s of CPU (user and system, `/usr/bin/time -v .ci/run`); 51 minutes 45 seconds and 20,556 s in the CI run of commit e112e5b |
 
-The whole CI job is inside the 70 minutes and 300 minutes of CPU set for the drawn data path, and over the 30 minutes that CI aims at. The macro testbench is over the 15 minutes of one thread that the architecture allows it. Both stay in the pending list. The macro deck now runs ngspice's KLU solver, which gives the Sparse deck's figures in about two thirds of its time, and the power-up testbench runs at ngspice's usual trtol of 7 (the note on the macro's runtime). In the CI run of commit a740438, with the same benches on Sparse, CI took 59 minutes 21 seconds and 23,035 s of CPU, of which the macro testbench took 11,020 s. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench.
+The whole CI job is inside the 70 minutes of wall time set for the drawn data path, but over its 300 minutes of CPU in the CI run of commit e112e5b, over the 200 minutes of CPU that a machine with 2 cores can spend within CI's 120 minutes, and over the 30 minutes that CI aims at. The macro testbench and the 200 trip samples alone take more than 200 minutes of CPU. The macro testbench is over the 15 minutes of one thread that the architecture allows it. Both stay in the pending list. The macro deck now runs ngspice's KLU solver, which gives the Sparse deck's figures in about two thirds of its time, and the power-up testbench runs at ngspice's usual trtol of 7 (the note on the macro's runtime). In the CI run of commit a740438, with the same benches on Sparse, CI took 59 minutes 21 seconds and 23,035 s of CPU, of which the macro testbench took 11,020 s. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench.
 
 ## Drawn blocks
 

@@ -55,10 +55,50 @@ Under KLU the macro bench failed at ff_hot in the CI run of commit b511e13, on a
 
 ngspice cuts trtol, the factor on the truncation-error estimate that sets the time step, from its default 7 to 1 for the whole circuit when it holds XSPICE A devices, as the macro deck's logic does; `set xtrtol` sets it back. At 7 the bench took a quarter to a third less CPU time, but the timing figures moved by up to 0.2 ns (rst_to_restore at fs_hot) and clock to DOUT by up to 97 ps at ss_cold. At 3 they still moved by up to 133 ps. The macro deck keeps trtol at 1 and runs KLU with noopiter, so its figures are those of the Sparse deck.
 
-The power-up bench also holds the logic, and its rows are counts. With xtrtol 7 it took 149 s of CPU at tt (signoff sim, commit bbc8469 with xtrtol 7) against 320 to 357 s per corner in the CI run of commit a740438 and 167 to 183 s per corner in the CI run of commit b511e13, with the same counts (0 errors, 19 busy cycles), so it runs at xtrtol 7. It runs Sparse: KLU gave the same counts in 339 s of wall time against 353 s (signoff sim at tt, commit bbc8469), too little to keep.
+The power-up bench also holds the logic, and its rows are counts. With xtrtol 7 it took 149 s of CPU at tt (signoff sim, commit bbc8469 with xtrtol 7) against 320 to 357 s per corner in the CI run of commit a740438 and 167 to 183 s per corner in the CI run of commit b511e13, with the same counts (0 errors, 19 busy cycles), so it runs at xtrtol 7. It now runs KLU with noopiter (below).
 
-KLU was tried in the sensor_trip and first_read benches (signoff sim at tt, commit bbc8469) and dropped. Both printed "Warning: singular matrix" (at the timing block's collapse_n, at a decoder transistor's internal node) under KLU, so 190 of 200 trip samples, the sensor_trip run at tt and the first_read run at tt failed. The trip samples that finished gave the same trips as with Sparse. noopiter was not tried there.
+KLU alone failed in the sensor_trip and first_read benches (signoff sim at tt, commit bbc8469). Both printed "Warning: singular matrix" (at the timing block's collapse_n, at a decoder transistor's internal node), so 190 of 200 trip samples, the sensor_trip run at tt and the first_read run at tt failed. The trip samples that finished gave the same trips as with Sparse. With noopiter, as in the macro deck, the warnings are gone, and the trip bisection, the first_read bench and the power-up bench now run KLU with noopiter. The model and data_headroom benches build the trip bisection's circuit, so they run it too. Copies of the decks from the second CI run of commit 8536f6e, each run beside its Sparse copy with eight runs sharing the 8 cores and nothing else running, gave the same trips and printed figures, and power-up waveforms within 7.3 mV of each other on the same time points (CPU time of the ngspice run):
+
+| Deck | Sparse | KLU, noopiter |
+|---|---|---|
+| first_read at tt, its two transient decks | 313 s | 198 s |
+| four trip samples at tt, mean | 33.2 s | 24.1 s |
+| power-up at tt | 267 s | 232 s |
+| column at tt, sample 1 | 25.8 s | 21.2 s |
+| column at ss_cold | 22.5 s | 20.2 s |
+
+The column deck stays on Sparse, because KLU cannot factor the stand-ins of its tests (the note on the column deck's tests under KLU). 200 trip samples at tt on KLU (`signoff sim ... sensor_trip --corner tt --samples 200 -j 8`, commit e112e5b) gave a trip sigma of 7.815177 mV and the fractions 0.0015625, 0.3871875 and 0.99375, as on Sparse. The CI run of commit e112e5b printed the worst figure of every row as the README gives it from the CI run of commit 65da3dc, and the same figures at every corner for sensor_trip and first_read and the same counts for the power-up bench. The other benches' figures at each corner were not compared.
 
 The 200 mismatch samples of sensor_trip printed the reset residue, a row judged at the corners only, and so ran their first bisection step at the fine step that the residue needs. They now run all seven steps at the 100 ps cap, and only the corners print the residue. Over 200 samples at tt (`signoff sim ... sensor_trip --corner tt --samples 200 -j 7`, commit bbc8469 with the change) the trip sigma was 7.8152 mV, as before, the fractions tripped at 30, 50 and 70 mV were 0.0016, 0.3872 and 0.9938, and a sample took about 26 s of wall time on 7 busy cores against about 29 s before.
 
 The CI run of commit b511e13, with the macro deck at KLU and xtrtol 7, took 31 minutes 52 seconds and 11,907 s of CPU, and failed at ff_hot as above. Of the drop from 24,052 s in the CI run of commit a5ee6b2, about 6,500 s came from the macro bench and 800 s from the power-up bench; the rest, about 4,800 s, came from the other benches, whose run folders print no CPU time, and where it came from was not measured.
+
+## CPU time of the whole CI job
+
+CI runs on a machine with 8 cores, but a later one may have 2 for the same 120 minutes, so the job must stay within 200 minutes (12,000 s) of CPU. It does not. Three CI runs were timed with `/usr/bin/time -v .ci/run` on fresh clones with an empty HOME, on the same 8-core machine on one day:
+
+| CI run | wall time | CPU, user and system | macro bench, one corner |
+|---|---|---|---|
+| commit 8536f6e, first | 55 min 38 s | 20,922 s | not kept |
+| commit 8536f6e, second | 47 min 37 s | 17,779 s | 1511 to 1692 s |
+| commit e112e5b | 51 min 45 s | 20,556 s | 1992 to 2135 s |
+
+The macro deck is the same in all three and in the CI run of commit 65da3dc (1348 to 1497 s a corner, 15,245 s for the job), so the machine's speed moved the CPU time of one deck by up to 58% within a day. A difference of 10 or 20% between two CI runs says nothing about the benches.
+
+In the second run of commit 8536f6e and in that of commit e112e5b, the CPU time of every process was sampled every 0.5 s and summed by run folder. The sums fall 310 and 333 s short of the job's CPU time, and they caught 199 and 195 of the 200 trip samples' ngspice runs, so they are lower bounds:
+
+| Bench | commit 8536f6e, second run | commit e112e5b |
+|---|---|---|
+| macro, five corners | 8134 s | 10,501 s |
+| sensor_trip, five corners and 200 samples | 4872 s | 5095 s |
+| first_read | 1327 s | 964 s |
+| power-up | 953 s | 1123 s |
+| column, five corners and 30 samples | 634 s | 842 s |
+| model, and the p1_width fault that reruns it | 594 s | 591 s |
+| sense_amp_offset, sense amplifier configuration | 257 s | 268 s |
+| data_headroom | 209 s | 213 s |
+| flow | 179 s | 219 s |
+
+Against the macro bench, which did not change and ran 29% slower in the later run, KLU with noopiter took about 44% off first_read, 19% off sensor_trip and 9% off the power-up bench, about 1,600 s at the speed of the earlier run. The macro bench and the 200 trip samples alone took 12,780 s and 15,294 s in the two runs, over the 12,000 s before any other bench runs.
+
+A profile of the tt macro deck cut to 150 ns (`perf record`) put 53% of the time in the PSP model's evaluation and 11% in the maths library that it calls, and 33% in ngspice itself. Cut to 60 ns, the deck took 916 time points, 159 of them rejected, and 3,584 Newton iterations, about 3.9 a point, in 80 s; its operating point took a further 40 s of gmin stepping. With itl4 raised from 10 to 40 the counts were the same, so the rejected points come from the truncation-error check and not from Newton failures. No setting that leaves the tolerances and trtol as they are was found to shorten the macro deck further.
