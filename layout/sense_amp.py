@@ -40,6 +40,8 @@ GATE_END, POLY_GAP = 0.18, 0.07
 SAE_RISER = 0.2   # poly joining the two SAE bars
 STRAP = PAD        # straps as tall as the via pads on them, to leave no notches
 TRACK_GAP = 0.2   # contact pads in a gate gap from the rows' Metal1
+TRACK_PITCH = 0.5   # tracks A and B of the set and reset row, whose B pieces stop short of A's run
+HOLD_TRACK_PITCH = 0.53  # tracks A and B of the hold row run side by side for 2.2 um at 0.31 um wide: 0.22 um apart
 OVERLAP = 0.05    # wires start this far inside a device's own Metal1
 VDD_X = 0.8       # Metal3 joining the well's vdd line to the logic rail
 ROW_GAP = 0.45    # isolation bar to latch PMOS, and latch NMOS to tail bar
@@ -365,7 +367,7 @@ def logic(cell, devices, ends):
     n_l, n_r = Placed(cell, nor_n, -GATE_X, n1_top), Placed(cell, nor_n, GATE_X, n1_top)
     inv_n = Placed(cell, saeb_n, 0, n1_top)
     a1 = snap(n_r.bottom - TRACK_GAP - PAD / 2)
-    b1 = snap(a1 - 0.5)
+    b1 = snap(a1 - TRACK_PITCH)
     p1_top = snap(b1 - PAD / 2 - TRACK_GAP)
     p_l, p_r = Placed(cell, nor_p, -GATE_X, p1_top), Placed(cell, nor_p, GATE_X, p1_top)
     inv_p = Placed(cell, saeb_p, 0, p1_top)
@@ -425,7 +427,7 @@ def logic(cell, devices, ends):
     op = Placed(cell, out_p, 0, p2_top)
     implant_over(cell, hp_l, op, hp_r)
     a2 = snap(hp_r.bottom - TRACK_GAP - PAD / 2)
-    b2 = snap(a2 - 0.5)
+    b2 = snap(a2 - HOLD_TRACK_PITCH)
     n2_top = snap(b2 - PAD / 2 - TRACK_GAP)
     hn_l, hn_r = Placed(cell, hold_n, -GATE_X, n2_top), Placed(cell, hold_n, GATE_X, n2_top)
     on = Placed(cell, out_n, 0, n2_top)
