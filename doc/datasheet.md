@@ -23,10 +23,10 @@ The data path is drawn too: from the left, the data cell, the precharge, the wri
 | data cell | 13.52 a tile (19.894 with the rails past its edge) | 2.72 x 4.97 |
 | precharge | 7.997 | 2.72 x 2.94 |
 | write driver | 35.251 | 2.72 x 12.96 |
-| sense amplifier | 85.833 | 5.40 x 15.895 |
+| sense amplifier | 85.995 | 5.40 x 15.925 |
 | sensor column | 1374.1 | 15.22 wide |
 
-The 16 x 17 array with its sensor column takes 17.78 um² a bit, and the periphery of the 17 columns adds 8.07 um² a bit. The kit's own SRAM bitcell takes about 3.5 um² a bit. The areas are signoff's, from the blocks' own configurations in the CI run of commit a740438.
+The 16 x 17 array with its sensor column takes 17.78 um² a bit, and the periphery of the 17 columns adds 8.08 um² a bit. The kit's own SRAM bitcell takes about 3.5 um² a bit. The areas are signoff's, from the blocks' own configurations: the sense amplifier's from its sign-off run of commit 2a686e0, the others from the CI run of commit a740438.
 
 ## Pins
 

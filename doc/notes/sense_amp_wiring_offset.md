@@ -56,4 +56,4 @@ The offset without mismatch comes from `signoff sim signoff/sense_amp.toml sense
 
 The sign-off run of commit bb6ad1c (`signoff run signoff/sense_amp.toml -j 2`) passes with an offset sigma of 14.36 mV over the 30 mismatch samples at tt, and a mean of +2.0 mV, against 9.67 mV and -23.2 mV for the earlier drawing. The schematic gives 10.9 mV over the same 30 seeds. The extractions number their devices differently, so each drawing gets different draws from the same seeds. With a 10 mV gate shift in series with both fingers of one device, the offset moves by nearly the same amount in both drawings: 10.7 and 10.4 mV for the sense_t latch NMOS, 0.59 mV for the sense_t latch PMOS and -0.39 mV for the sense_t isolation device. The wider sigma is therefore a matter of the draws, not of the drawing. Over 100 samples at tt (`--samples 100`, commit bb6ad1c) the extracted block gives a sigma of 12.53 mV and a mean of +1.9 mV, and the schematic 12.22 mV and +0.4 mV.
 
-The block is now 5.40 x 15.895 um, 0.755 um shorter than before, because the sense straps above and below the latch rows are gone. Its ports keep their x positions (bl at -0.55 um and blb at +0.55 um on the top edge, dout at +0.255 um on the bottom edge), and the vdd and vss lines move up with the rows. Each sense node carries about 1.1 fF more wiring, and the two nodes couple 0.76 fF more to each other. In a copy of the bench's circuit with a fixed split of 150 mV, the smallest that the access cycle allows, DOUT rises 525 ps after SAE at ss_cold against 504 ps before, and 309 ps at tt against 299 ps.
+The block became 0.755 um shorter (5.40 x 15.895 um at that commit), because the sense straps above and below the latch rows are gone. Its ports keep their x positions (bl at -0.55 um and blb at +0.55 um on the top edge, dout at +0.255 um on the bottom edge), and the vdd and vss lines move up with the rows. Each sense node carries about 1.1 fF more wiring, and the two nodes couple 0.76 fF more to each other. In a copy of the bench's circuit with a fixed split of 150 mV, the smallest that the access cycle allows, DOUT rises 525 ps after SAE at ss_cold against 504 ps before, and 309 ps at tt against 299 ps.
