@@ -3,7 +3,9 @@
 import json
 import os
 import pathlib
+import shutil
 import sys
+import tempfile
 
 # Usage: python3 layout/devices.py DEVICES.json OUT.gds
 # DEVICES.json maps a cell name to [pcell, {parameter: value}].
@@ -15,8 +17,17 @@ def main(spec_path, out_path):
     if not KIT_PYTHON.is_dir():
         sys.exit(f"devices: {KIT_PYTHON} is missing (PDK_ROOT unset or wrong)")
     sys.path[:0] = [str(KIT_PYTHON), str(KIT_PYTHON / "pycell4klayout-api/source/python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    # The kit's library writes each preprocessed PCell module to <temp dir>/<module>_pre.py and
+    # deletes it after import, so two of these processes sharing one temp dir delete each
+    # other's files; each process gets a temp dir of its own.
+    private = tempfile.mkdtemp(prefix="devices-")
+    tempfile.tempdir = private
+    try:
+        import klayout.db as db
+        import sg13g2_pycell_lib  # noqa: F401  registers the SG13_dev library
+    finally:
+        tempfile.tempdir = None
+        shutil.rmtree(private, ignore_errors=True)
 
     layout = db.Layout()
     layout.dbu = 0.001
