@@ -50,7 +50,7 @@ The array, periphery and core levels are netlists in `spice/levels/` that the te
 
 ## Results
 
-Every figure below comes from one run, the CI run of commit 65da3dc (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`; exit 0). Its verdict is SIGNOFF PASS for `signoff/midlife_sram.toml` and for the configurations of the sensor column, the data cell, the precharge, the sense amplifier and the write driver. The stretch rows that it prints as missed are listed in `signoff/pending`. Its figures equal those of the CI run of commit a740438, the last with the macro deck on ngspice's Sparse solver, except clock to DOUT and DOUT hold at ss_cold, which moved by 4 and 3 ps (the note on the macro's runtime). The CI run of commit e112e5b, with the trip bisection, the first poll read and the power-up testbench on KLU, printed the same worst figure for every row and the same figures at every corner for those testbenches. A limit is the specification's unless the row is marked as the project's own.
+Every figure below comes from one run, the CI run of commit 8c68412 (`.ci/run` on a clean clone with an empty HOME, on 8 cores, so `signoff run` with `-j 8`; exit 0). Its verdict is SIGNOFF PASS for `signoff/midlife_sram.toml` and for the configurations of the sensor column, the data cell, the precharge, the sense amplifier and the write driver. The stretch rows that it prints as missed are listed in `signoff/pending`. Other sections cite the CI runs of commits 65da3dc and a740438, whose sense amplifier had its hold-row tracks 0.03 um closer (the note on the sense amplifier's hold-row tracks). Against the run of commit 8c68412, the run of commit 65da3dc gave a macro read power 0.2 to 0.4 uW higher, clock to DOUT 1 to 3 ps longer, RST low to VDD_S at fs_hot 2 ps longer, a buffer power 0.1 uW lower at tt and 0.1 uW higher at ff_hot and sf_cold, and SAE to DOUT in the column testbench 1.3 to 4.0 ps longer, and every other figure in the tables below the same. The run of commit a740438, with the macro deck on ngspice's Sparse solver, gave the figures of the run of commit 65da3dc but for clock to DOUT and DOUT hold at ss_cold, which differ by 4 and 3 ps (the note on the macro's runtime). A limit is the specification's unless the row is marked as the project's own.
 
 The Source column says what was simulated. Extracted means that every drawn block in the testbench (the sensor column, the data cell, the precharge, the write driver and the sense amplifier) is simulated as its extracted netlist (devices and wiring capacitance from the drawing), with the row decoder, the timing block and the kit's buffers as schematics. Model means the trip model, whose parameters come from its own testbench on the extracted column. Routed means the control logic after the stock OpenROAD flow.
 
@@ -59,7 +59,7 @@ The Source column says what was simulated. Extracted means that every drawn bloc
 | function_tt | 0 bits | 0 bits | tt | met | extracted |
 | function | 0 bits | 0 bits at every corner | all equal | met | extracted |
 | poll_cycles | at most 20 | 19 at every corner | all equal | met | extracted |
-| read_power | at most 1 mW | 0.3072 mW | tt | met | extracted |
+| read_power | at most 1 mW | 0.3069 mW | tt | met | extracted |
 | read_mismatch | 0 bits, 30 samples | 0 bits in every sample | all equal | met | extracted |
 | hold_snm | at least 180 mV | 410.63 mV | fs_hot | met | extracted |
 | sensor_read_snm | at least 60 mV | 92.81 mV | fs_hot | met | extracted |
@@ -92,9 +92,9 @@ The Source column says what was simulated. Extracted means that every drawn bloc
 | first_read_snm (project's own) | at least 60 mV | 85.24 mV | fs_hot | met | extracted |
 | first_read_trip_move (project's own) | at most 1 mV | 0 mV at every corner | all equal | met | extracted |
 | first_read_errors (project's own) | 0 reads | 0 at every corner | all equal | met | extracted |
-| buffer_power (project's own, stretch) | none | 0.0087 mW | tt | printed | extracted |
+| buffer_power (project's own, stretch) | none | 0.0088 mW | tt | printed | extracted |
 | logic_read_power (project's own, stretch) | none | 0.4905 mW | typical Liberty | printed | routed |
-| total_read_power (project's goal) | at most 1 mW | 0.8064 mW (read_power, buffer_power and logic_read_power) | tt | met | extracted and routed |
+| total_read_power (project's goal) | at most 1 mW | 0.8062 mW (read_power, buffer_power and logic_read_power) | tt | met | extracted and routed |
 | bitcell_aged_read_snm (project's own) | at least 60 mV | 134.14 mV | fs_hot | met | extracted |
 | headroom_first_limit (project's own, stretch) | none | 346.2 mV (read SNM), at least 600 mV at sf_cold | fs_hot | printed | extracted |
 | headroom (project's own, stretch) | none | 5.92, at least 14.46 at sf_cold | fs_hot | printed | extracted |
@@ -114,11 +114,11 @@ The figures of the transistor rows at each corner, from the same run:
 | bit errors, macro testbench | 0 | 0 | 0 | 0 | 0 | extracted |
 | spare-cell errors, macro testbench | 0 | 0 | 0 | 0 | 0 | extracted |
 | poll cycles | 19 | 19 | 19 | 19 | 19 | extracted |
-| read power (mW) | 0.3072 | 0.2424 | 0.3986 | 0.2466 | 0.2505 | extracted |
-| power of the logic's buffers (mW) | 0.0087 | 0.0068 | 0.0140 | 0.0071 | 0.0072 | extracted |
+| read power (mW) | 0.3069 | 0.2422 | 0.3982 | 0.2464 | 0.2502 | extracted |
+| power of the logic's buffers (mW) | 0.0088 | 0.0068 | 0.0139 | 0.0070 | 0.0072 | extracted |
 | header and discharge overlap current (uA) | 0.001 | 0.000 | 0.089 | 0.000 | 0.004 | extracted |
-| RST low to VDD_S rising, macro testbench (ns) | 4.153 | 4.668 | 3.516 | 4.525 | 3.369 | extracted |
-| clock to DOUT, slowest read (ns) | 5.808 | 6.420 | 5.569 | 6.011 | 6.038 | extracted |
+| RST low to VDD_S rising, macro testbench (ns) | 4.153 | 4.668 | 3.516 | 4.525 | 3.367 | extracted |
+| clock to DOUT, slowest read (ns) | 5.806 | 6.418 | 5.568 | 6.009 | 6.035 | extracted |
 | DOUT hold after the next edge (ns) | 5.708 | 6.262 | 5.491 | 5.896 | 5.909 | extracted |
 | VDD_S at the first poll read (mV) | 1188.3 | 1063.0 | 1311.1 | 1072.0 | 1054.9 | extracted |
 | read SNM of a sensor at that VDD_S (mV) | 166.61 | 232.33 | 99.50 | 226.36 | 85.24 | extracted |
@@ -127,7 +127,7 @@ The figures of the transistor rows at each corner, from the same run:
 | read SNM of a data cell (mV) | 213.23 | 229.94 | 162.94 | 246.16 | 150.24 | extracted |
 | read SNM of a data cell, stressed load at 75 mV (mV) | 198.97 | 210.68 | 150.49 | 231.24 | 134.14 | extracted |
 | bitline split at SAE, column testbench (mV) | 1182.78 | 997.98 | 1321.51 | 1039.60 | 1036.02 | extracted |
-| SAE to DOUT, column testbench (ps) | 354.26 | 605.38 | 250.08 | 453.03 | 455.20 | extracted |
+| SAE to DOUT, column testbench (ps) | 352.92 | 602.96 | 248.67 | 451.36 | 451.16 | extracted |
 | bitline imbalance at the next rising edge, column testbench (mV) | 2.494 | 23.209 | 0.274 | 2.784 | 16.787 | extracted |
 | read SNM of a sensor (mV) | 169.90 | 238.06 | 100.93 | 228.83 | 92.81 | extracted |
 | trip shift (mV) | 52.5 | 46.5 | 63.5 | 41.5 | 58.5 | extracted |
@@ -140,7 +140,7 @@ The figures of the transistor rows at each corner, from the same run:
 
 The q and qb capacitances are those of the sensor_trip testbench, which adds each node's devices to the extracted wiring. The wiring alone differs by at most 0.027 fF between q and qb with the centred loads (`make node-balance`). RST now falls at the falling edge after the poll edge, so in every corner's macro run it reached ground 3.4 to 4.7 ns before VDD_S started to rise. Read power is judged at tt only. At ff_hot the standby current is 0.659 uA in the data array, 0.502 uA through the bitlines and 1.484 uA in the sensor column, so the array and bitlines alone are over the stretch limit (see the note on standby leakage at ff_hot).
 
-The control logic draws 0.4905 mW during back-to-back reads at typical (flow testbench, routed netlist, activity from a gate-level simulation), and its kit buffers in the macro testbench 0.0087 mW, so the macro with its logic draws 0.8064 mW, inside the 1 mW of the read_power row. The macro's own read power rose from 0.2216 mW with schematic blocks (CI run of commit cb1a115) to 0.3072 mW with the drawn data path, whose extracted wiring adds to every bitline and sense node. The project's goal total_read_power holds that sum to 1 mW. The routed logic needs at most 2.413 ns of input setup (POLL, slow Liberty), and every input hold time is negative. The datasheet gives the access timing, the first poll read, the model's figures, the error budget of the read-back shift, the aging headroom of the data cells and the plots.
+The control logic draws 0.4905 mW during back-to-back reads at typical (flow testbench, routed netlist, activity from a gate-level simulation), and its kit buffers in the macro testbench 0.0088 mW, so the macro with its logic draws 0.8062 mW, inside the 1 mW of the read_power row. The macro's own read power rose from 0.2216 mW with schematic blocks (CI run of commit cb1a115) to 0.3069 mW with the drawn data path, whose extracted wiring adds to every bitline and sense node. The project's goal total_read_power holds that sum to 1 mW. The routed logic needs at most 2.413 ns of input setup (POLL, slow Liberty), and every input hold time is negative. The datasheet gives the access timing, the first poll read, the model's figures, the error budget of the read-back shift, the aging headroom of the data cells and the plots.
 
 ## Tools
 
@@ -160,7 +160,7 @@ The project needs these tools on the PATH:
 
 ## Getting started
 
-On a fresh machine these two commands do the whole set-up. The first runs the macro testbench at the typical corner (about 36 minutes of one thread), and the second runs the unit tests (about 2 minutes):
+On a fresh machine these two commands do the whole set-up. The first runs the macro testbench at the typical corner (25 to 48 minutes of one thread at tt in the CI runs of commits 65da3dc and 8c68412), and the second runs the unit tests (299 s in the CI run of commit 8c68412):
 
 ```
 make macro-tt
@@ -181,9 +181,9 @@ CPU times are of one thread, from the CI run of commit 65da3dc on 8 cores, with 
 | data_headroom testbench, one corner | 30 to 46 s of wall time |
 | sensor_trip, 200 mismatch samples | about 20 s a sample, 22 minutes for the 200 |
 | model testbench, tt | 248 s of wall time |
-| whole CI job | 39 minutes 36 seconds on 8 cores, 15,245 s of CPU (user and system, `/usr/bin/time -v .ci/run`); 51 minutes 45 seconds and 20,556 s in the CI run of commit e112e5b |
+| whole CI job | 39 minutes 36 seconds on 8 cores, 15,245 s of CPU (user and system, `/usr/bin/time -v .ci/run`); 51 minutes 45 seconds and 20,556 s in the CI run of commit e112e5b; 1 hour 22 minutes 43 seconds and 30,924 s in the CI run of commit 8c68412, whose macro testbench ran 2640 to 2890 s a corner (wall time of its run folders, each ngspice at 99% of a core when looked at) and whose unit tests took 299 s |
 
-The whole CI job is inside the 70 minutes of wall time set for the drawn data path, but over its 300 minutes of CPU in the CI run of commit e112e5b, over the 200 minutes of CPU that a machine with 2 cores can spend within CI's 120 minutes, and over the 30 minutes that CI aims at. The macro testbench and the 200 trip samples alone take more than 200 minutes of CPU. The macro testbench is over the 15 minutes of one thread that the architecture allows it. Both stay in the pending list. The macro deck now runs ngspice's KLU solver, which gives the Sparse deck's figures in about two thirds of its time, and the power-up testbench runs at ngspice's usual trtol of 7 (the note on the macro's runtime). In the CI run of commit a740438, with the same benches on Sparse, CI took 59 minutes 21 seconds and 23,035 s of CPU, of which the macro testbench took 11,020 s. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench.
+The whole CI job was inside the 70 minutes of wall time set for the drawn data path in the CI runs of commits 65da3dc and e112e5b, but over it in that of commit 8c68412, and over its 300 minutes of CPU in the CI runs of commits e112e5b and 8c68412, over the 200 minutes of CPU that a machine with 2 cores can spend within CI's 120 minutes, and over the 30 minutes that CI aims at. The macro testbench and the 200 trip samples alone take more than 200 minutes of CPU. The macro testbench is over the 15 minutes of one thread that the architecture allows it. Both stay in the pending list. The macro deck now runs ngspice's KLU solver, which gives the Sparse deck's figures in about two thirds of its time, and the power-up testbench runs at ngspice's usual trtol of 7 (the note on the macro's runtime). In the CI run of commit a740438, with the same benches on Sparse, CI took 59 minutes 21 seconds and 23,035 s of CPU, of which the macro testbench took 11,020 s. The spare-cell testbench, which repeated the macro's start and power-up poll in a run of its own (905 to 1125 s of CPU per corner in the CI run of commit 89f8c15), is folded into the macro testbench.
 
 ## Drawn blocks
 

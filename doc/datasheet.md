@@ -61,13 +61,13 @@ The clock-to-DOUT time runs from the CLK pin crossing VDD/2 at the edge that sam
 
 | Corner | Clock to DOUT (ns) | DOUT hold (ns) |
 |---|---|---|
-| tt | 5.808 | 5.708 |
-| ss_cold | 6.420 | 6.262 |
-| ff_hot | 5.569 | 5.491 |
-| sf_cold | 6.011 | 5.896 |
-| fs_hot | 6.038 | 5.909 |
+| tt | 5.806 | 5.708 |
+| ss_cold | 6.418 | 6.262 |
+| ff_hot | 5.568 | 5.491 |
+| sf_cold | 6.009 | 5.896 |
+| fs_hot | 6.035 | 5.909 |
 
-The figures are from the macro testbench in the CI run of commit 65da3dc (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.420 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.5 ns of margin at 100 MHz.
+The figures are from the macro testbench in the CI run of commit 8c68412 (`.ci/run` on a clean clone, `signoff run signoff/midlife_sram.toml`). DOUT is valid 6.418 ns after the edge at the slowest corner, so a register that samples it at the next rising edge has 3.5 ns of margin at 100 MHz.
 
 The input setup and hold times are those that the routed control logic needs at its pins, from the flow testbench's timing of the routed layout with a 5% derate, at the kit's three Liberty corners. The worst pin is named. A negative hold time means that the input may change before the edge.
 
@@ -214,10 +214,10 @@ Unless a row says otherwise, the figures come from the CI run of commit a740438 
 | trip shift, every corner | 30 to 75 mV | 41.5 to 63.5 mV | sf_cold, ff_hot | extracted |
 | sensor node voltage when VDD_S starts to restore | at most 10 mV | 8.243 mV | ss_cold | extracted |
 | trip-shift sigma, mismatch only, tt, before any trim | at most 25 mV | 7.82 mV, 200 samples | tt | extracted |
-| read power, back-to-back reads at 100 MHz | at most 1 mW | 0.3072 mW for the macro, 0.8064 mW with the logic's buffers and the routed logic (the project's goal) | tt | extracted, and routed logic |
+| read power, back-to-back reads at 100 MHz | at most 1 mW | 0.3069 mW for the macro, 0.8062 mW with the logic's buffers and the routed logic (the project's goal; CI run of commit 8c68412) | tt | extracted, and routed logic |
 | standby current of the array and sensor column | at most 1 uA (stretch) | 2.64 uA, not met | ff_hot | extracted |
 
-The read power of the macro testbench is that of the array, periphery and timing on VDD (0.3072 mW). The logic runs as a co-simulated model, and its kit buffers, which drive the array-facing outputs and carry SOUT in, draw 0.0087 mW from a supply of their own in the same window. The flow testbench gives the routed logic's own power during back-to-back reads at typical, 0.4905 mW. The three add up to 0.8064 mW, inside the 1 mW of the specification, and a goal of the project's own fails CI if the sum exceeds 1 mW.
+The read power of the macro testbench is that of the array, periphery and timing on VDD (0.3069 mW). The logic runs as a co-simulated model, and its kit buffers, which drive the array-facing outputs and carry SOUT in, draw 0.0088 mW from a supply of their own in the same window. The flow testbench gives the routed logic's own power during back-to-back reads at typical, 0.4905 mW. The three add up to 0.8062 mW, inside the 1 mW of the specification, and a goal of the project's own fails CI if the sum exceeds 1 mW.
 
 The standby current misses the stretch limit. At ff_hot the data array draws 0.659 uA, the bitlines 0.502 uA through the precharge, and the sensor column 1.484 uA, so the array and bitlines alone are over 1 uA.
 
