@@ -32,8 +32,8 @@ class SeveralAtOnce(unittest.TestCase):
             spec = folder / "devices.json"
             spec.write_text(json.dumps({"dev_n": ["nmos", {"w": "0.3u", "l": "0.13u", "ng": "1"}]}))
             runs = [start(spec, folder / f"out{i}.gds", shared) for i in range(PROCESSES)]
-            results = [(run.wait(timeout=300), run.stdout.read()) for run in runs]
-            for code, log in results:
+            results = [(run.communicate(timeout=300)[0], run.returncode) for run in runs]
+            for log, code in results:
                 self.assertEqual(code, 0, log)
                 self.assertIn("devices: dev_n = nmos", log)
             for i in range(PROCESSES):

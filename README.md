@@ -187,7 +187,7 @@ The whole CI job was inside the 70 minutes of wall time set for the drawn data p
 
 ## Drawn blocks
 
-Each drawn block has its own script in `layout/`, which reads W, L and fingers from the block's schematic, lets the kit's PCells draw the devices and places and wires them with gdstk. `make layout` runs them all, and each block has a configuration of kind analog in `signoff/` with the five corners, one row on that block alone and a planted LVS fault. The write driver's configuration also plants a circuit fault, pull-downs drawn 100 times too long, which its row catches. The areas are those of the CI run of commit a740438, but for the sense amplifier's, which is from its own sign-off run of commit 2a686e0.
+Each drawn block has its own script in `layout/`, which reads W, L and fingers from the block's schematic, lets the kit's PCells draw the devices and places and wires them with gdstk. `make layout` runs them all, and each block has a configuration of kind analog in `signoff/` with the five corners, one row on that block alone and a planted LVS fault. The write driver's configuration also plants a circuit fault, pull-downs drawn 100 times too long, which its row catches. The areas are those of the CI run of commit a740438, but for the sense amplifier's, which is from the CI run of commit 8c68412.
 
 | Block | Area from signoff (um²) | Tile (um) | Row of its own configuration |
 |---|---|---|---|
@@ -199,7 +199,7 @@ Each drawn block has its own script in `layout/`, which reads W, L and fingers f
 
 The data cell's height is the sensor column's row pitch, so the wordlines of a row line up on Metal3. Its tile is 13.52 um² a bit, about 3.9 times the kit's own SRAM bitcell (about 3.5 um² a bit, drawn to the foundry's memory rules). The 16 x 17 array with its sensor column takes 3460.7 um² of data cells and 1374.1 um² of sensor column, 17.78 um² a bit. The periphery of 17 columns (precharge, write driver and sense amplifier) adds 2197.1 um², 8.08 um² a bit. The precharge and the write driver are one data column wide and stack under it, with the bitlines straight through at the data cell's positions. The sense amplifier is two columns wide, so its 17 copies sit in two staggered rows, and every other column's bitlines run over a sense amplifier and jog to its 1.10 um spacing. That run is an estimate in `spice/levels/periphery.spice` (17 um on every column). The other wires that no drawn block holds are estimates too: 5 um of each wordline from its driver and about 60 um of each control line along the periphery (`spice/levels/make_core.py`).
 
-The sense amplifier's matched pairs are interdigitated with dummies, and sense_t and sense_c are wired as mirror images, with the bitlines crossed once at the centre (the note on the sense amplifier's wiring offset). Without mismatch the extracted block's offset is -0.49 to -0.68 mV over the corners (`signoff sim` of its offset testbench on commit bb6ad1c), and over 30 mismatch samples at tt its mean is -2.5 mV and its sigma 11.77 mV (its own sign-off run on commit 2a686e0). The samples take their draws in the order of the extracted devices, so a drawing whose extraction numbers the devices in another order gets another set of draws from the same seeds: the drawing of commit c338861 gave a mean of 2.0 mV and a sigma of 14.36 mV (`signoff run signoff/sense_amp.toml --only spec` on that commit). The bitline_split row holds the split at SAE above the larger of the two sets' mean size plus six sigma, 88.2 mV against 73.2 mV, rounded up to 89 mV.
+The sense amplifier's matched pairs are interdigitated with dummies, and sense_t and sense_c are wired as mirror images, with the bitlines crossed once at the centre (the note on the sense amplifier's wiring offset). Without mismatch the extracted block's offset is -0.49 to -0.68 mV over the corners (`signoff sim` of its offset testbench on commit bb6ad1c), and over 30 mismatch samples at tt its mean is -2.5 mV and its sigma 11.77 mV (its own configuration in the CI run of commit 8c68412). The samples take their draws in the order of the extracted devices, so a drawing whose extraction numbers the devices in another order gets another set of draws from the same seeds: the drawing of commit c338861 gave a mean of 2.0 mV and a sigma of 14.36 mV (`signoff run signoff/sense_amp.toml --only spec` on that commit). The bitline_split row holds the split at SAE above the larger of the two sets' mean size plus six sigma, 88.2 mV against 73.2 mV, rounded up to 89 mV.
 
 ## Aging headroom of the data cells
 

@@ -26,7 +26,7 @@ The data path is drawn too: from the left, the data cell, the precharge, the wri
 | sense amplifier | 85.995 | 5.40 x 15.925 |
 | sensor column | 1374.1 | 15.22 wide |
 
-The 16 x 17 array with its sensor column takes 17.78 um² a bit, and the periphery of the 17 columns adds 8.08 um² a bit. The kit's own SRAM bitcell takes about 3.5 um² a bit. The areas are signoff's, from the blocks' own configurations: the sense amplifier's from its sign-off run of commit 2a686e0, the others from the CI run of commit a740438.
+The 16 x 17 array with its sensor column takes 17.78 um² a bit, and the periphery of the 17 columns adds 8.08 um² a bit. The kit's own SRAM bitcell takes about 3.5 um² a bit. The areas are signoff's, from the blocks' own configurations: the sense amplifier's from the CI run of commit 8c68412, the others from the CI run of commit a740438.
 
 ## Pins
 

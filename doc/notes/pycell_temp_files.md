@@ -10,4 +10,4 @@ The kit's PCell library (`sg13g2_pycell_lib`) preprocesses some of its PCell mod
 
 `layout/devices.py` now gives its own process a private temp dir while it imports the kit's library, and removes it afterwards. Five batches of 16 runs at once on the sense amplifier's devices, and one of 16 on the data cell's, all exited 0. Two of the data cell's outputs were compared, and they were byte-identical.
 
-`tests/test_layout_devices.py` starts 8 runs at once with one TMPDIR, and expects all of them to exit 0 and to leave nothing behind in it. A race can't be caught every time: with the fix taken out, the test failed in 2 of 3 tries.
+`tests/test_layout_devices.py` starts 8 runs at once with one TMPDIR, and expects all of them to exit 0 and to leave nothing behind in it. A race can't be caught every time: with the fix taken out, the test failed in 6 of 7 tries.
